@@ -1,0 +1,27 @@
+# JALIR build: the sequencer compiled for ngspice's d_cosim (Icarus)
+
+IVERILOG ?= iverilog
+RTL_DIR := build/rtl
+SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
+COSIM_TOP := jalir_sequencer_cosim
+
+.PHONY: all clean test
+
+all: $(RTL_DIR)/jalir_sequencer.vvp
+
+$(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
+	$(IVERILOG) -g2012 -s $(COSIM_TOP) -o $@ $(SEQUENCER)
+
+# another settle length, e.g. build/rtl/jalir_sequencer_settle100.vvp
+$(RTL_DIR)/jalir_sequencer_settle%.vvp: $(SEQUENCER) | $(RTL_DIR)
+	$(IVERILOG) -g2012 -s $(COSIM_TOP) -P $(COSIM_TOP).SETTLE_CYCLES=$* -o $@ $(SEQUENCER)
+
+# measurement tests
+test:
+	python3 -m pytest -q tests
+
+$(RTL_DIR):
+	mkdir -p $@
+
+clean:
+	rm -rf $(RTL_DIR)

@@ -1,0 +1,26 @@
+// Sequencer with its ports packed into one input and one output vector for d_cosim
+
+`timescale 1ns / 1ps
+
+module jalir_sequencer_cosim #(
+    parameter int SETTLE_CYCLES = 298
+) (
+    input  wire [2:0] inputs,   // {clk, rst_n, run}
+    output wire [5:0] outputs   // {pd, ref, az, rst, smp, valid}
+);
+
+    jalir_sequencer #(
+        .SETTLE_CYCLES(SETTLE_CYCLES)
+    ) sequencer (
+        .clk      (inputs[2]),
+        .rst_n    (inputs[1]),
+        .run      (inputs[0]),
+        .pd       (outputs[5]),
+        .ref_phase(outputs[4]),
+        .az       (outputs[3]),
+        .rst      (outputs[2]),
+        .smp      (outputs[1]),
+        .valid    (outputs[0])
+    );
+
+endmodule

@@ -1,0 +1,24 @@
+* JALIR frame: a dark and a 1 nA column through one frame from power-down
+.param run_at = 2.2u
+.include ip/jalir_channel.spice
+.include bench/include/jalir_reference.spice
+.include bench/include/jalir_fixture.spice
+.include bench/include/jalir_phases.spice
+.include bench/include/jalir_stimulus.spice
+
+xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
+
+* columns, each on its own VDDA so that its current can be read
+vdda_dark vdda_dark 0 {vdd}
+vdda_lit vdda_lit 0 {vdd}
+xdark vdda_dark vrefsup 0 detcom vrst pd az ref rst smp col_dark jalir_fixture iph=0
+xlit vdda_lit vrefsup 0 detcom vrst pd az ref rst smp col_lit jalir_fixture iph=1n
+
+.control
+save v(pd) v(smp) v(col_dark) v(col_lit) v(vdda_lit) i(vdda_lit)
+tran 20n 440u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata frame.dat v(pd) v(smp) v(col_dark) v(col_lit) v(vdda_lit) i(vdda_lit)
+.endc
+.end

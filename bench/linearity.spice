@@ -1,0 +1,26 @@
+* JALIR integration linearity: six columns from 20 pA to 1.6 nA through one frame
+.param run_at = 2.2u
+.include ip/jalir_channel.spice
+.include bench/include/jalir_reference.spice
+.include bench/include/jalir_fixture.spice
+.include bench/include/jalir_phases.spice
+.include bench/include/jalir_stimulus.spice
+
+xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
+
+vdda vdda 0 {vdd}
+x20p vdda vrefsup 0 detcom vrst pd az ref rst smp col_20p jalir_fixture iph=20p
+x60p vdda vrefsup 0 detcom vrst pd az ref rst smp col_60p jalir_fixture iph=60p
+x200p vdda vrefsup 0 detcom vrst pd az ref rst smp col_200p jalir_fixture iph=200p
+x500p vdda vrefsup 0 detcom vrst pd az ref rst smp col_500p jalir_fixture iph=500p
+x1000p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1000p jalir_fixture iph=1n
+x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
+
+.control
+save v(smp) v(col_20p) v(col_60p) v(col_200p) v(col_500p) v(col_1000p) v(col_1600p)
+tran 20n 425u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.dat v(smp) v(col_20p) v(col_60p) v(col_200p) v(col_500p) v(col_1000p) v(col_1600p)
+.endc
+.end

@@ -1,0 +1,45 @@
+* JALIR auto-zeroed amplifier
+
+.subckt jalir_amp VDDA VSSA IN G OUT AZ PD VBP VCASN
+
+* local inverters for the AZ and PD complements
+xazinvp azb AZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xazinvn azb AZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdinvp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdinvn pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input device, weak inversion at 3 uA for the most gm per current; trip point about 0.6 V at tt
+xin x G VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode, keeps the Miller capacitance off G so that k stays near 0.98
+xcas OUT VCASN x VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load, 3 uA as three unit mirrors of VBP
+xload1 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* auto-zero switch and dummy
+* The dummy holds a little more channel than half the switch, so G ends slightly
+* high when AZ opens. OUT then steps down and over-drives the injection device,
+* which recovers within tens of us; a step the other way starves it and recovers
+* only at the photocurrent's pace.
+xaz OUT AZ G VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xazdummy G azb G VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold capacitor C_az, 500 fF, bottom plate on IN
+xcaz G IN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* feedforward capacitor, 5.4 fF
+* It gives the loop a zero near the injection device's gm over 5 fF, which holds the
+* phase margin at 1.6 nA even though the unit-mirror load sets the gain near 1300.
+xcff OUT IN sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
+* power-down clamp, turns the injection device off
+xclamp OUT pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire estimates
+cwireg G VSSA 2f
+cwireout OUT VSSA 3f
+
+.ends jalir_amp

@@ -1,0 +1,39 @@
+* JALIR bias: VBN, VBP and VCASN from the 1 uA reference, parked in power-down
+
+.subckt jalir_bias VDDA VSSA IBIAS PD VBN VBP VCASN
+
+* local inverter for the power-down complement
+* long L keeps its leakage low, and the load is only two gates
+xinvp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* series switch that opens IBIAS in power-down
+* An nfet is enough because the pin sits near VBN (about 0.75 V). Once it opens,
+* the reference mirror pulls the pin up to VDDA and its current falls to this
+* device's leakage, so L is kept at 1.
+xsw IBIAS pdb VBN VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBN diode, 1 uA
+xdn VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBP diode, fed by one unit nfet sink (1 uA)
+xmn VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCASN branch, about 0.5 uA
+* Two unit pfets in series halve the unit current. Four unit nfets in series form
+* one diode of L = 16, which at 0.5 uA sits about 0.1 V above VBN and tracks the
+* cascode's threshold across corners.
+xcp1 vcp VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp2 VCASN VBP vcp VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd1 VCASN VCASN vc1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd2 vc1 VCASN vc2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd3 vc2 VCASN vc3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd4 vc3 VCASN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clamps
+xpkn VBN PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpkc VCASN PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpkp VBP pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends jalir_bias

@@ -1,0 +1,91 @@
+// JALIR phase sequencer.
+//
+// The sequencer drives the column's phases from the 1 MHz clock. While run is
+// high it repeats a 1000-cycle frame of wake-up, auto-zero, hand-over, settle,
+// integration, read and power-down, and while run is low (or in reset) it holds
+// the power-down state. Every output comes straight from a flop, decoded from
+// the cycle that the flop is about to enter, so the phases carry no glitches.
+
+`timescale 1ns / 1ps
+
+module jalir_sequencer #(
+    parameter int SETTLE_CYCLES = 298
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic run,
+    // REF is named ref_phase because ref is a SystemVerilog keyword.
+    output logic pd,
+    output logic ref_phase,
+    output logic az,
+    output logic rst,
+    output logic smp,
+    output logic valid
+);
+
+    // frame layout, in clock cycles
+    localparam int FRAME_CYCLES     = 1000;
+    localparam int AUTOZERO_START   = 30;
+    localparam int HANDOVER_START   = 40;
+    localparam int RESET_AGAIN      = 41;
+    localparam int SETTLE_START     = 42;
+    localparam int INTEGRATE_START  = SETTLE_START + SETTLE_CYCLES;
+    localparam int SAMPLE_START     = INTEGRATE_START + 75;
+    localparam int READ_START       = INTEGRATE_START + 80;
+    localparam int POWERDOWN_START  = READ_START + 10;
+
+    // The read phase and at least one power-down cycle must fit in the frame.
+    if (SETTLE_CYCLES < 1 || POWERDOWN_START >= FRAME_CYCLES) begin : settle_check
+        $error("SETTLE_CYCLES does not fit the 1000-cycle frame");
+    end
+
+    logic [9:0] cycle;
+    logic       running;
+    logic [9:0] cycle_next;
+
+    // cycle counter
+    always_comb begin
+        if (!running || cycle == 10'(FRAME_CYCLES - 1))
+            cycle_next = '0;
+        else
+            cycle_next = cycle + 10'd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running <= 1'b0;
+            cycle   <= '0;
+        end else begin
+            running <= run;
+            cycle   <= run ? cycle_next : '0;
+        end
+    end
+
+    // phase outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd        <= 1'b1;
+            ref_phase <= 1'b1;
+            az        <= 1'b0;
+            rst       <= 1'b1;
+            smp       <= 1'b0;
+            valid     <= 1'b0;
+        end else if (!run || cycle_next >= 10'(POWERDOWN_START)) begin
+            pd        <= 1'b1;
+            ref_phase <= 1'b1;
+            az        <= 1'b0;
+            rst       <= 1'b1;
+            smp       <= 1'b0;
+            valid     <= 1'b0;
+        end else begin
+            pd        <= 1'b0;
+            ref_phase <= cycle_next < 10'(SETTLE_START);
+            az        <= cycle_next >= 10'(AUTOZERO_START) && cycle_next < 10'(HANDOVER_START);
+            rst       <= cycle_next < 10'(AUTOZERO_START)
+                      || (cycle_next >= 10'(RESET_AGAIN) && cycle_next < 10'(INTEGRATE_START));
+            smp       <= cycle_next >= 10'(SAMPLE_START) && cycle_next < 10'(READ_START);
+            valid     <= cycle_next >= 10'(READ_START);
+        end
+    end
+
+endmodule

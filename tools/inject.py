@@ -1,0 +1,69 @@
+"""Injection efficiency over a dark frame, with the charge scale of the 1.6 nA frame.
+
+The charge that a photocurrent adds over the dark frame is its final VINT less
+the dark frame's, times the integration capacitance that the 1.6 nA frame shows
+over the same voltage range (1.6 nA times the time its ramp takes per volt
+there). Dividing by I_ph times the integration time gives the efficiency.
+"""
+
+import sys
+
+import numpy as np
+
+import waveform as wf
+
+SCALE_CURRENT = 1.6e-9
+RINGING = 50e-9
+COLUMNS = ("rst", "smp", "vint_0p", "vint_5p", "vint_20p", "vint_1600p")
+
+
+def capacitance(time, ramp, start, end, low, high):
+    """Capacitance that the scale ramp shows between levels low and high.
+
+    The slope is a least-squares fit over the band, which averages out the
+    ringing that the reset switch's edge leaves on the first tens of ns. Where
+    the ramp is already inside the band when that ringing has passed, the band
+    keeps its width and moves up.
+    """
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], ramp[inside]
+    bottom = int(np.argmin(v))
+    settled = t >= t[bottom] + RINGING
+    if not np.any(settled):
+        raise wf.WaveformError("the 1.6 nA ramp has no samples after the reset edge")
+    t, v = t[settled], v[settled]
+
+    band_low = max(low, v[0])
+    band_high = band_low + (high - low)
+    if band_high > v[-1]:
+        raise wf.WaveformError("the 1.6 nA ramp ends below the lit level")
+    band = (v >= band_low) & (v <= band_high)
+    if np.count_nonzero(band) < 5:
+        raise wf.WaveformError("too few samples of the 1.6 nA ramp in the band")
+    slope = np.polyfit(t[band], v[band], 1)[0]
+    if slope <= 0:
+        raise wf.WaveformError("the 1.6 nA ramp does not rise")
+    return SCALE_CURRENT / slope
+
+
+def measure(argv):
+    waves = wf.read(wf.run_folder_file(argv, "inject.dat"), COLUMNS)
+    time = waves["time"]
+
+    end = wf.logic_edges(time, waves["smp"], "fall")[0]
+    start = wf.last_before(wf.logic_edges(time, waves["rst"], "fall"), end, "fall of RST")
+    dark = wf.value_at(time, waves["vint_0p"], end)
+
+    figures = []
+    for name, column, current in (("efficiency_pct", "vint_20p", 20e-12),
+                                  ("efficiency_5pa_pct", "vint_5p", 5e-12)):
+        lit = wf.value_at(time, waves[column], end)
+        if lit <= dark:
+            raise wf.WaveformError(f"{column} ends at or below the dark frame")
+        charge = (lit - dark) * capacitance(time, waves["vint_1600p"], start, end, dark, lit)
+        figures.append((name, 100 * charge / (current * (end - start))))
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(wf.main_guard(measure, sys.argv))
