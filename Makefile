@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test
+.PHONY: all clean test frame settle-sweep plots
 
 all: $(RTL_DIR)/jalir_sequencer.vvp
 
@@ -16,6 +16,18 @@ $(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
 $(RTL_DIR)/jalir_sequencer_settle%.vvp: $(SEQUENCER) | $(RTL_DIR)
 	$(IVERILOG) -g2012 -s $(COSIM_TOP) -P $(COSIM_TOP).SETTLE_CYCLES=$* -o $@ $(SEQUENCER)
 
+# the main job: one frame at the typical corner
+frame: all
+	signoff sim signoff/jalir.toml frame --corner tt
+
+# efficiency against settle length, recorded in doc/records
+settle-sweep: all
+	python3 tools/settle_sweep.py
+
+# the README's frame plot, from the frame run
+plots: frame
+	python3 tools/plot_frame.py
+
 # measurement tests
 test:
 	python3 -m pytest -q tests
@@ -24,4 +36,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR)
+	rm -rf $(RTL_DIR) build/settle

@@ -16,9 +16,17 @@ xlit vdda_lit vrefsup 0 detcom vrst pd az ref rst smp col_lit jalir_fixture iph=
 
 .control
 save v(pd) v(smp) v(col_dark) v(col_lit) v(vdda_lit) i(vdda_lit)
+save v(ref) v(az) v(rst) v(xlit.in) v(xlit.xchannel.gate) v(xlit.xchannel.vint) v(xlit.xchannel.hold)
 tran 20n 440u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata frame.dat v(pd) v(smp) v(col_dark) v(col_lit) v(vdda_lit) i(vdda_lit)
+
+* lit column's nodes, for the datasheet's frame plot
+let in = v(xlit.in)
+let gate = v(xlit.xchannel.gate)
+let vint = v(xlit.xchannel.vint)
+let hold = v(xlit.xchannel.hold)
+wrdata frame_nodes.dat v(pd) v(ref) v(az) v(rst) v(smp) in gate vint hold v(col_lit)
 .endc
 .end

@@ -64,8 +64,11 @@ xinput vdda 0 in g detcom vrst vint gate gate low low low low vbp vcasn jalir_in
 
 * G follows IN less the auto-zero offset at DC only
 * voffset takes the auto-zero copy's V(IN) less V(G) before any analysis of this copy.
+* The loop bench's 1 GH would resonate with the capacitance on G near 10 Hz, inside the
+* band that the 80 us window weights fully, so this bench uses 1 PH, which puts that
+* resonance under 0.1 Hz, below the lowest frequency of the analysis.
 voffset in g_set 0
-lgset g_set g 1g
+lgset g_set g 1e15
 
 * VINT held at mid range, current into VINT read through vsense
 vmid mid 0 {vmid} ac 1

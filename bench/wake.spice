@@ -22,22 +22,22 @@ vdda vdda 0 {vdd}
 xpd_w2 vddd 0 pd_w2 wake_driver wake=2u
 xpd_w5 vddd 0 pd_w5 wake_driver wake=5u
 xpd_w10 vddd 0 pd_w10 wake_driver wake=10u
-xpd_w20 vddd 0 pd_w20 wake_driver wake=20u
+xpd_w1 vddd 0 pd_w1 wake_driver wake=1u
 xpd_w30 vddd 0 pd_w30 wake_driver wake=30u
 xpd_w200 vddd 0 pd_w200 wake_driver wake=200u
 xw2 vdda vrefsup 0 detcom vrst pd_w2 az ref rst smp col_w2 jalir_fixture iph=500p
 xw5 vdda vrefsup 0 detcom vrst pd_w5 az ref rst smp col_w5 jalir_fixture iph=500p
 xw10 vdda vrefsup 0 detcom vrst pd_w10 az ref rst smp col_w10 jalir_fixture iph=500p
-xw20 vdda vrefsup 0 detcom vrst pd_w20 az ref rst smp col_w20 jalir_fixture iph=500p
+xw1 vdda vrefsup 0 detcom vrst pd_w1 az ref rst smp col_w1 jalir_fixture iph=500p
 xw30 vdda vrefsup 0 detcom vrst pd_w30 az ref rst smp col_w30 jalir_fixture iph=500p
 xw200 vdda vrefsup 0 detcom vrst pd_w200 az ref rst smp col_w200 jalir_fixture iph=500p
 xdark vdda vrefsup 0 detcom vrst pd_w200 az ref rst smp col_dark jalir_fixture iph=0
 
 .control
-save v(az) v(smp) v(col_dark) v(pd_w2) v(pd_w5) v(pd_w10) v(pd_w20) v(pd_w30) v(pd_w200) v(col_w2) v(col_w5) v(col_w10) v(col_w20) v(col_w30) v(col_w200)
+save v(az) v(smp) v(col_dark) v(pd_w2) v(pd_w5) v(pd_w10) v(pd_w1) v(pd_w30) v(pd_w200) v(col_w2) v(col_w5) v(col_w10) v(col_w1) v(col_w30) v(col_w200)
 tran 20n 625u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(az) v(smp) v(col_dark) v(pd_w2) v(pd_w5) v(pd_w10) v(pd_w20) v(pd_w30) v(pd_w200) v(col_w2) v(col_w5) v(col_w10) v(col_w20) v(col_w30) v(col_w200)
+wrdata wake.dat v(az) v(smp) v(col_dark) v(pd_w2) v(pd_w5) v(pd_w10) v(pd_w1) v(pd_w30) v(pd_w200) v(col_w2) v(col_w5) v(col_w10) v(col_w1) v(col_w30) v(col_w200)
 .endc
 .end

@@ -8,10 +8,12 @@ xazinvn azb AZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xpdinvp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdinvn pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input device, weak inversion at 3 uA for the most gm per current; trip point about 0.6 V at tt
-xin x G VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input device, weak inversion at 3 uA for the most gm per current; trip point about 0.55 V at tt
+* 16/1 rather than 8/0.5 gives four times the area at the same W/L, because its 1/f noise
+* leads the read noise. The longer channel lowers the trip point by about 30 mV.
+xin x G VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* cascode, keeps the Miller capacitance off G so that k stays near 0.98
+* cascode, keeps the Miller capacitance off G so that k stays near 0.86
 xcas OUT VCASN x VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load, 3 uA as three unit mirrors of VBP

@@ -14,10 +14,18 @@ xinvn pdb PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xsw IBIAS pdb VBN VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN diode, 1 uA
-xdn VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Three 3/4 nfets in series make a 3/12 diode with the unit's W/L and nine times its
+* area, which cuts the 1/f noise that every VBN mirror copies. Wider devices alone
+* mirror into a unit about 20% low and stacks of unit devices about 15% high. This mix
+* stays within 6% of a unit diode over the corners. The SF2 sink uses the same stack.
+xdn1 VBN VBN dn1 VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn2 dn1 VBN dn2 VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn3 dn2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* VBP diode, fed by one unit nfet sink (1 uA)
-xmn VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBP diode, fed by a 1 uA sink built like the VBN diode
+xmn1 VBP VBN mn1 VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn2 mn1 VBN mn2 VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn3 mn2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdp VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCASN branch, about 0.5 uA

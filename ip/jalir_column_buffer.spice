@@ -9,11 +9,19 @@
 * still has over 0.4 V.
 xsf2 VDDA HOLD COL VSSA sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 4 uA sink, four unit nfets
-xsink1 COL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink2 COL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink3 COL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink4 COL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 uA sink, four 3/12 stacks that match the VBN diode
+xsink1a COL VBN sink1a VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink1b sink1a VBN sink1b VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink1c sink1b VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink2a COL VBN sink2a VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink2b sink2a VBN sink2b VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink2c sink2b VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink3a COL VBN sink3a VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink3b sink3a VBN sink3b VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink3c sink3b VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink4a COL VBN sink4a VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink4b sink4a VBN sink4b VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink4c sink4b VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * VBN decoupling, 1 pF MIM
 * The bias diode's noise reaches COL through the 4x sink. Left open, it is the largest

@@ -18,8 +18,10 @@ xinvp smpb SMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xswn source SMP HOLD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswp source smpb HOLD VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* C_sh, 15.65 x 15.65 um MIM, 499 fF
-xcsh HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+* C_sh, 22.2 x 22.2 um MIM, 1 pF
+* 1 pF rather than 500 fF halves the kT/C and SF1 noise sampled onto HOLD. The 1 uA
+* load still slews it at 1 V/us, well inside the 5 us SMP window.
+xcsh HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * VBP decoupling, 1 pF MIM
 * This filters the bias chain's noise before the load pfet puts it on HOLD.
