@@ -68,6 +68,36 @@ edges. The bridge now has one threshold at VDDD / 2.
 and ``reference`` is flagged by Verilator's lint, so the port is
 ``ref_phase``.
 
+Read noise
+----------
+
+**The first cut missed the read-noise row** with 441 to 446 e against 400.
+Per-device noise spectra at tt put the amplifier input's 1/f noise first
+(about 230 e in the integration window), then the 1/f noise of the VBN diode
+and of the sink feeding the VBP diode (about 125 e each), which every mirror
+copies to the amplifier load, SF1 and the SF2 sink. The input device went
+from 8/0.5 to 16/1 (four times the area at the same W/L, trip point about
+30 mV lower, k from about 0.96 to 0.86), the VBN diode and the VBP sink became
+3/12 stacks with nine times the unit's area, the SF2 sink was built from the
+same stacks, and C_sh went from 500 fF to 1 pF. The row then read 328 e at tt
+and 335 e at ss_cold, and the other rows stayed met.
+
+**Stacks of unit devices do not mirror like a unit.** A 4 x 4 array of unit
+nfets as the VBN diode mirrored 16% high into unit slaves, and wide single
+devices (4/16, 2/8) 17 to 26% low, because the narrow-width and stacking
+effects of the kit's model pull in opposite directions. Three 3/4 devices in
+series stay within 6% of a unit over the corners, and the SF2 sink now uses
+the same stack so that it matches the diode exactly.
+
+**The noise bench's DC inductor resonated inside the window.** The 1 GH
+inductor that sets G's DC resonates with the capacitance on G near 10 Hz,
+where the 80 us window weights the spectrum fully. At ff_hot that peak gave
+191 e of a 276 e window term, and whether it counted depended on where it fell
+on the frequency grid (one trial sizing read 3859 e). The noise bench now uses
+1 PH, which moves the resonance under 0.1 Hz, below the analysis. The loop
+bench keeps 1 GH, because its analysis starts at 100 Hz. The ff_hot figure fell
+from 376 to 324 e.
+
 Benches
 -------
 
@@ -76,8 +106,11 @@ switch's turn-off leaves every VINT about 5.5 mV under VRST, but the 1.6 nA
 column keeps charging during the edge and starts its ramp a little higher, and
 the edge leaves about 50 uV of ringing for the first 20 ns. Reading the charge
 scale as a time between two crossings then failed. The inject measurement now
-fits the ramp's slope over a band as wide as the lit-less-dark increment,
-after the ringing, moved up if the ramp starts inside it.
+fits the ramp's slope over a band that starts at the dark level (moved up if
+the ramp starts inside it) and is as wide as the lit-less-dark increment, but
+never under 5 mV. The 5 pA increment alone (under 2 mV) holds only about four
+of the bench's 50 ns steps, which left the fit with too few samples at short
+settle lengths.
 
 **Noise needed an AC source and the right plot.** ``.noise`` needs an input
 source with an AC value, and ``wrdata`` after a noise run needs

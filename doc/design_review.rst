@@ -35,7 +35,8 @@ severities are the review's own.
      - serious
      - G is a test port of jalir_input_stage. The loop and noise benches set
        its DC through a source equal to the auto-zero value of V(IN) - V(G)
-       and a 1 GH inductor from IN.
+       and a 1 GH inductor from IN. The noise bench uses 1 PH, so that the
+       inductor's resonance with G falls below its lowest frequency.
      - The loop and noise benches print their operating point and give no
        figure unless IN is within 5 mV of VDETCOM and the injection current
        within 5% of I_ph.

@@ -109,8 +109,8 @@ def test_inject_starts_at_the_last_fall_of_rst(tmp_path):
     assert figures(inject, write(tmp_path / "inject.dat", columns))["efficiency_pct"] < 90
 
 
-def scale_ramp(start_level, ringing=0.0):
-    t = time_axis(440, 0.01)
+def scale_ramp(start_level, ringing=0.0, step_us=0.01):
+    t = time_axis(440, step_us)
     elapsed = np.clip(t - 340 * US, 0, None)
     ramp = np.where(t < 340 * US, 0.1, start_level + 1.6e-9 * elapsed / 200e-15)
     ramp = ramp + ringing * np.cos(np.pi * elapsed / (0.01 * US)) * (elapsed > 0) * np.exp(-elapsed / (1 * US))
@@ -125,6 +125,11 @@ def test_inject_scale_ramp_fit():
     assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.097, 0.0987) == pytest.approx(200e-15, rel=0.02)
     with pytest.raises(wf.WaveformError):
         inject.capacitance(t, ramp, 340 * US, 420 * US, 0.100, 0.9)
+
+
+def test_inject_narrow_band_on_the_bench_step():
+    t, ramp = scale_ramp(0.097, step_us=0.05)
+    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.0975, 0.0992) == pytest.approx(200e-15, rel=1e-3)
 
 
 def test_inject_charge_scale_follows_the_capacitance(tmp_path):

@@ -14,6 +14,11 @@ import waveform as wf
 
 SCALE_CURRENT = 1.6e-9
 RINGING = 50e-9
+
+# The 5 pA increment is under 2 mV, which the 1.6 nA ramp crosses in about four
+# of the bench's 50 ns steps, so the band is never narrower than 5 mV. The
+# capacitance is flat to well under 0.1% over so small a range.
+SHORTEST_BAND = 5e-3
 COLUMNS = ("rst", "smp", "vint_0p", "vint_5p", "vint_20p", "vint_1600p")
 
 
@@ -34,7 +39,7 @@ def capacitance(time, ramp, start, end, low, high):
     t, v = t[settled], v[settled]
 
     band_low = max(low, v[0])
-    band_high = band_low + (high - low)
+    band_high = band_low + max(high - low, SHORTEST_BAND)
     if band_high > v[-1]:
         raise wf.WaveformError("the 1.6 nA ramp ends below the lit level")
     band = (v >= band_low) & (v <= band_high)

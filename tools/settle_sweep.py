@@ -7,11 +7,13 @@ doc/records/settle_sweep.csv, with any failed run recorded as such.
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 
 SETTLES = (50, 100, 200, 298, 400)
 CORNER = "tt"
+WORKERS = 3
 BUILD = "build/settle"
 RECORD = "doc/records/settle_sweep.csv"
 FIGURE = re.compile(r"\b(efficiency_pct|efficiency_5pa_pct)=([-+0-9.eE]+)")
@@ -60,17 +62,18 @@ def run(settle):
         capture_output=True, text=True)
     figures = dict(FIGURE.findall(result.stdout))
     if result.returncode != 0 or len(figures) != 2:
-        last = (result.stdout + result.stderr).strip().splitlines()
-        return None, None, last[-1] if last else f"exit {result.returncode}"
+        lines = (result.stdout + result.stderr).strip().splitlines()
+        reasons = [line for line in lines if "error" in line or "exited" in line] or lines
+        return None, None, reasons[0].replace('"', "'") if reasons else f"exit {result.returncode}"
     return float(figures["efficiency_5pa_pct"]), float(figures["efficiency_pct"]), "ran"
 
 
 def main():
     os.makedirs(BUILD, exist_ok=True)
-    rows = []
-    for settle in SETTLES:
-        at_5, at_20, status = run(settle)
-        rows.append((settle, at_5, at_20, status))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(run, SETTLES))
+    rows = [(settle, *result) for settle, result in zip(SETTLES, results)]
+    for settle, at_5, at_20, status in rows:
         print(f"settle {settle} cycles: 5 pA {at_5}, 20 pA {at_20} ({status})")
 
     with open(RECORD, "w") as handle:

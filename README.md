@@ -34,26 +34,30 @@ corner. All figures come from the schematic, simulated with junction areas and
 estimated wire loads, in the run `signoff run signoff/jalir.toml` of the
 commit that carries this table. The typical value is the tt figure of that run.
 
-| Row | Limit | Typical | Worst corner | Met |
+| Row | Limit | Typical | Other corners | Met |
 |---|---|---|---|---|
-| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.325 V | 0.287 V (ss_cold) | yes |
-| Injection efficiency at 20 pA | at least 90% | 96.9% | 94.7% (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch) | at least 90% | 88.6% | 80.2% (ff_hot) | no |
-| Detector bias error, \|mean\| + 3 sigma, 20 samples, tt | at most 4 mV | 0.32 mV | | yes |
-| Detector bias error (stretch) | at most 2 mV | 0.32 mV | | yes |
-| Integration INL, 20 pA to 1.6 nA | at most 1% | 0.07% | 0.12% (ff_hot) | yes |
-| Read noise at 20 pA and 70 C | at most 400 e rms | 441.5 e | 445.9 e (ff_hot) | no |
-| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | 2.0 us | 2.0 us | yes |
-| Active power, tt | at most 25 uW | 18.4 uW | | yes |
-| Power-down supply current at 70 C | at most 200 nA | 0.24 nA | 0.26 nA (ss_cold) | yes |
-| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 88.6 deg | 87.6 deg (ff_hot) | yes |
+| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.325 V | 0.287 V (ss_cold), 0.369 V (ff_hot) | yes |
+| Injection efficiency at 20 pA | at least 90% | 97.2% | 96.0% at worst (ff_hot) | yes |
+| Injection efficiency at 5 pA (stretch) | at least 90% | 89.1% | 82.2% at worst (ff_hot) | no |
+| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 0.31 mV | tt only | yes |
+| Detector bias error (stretch) | at most 2 mV | 0.31 mV | tt only | yes |
+| Integration INL, 20 pA to 1.6 nA | at most 1% | 0.07% | 0.12% at worst (ff_hot) | yes |
+| Read noise at 20 pA and 70 C | at most 400 e rms | 328 e | 335 e at worst (ss_cold) | yes |
+| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | 1.0 us | 1.0 us | yes |
+| Active power | at most 25 uW | 18.4 uW | tt only | yes |
+| Power-down supply current at 70 C | at most 200 nA | 0.25 nA | 0.27 nA at worst (ss_cold) | yes |
+| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 86.8 deg | 85.1 deg at worst (ff_hot) | yes |
 
-The wake-up figure is the shortest wake phase that the bench tries (1 us fails
-or passes as listed in the run log), so the column may wake faster. The read
-noise is an estimate from `.noise` plus sampled kT/C, because ngspice has no
-periodic noise analysis. Its largest terms at tt are the integration window of
-the input stage (303 e, mostly the amplifier input's 1/f noise through C_in),
-the reset kT/C of C_int (194 e) and the sample-and-hold (184 e).
+The wake-up figure is the shortest wake phase that the bench tries (1 us), so
+the column may wake faster still. The read noise is an estimate from `.noise`
+plus sampled kT/C, because ngspice has no periodic noise analysis. At tt its
+terms are the integration window of the input stage (187 e, mostly 1/f noise
+of the amplifier input and of the bias chain), the reset kT/C of C_int
+(194 e), the sample-and-hold (121 e), the bus (121 e) and the auto-zero
+residue through R0 (75 e). The 5 pA efficiency is a stretch row and gates
+nothing. The residue of the hand-over still decays at 5 pA when the settle
+ends; `make settle-sweep` records how the efficiency moves with the settle
+length in doc/records/settle_sweep.csv.
 
 Not built yet, and listed in `signoff/pending`: the real-number model and its
 agreement row, the sequencer's self-checking bench and reset test, its
