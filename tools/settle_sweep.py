@@ -60,8 +60,10 @@ def run(settle):
     result = subprocess.run(
         ["signoff", "sim", config, "inject", "--corner", CORNER, "--out", f"{BUILD}/run{settle}"],
         capture_output=True, text=True)
+    # signoff sim exits non-zero when a row is missed, which short settles do, so
+    # a run counts as made when it printed both figures
     figures = dict(FIGURE.findall(result.stdout))
-    if result.returncode != 0 or len(figures) != 2:
+    if len(figures) != 2:
         lines = (result.stdout + result.stderr).strip().splitlines()
         reasons = [line for line in lines if "error" in line or "exited" in line] or lines
         return None, None, reasons[0].replace('"', "'") if reasons else f"exit {result.returncode}"
