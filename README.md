@@ -38,7 +38,7 @@ commit that carries this table. The typical value is the tt figure of that run.
 |---|---|---|---|---|
 | Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.325 V | 0.287 V (ss_cold), 0.369 V (ff_hot) | yes |
 | Injection efficiency at 20 pA | at least 90% | 97.2% | 96.0% at worst (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch) | at least 90% | 89.1% | 82.2% at worst (ff_hot) | no |
+| Injection efficiency at 5 pA (stretch) | at least 90% | 88.4% | 81.7% at worst (ff_hot) | no |
 | Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 0.31 mV | tt only | yes |
 | Detector bias error (stretch) | at most 2 mV | 0.31 mV | tt only | yes |
 | Integration INL, 20 pA to 1.6 nA | at most 1% | 0.07% | 0.12% at worst (ff_hot) | yes |
@@ -56,8 +56,10 @@ of the amplifier input and of the bias chain), the reset kT/C of C_int
 (194 e), the sample-and-hold (121 e), the bus (121 e) and the auto-zero
 residue through R0 (75 e). The 5 pA efficiency is a stretch row and gates
 nothing. The residue of the hand-over still decays at 5 pA when the settle
-ends; `make settle-sweep` records how the efficiency moves with the settle
-length in doc/records/settle_sweep.csv.
+ends. `make settle-sweep` records how the efficiency moves with the settle
+length in doc/records/settle_sweep.csv: at tt the 5 pA figure is 72.8% after
+100 cycles, 88.4% after the default 298 and 91.8% after 400, and the 20 pA
+figure 91.5%, 97.2% and 98.0%.
 
 Not built yet, and listed in `signoff/pending`: the real-number model and its
 agreement row, the sequencer's self-checking bench and reset test, its
