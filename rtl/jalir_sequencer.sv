@@ -61,31 +61,31 @@ module jalir_sequencer #(
         end
     end
 
-    // phase outputs
+    // phase outputs, packed as {pd, ref_phase, az, rst, smp, valid}
+    localparam logic [5:0] POWERDOWN_PHASES = 6'b110100;
+
+    logic [5:0] phases_next;
+
+    always_comb begin
+        if (!run || cycle_next >= 10'(POWERDOWN_START))
+            phases_next = POWERDOWN_PHASES;
+        else
+            phases_next = {
+                1'b0,
+                cycle_next < 10'(SETTLE_START),
+                cycle_next >= 10'(AUTOZERO_START) && cycle_next < 10'(HANDOVER_START),
+                cycle_next < 10'(AUTOZERO_START)
+                    || (cycle_next >= 10'(RESET_AGAIN) && cycle_next < 10'(INTEGRATE_START)),
+                cycle_next >= 10'(SAMPLE_START) && cycle_next < 10'(READ_START),
+                cycle_next >= 10'(READ_START)
+            };
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            pd        <= 1'b1;
-            ref_phase <= 1'b1;
-            az        <= 1'b0;
-            rst       <= 1'b1;
-            smp       <= 1'b0;
-            valid     <= 1'b0;
-        end else if (!run || cycle_next >= 10'(POWERDOWN_START)) begin
-            pd        <= 1'b1;
-            ref_phase <= 1'b1;
-            az        <= 1'b0;
-            rst       <= 1'b1;
-            smp       <= 1'b0;
-            valid     <= 1'b0;
-        end else begin
-            pd        <= 1'b0;
-            ref_phase <= cycle_next < 10'(SETTLE_START);
-            az        <= cycle_next >= 10'(AUTOZERO_START) && cycle_next < 10'(HANDOVER_START);
-            rst       <= cycle_next < 10'(AUTOZERO_START)
-                      || (cycle_next >= 10'(RESET_AGAIN) && cycle_next < 10'(INTEGRATE_START));
-            smp       <= cycle_next >= 10'(SAMPLE_START) && cycle_next < 10'(READ_START);
-            valid     <= cycle_next >= 10'(READ_START);
-        end
+        if (!rst_n)
+            {pd, ref_phase, az, rst, smp, valid} <= POWERDOWN_PHASES;
+        else
+            {pd, ref_phase, az, rst, smp, valid} <= phases_next;
     end
 
 endmodule

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import waveform
+
 CURRENTS = ("20p", "1600p")
 IN_OFFSET_LIMIT = 5e-3
 CURRENT_TOLERANCE = 0.05
@@ -16,21 +18,13 @@ class MeasurementError(Exception):
 
 
 def read_table(path, columns):
-    """Read a wrdata file with a header line and `columns` numeric columns."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no data")
+    """Read a wrdata file of an AC run with a header line and `columns` numeric columns."""
     try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable line ({error})")
-    if table.ndim != 2 or table.shape[1] != columns:
+        _, table = waveform.read_table(path, "frequency")
+    except waveform.WaveformError as error:
+        raise MeasurementError(str(error)) from None
+    if table.shape[1] != columns:
         raise MeasurementError(f"{path}: expected {columns} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: not a number")
     return table
 
 

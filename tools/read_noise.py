@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import waveform
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 INTEGRATION_TIME = 80e-6
@@ -37,29 +39,17 @@ class NoiseError(Exception):
 
 def read_spectrum(path):
     """Frequency and power density from an ngspice wrdata file of a noise spectrum (amplitude density)."""
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 11:
+    try:
+        names, data = waveform.read_table(path, "frequency")
+    except waveform.WaveformError as error:
+        raise NoiseError(str(error)) from None
+    if len(names) != 2:
+        raise NoiseError(f"{path}: header {' '.join(names)!r} is not 'frequency <spectrum>'")
+    if len(data) < 10:
         raise NoiseError(f"{path}: fewer than ten points")
-    if lines[0][0].lower() != "frequency" or len(lines[0]) != 2:
-        raise NoiseError(f"{path}: header {' '.join(lines[0])!r} is not 'frequency <spectrum>'")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields, expected 2")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: nan or inf in the data")
     frequency, density = data[:, 0], data[:, 1]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise NoiseError(f"{path}: frequency is not positive and increasing")
+    if frequency[0] <= 0:
+        raise NoiseError(f"{path}: frequency is not positive")
     if frequency[0] > LOWEST_START_HZ or frequency[-1] < HIGHEST_END_HZ:
         raise NoiseError(f"{path}: spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
                          f"not {LOWEST_START_HZ:g} Hz to {HIGHEST_END_HZ:g} Hz")

@@ -19,8 +19,8 @@ def plain_name(name):
     return name
 
 
-def read(path, required=()):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, scale):
+    """Header names and numbers of an ngspice wrdata file whose first column is scale."""
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such file")
     with open(path) as handle:
@@ -29,10 +29,8 @@ def read(path, required=()):
         raise WaveformError(f"{path}: fewer than two samples")
 
     names = [plain_name(name) for name in lines[0]]
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first column is {names[0]!r}, not time")
-    if len(set(names)) != len(names):
-        raise WaveformError(f"{path}: repeated column names")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first column is {names[0]!r}, not {scale}")
 
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
@@ -46,7 +44,15 @@ def read(path, required=()):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: nan or inf in the data")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+        raise WaveformError(f"{path}: {scale} does not increase")
+    return names, data
+
+
+def read(path, required=()):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = read_table(path, "time")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: repeated column names")
 
     waves = {name: data[:, index] for index, name in enumerate(names)}
     missing = [name for name in required if plain_name(name) not in waves]
