@@ -34,19 +34,27 @@ corner. All figures come from the schematic, simulated with junction areas and
 estimated wire loads, in the run `signoff run signoff/jalir.toml` of the
 commit that carries this table. The typical value is the tt figure of that run.
 
-| Row | Limit | Typical | Other corners | Met |
-|---|---|---|---|---|
-| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.325 V | 0.287 V (ss_cold), 0.369 V (ff_hot) | yes |
-| Injection efficiency at 20 pA | at least 90% | 97.2% | 96.0% at worst (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch) | at least 90% | 88.4% | 81.7% at worst (ff_hot) | no |
-| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 0.31 mV | tt only | yes |
-| Detector bias error (stretch) | at most 2 mV | 0.31 mV | tt only | yes |
-| Integration INL, 20 pA to 1.6 nA | at most 1% | 0.07% | 0.12% at worst (ff_hot) | yes |
-| Read noise at 20 pA and 70 C | at most 400 e rms | 328 e | 335 e at worst (ss_cold) | yes |
-| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | 1.0 us | 1.0 us | yes |
-| Active power | at most 25 uW | 18.4 uW | tt only | yes |
-| Power-down supply current at 70 C | at most 200 nA | 0.25 nA | 0.27 nA at worst (ss_cold) | yes |
-| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 86.8 deg | 85.1 deg at worst (ff_hot) | yes |
+| Row | Limit | Plan budget | Typical | Other corners | Met |
+|---|---|---|---|---|---|
+| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.325 V | 0.287 V (ss_cold), 0.369 V (ff_hot) | yes |
+| Injection efficiency at 20 pA | at least 90% | 95% | 97.2% | 96.0% at worst (ff_hot) | yes |
+| Injection efficiency at 5 pA (stretch) | at least 90% | | 88.4% | 81.7% at worst (ff_hot) | no |
+| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 0.31 mV | tt only | yes |
+| Detector bias error (stretch) | at most 2 mV | 2.3 mV | 0.31 mV | tt only | yes |
+| Integration INL, 20 pA to 1.6 nA | at most 1% | 0.5% | 0.07% | 0.12% at worst (ff_hot) | yes |
+| Read noise at 20 pA and 70 C | at most 400 e rms | 285 e | 328 e | 335 e at worst (ss_cold) | yes |
+| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | 10 us | 1.0 us | 1.0 us | yes |
+| Active power | at most 25 uW | 18.2 uW | 18.4 uW | tt only | yes |
+| Power-down supply current at 70 C | at most 200 nA | 11 nA | 0.25 nA | 0.27 nA at worst (ss_cold) | yes |
+| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 86.8 deg | 85.1 deg at worst (ff_hot) | yes |
+
+The plan budget of the bias error adds its finite-gain (1.5 mV), auto-zero
+charge (0.3 mV) and mismatch (0.5 mV, 3 sigma) terms. The read noise is over
+its budget because the budget left out the 1/f noise of the amplifier and the
+bias chain, and the thermal noise of the bus follower. The amplifier's
+unit-mirror load puts its gain near 1300 rather than the planned 200, and a
+5.4 fF feedforward capacitor from OUT to IN holds the phase margin (see the
+design notes).
 
 The wake-up figure is the shortest wake phase that the bench tries (1 us), so
 the column may wake faster still. The read noise is an estimate from `.noise`
