@@ -7,9 +7,9 @@ doc/records/settle_sweep.csv, with any failed run recorded as such.
 
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 SETTLES = (50, 100, 200, 298, 400)
 CORNER = "tt"

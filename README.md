@@ -28,11 +28,12 @@ integrated.
 
 ## Results
 
-Each figure below is the worst of the three corners (tt at 1.8 V and 27 C,
-ss_cold at 1.7 V and 0 C, ff_hot at 1.9 V and 70 C) unless the row names one
-corner. All figures come from the schematic, simulated with junction areas and
-estimated wire loads, in the run `signoff run signoff/jalir.toml` of the
-commit that carries this table. The typical value is the tt figure of that run.
+Every row is judged at three corners: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C)
+and ff_hot (1.9 V, 70 C), with the noise and power-down rows at 70 C. All
+figures come from the schematic, simulated with junction areas and estimated
+wire loads, in the run `signoff run signoff/jalir.toml` of the commit that
+carries this table. The typical column is the tt figure of that run, and the
+next column gives the other corners, or the worst of them.
 
 | Row | Limit | Plan budget | Typical | Other corners | Met |
 |---|---|---|---|---|---|
