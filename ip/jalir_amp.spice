@@ -40,8 +40,5 @@ xcff OUT IN sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * power-down clamp, turns the injection device off
 xclamp OUT pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimates
-cwireg G VSSA 2f
-cwireout OUT VSSA 3f
 
 .ends jalir_amp

@@ -1,0 +1,360 @@
+# JALIR input stage (jalir_amp and jalir_injector) from the kit's device generators
+
+drc off
+load jalir_input_stage
+
+# Every MOS is drawn with its guard ring, gate contacts on top and the ring's
+# metal on its bottom side. Placed at (x, 0), its fixed box runs from y = 0 to
+# its height and the source and drain stripes start at y = 0.475. The offsets
+# below are those of the kit's generator. Rings of neighbours are kept 0.5 um
+# apart, because merged rings of unequal height put tap contacts too close.
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc mos {name type w l nf x} {
+    global device
+    box [um $x] [um 0] [um $x] [um 0]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
+        w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 100 full_metal 1
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$nf * $pitch / 2 + 0.57}]
+    set device($name) [list [expr {$x + $half}] $pitch $nf $w $l $type]
+    return [expr {$x + 2 * $half + 0.5}]
+}
+
+# middle of the gap on a device's left
+proc left_of {name} {
+    lassign $::device($name) center pitch nf
+    return [expr {$center - $nf * $pitch / 2 - 0.57 - 0.25}]
+}
+
+proc stripe {name i} {
+    lassign $::device($name) center pitch nf
+    return [expr {$center + ($i - $nf / 2.0) * $pitch}]
+}
+
+proc finger {name j} {
+    lassign $::device($name) center pitch nf
+    return [expr {$center + ($j + 0.5 - $nf / 2.0) * $pitch}]
+}
+
+proc gate_bottom {name} {
+    lassign $::device($name) center pitch nf w l type
+    return [expr {$type eq "nfet" ? $w + 0.635 : $w + 0.68}]
+}
+
+# wires and vias
+proc hwire {layer y x1 x2 {width 0.26}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
+        [expr {max($x1, $x2)}] [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.26}} {
+    rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2)}] \
+        [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal 1 track up to metal 3 (or metal 4)
+proc stack {x y {top metal3}} {
+    set pad 0.22
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    via1 $x $y
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    if {$top eq "metal4"} {
+        rect metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+proc m3_to_m4 {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# source or drain stripe down to a channel track on metal 1
+proc drain {name i track} {
+    set x [stripe $name $i]
+    set y [track $track]
+    rect metal1 [expr {$x - 0.13}] 0.465 [expr {$x + 0.13}] 0.905
+    via1 $x 0.685
+    vwire metal2 $x [expr {$y - 0.16}] 0.845
+    via1 $x $y
+    reach $track $x
+}
+
+# source stripe to the ring's rail
+proc strap {name i} {
+    set x [stripe $name $i]
+    rect metal1 [expr {$x - 0.115}] -0.13 [expr {$x + 0.115}] 0.6
+}
+
+# gate contacts joined, then up to a channel track on metal 1
+proc gate {name track} {
+    lassign $::device($name) center pitch nf w l
+    set bottom [gate_bottom $name]
+    set half [expr {max($l / 2 - 0.02, 0.145)}]
+    rect metal1 [expr {[finger $name 0] - $half}] $bottom \
+        [expr {[finger $name [expr {$nf - 1}]] + $half}] [expr {$bottom + 0.23}]
+    rect metal1 [expr {$center - 0.215}] $bottom [expr {$center + 0.215}] [expr {$bottom + 0.26}]
+    via1 $center [expr {$bottom + 0.13}]
+    set y [track $track]
+    vwire metal2 $center [expr {$bottom - 0.03}] [expr {$y + 0.16}]
+    via1 $center $y
+    reach $track $center
+}
+
+# Channel tracks are metal 1 lines, drawn at the end from the span that their
+# pins and crossings reach. Channel a lies under the row, b over it.
+proc track {name} {
+    lassign [split $name :] channel index
+    if {$channel eq "a"} {
+        return [expr {-0.75 - 0.56 * $index}]
+    }
+    return [expr {$::row_top + 0.9 + 0.56 * $index}]
+}
+
+proc reach {track x} {
+    global span
+    if {[info exists span($track)]} {
+        lassign $span($track) low high
+        set span($track) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($track) [list $x $x]
+    }
+}
+
+# metal 3 crossing from a track to other tracks or up to a plate
+proc cross {x tracks {top ""}} {
+    set ys {}
+    foreach track $tracks {
+        stack $x [track $track]
+        reach $track $x
+        lappend ys [track $track]
+    }
+    if {$top ne ""} {
+        lappend ys $top
+    }
+    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.44
+}
+
+# channel a: sources and drains
+array set a {G a:0 X a:1 OUT a:2 AZB a:3 PDB a:4 REFB a:5 VRST a:6 VINT a:7 IN a:8 VDETCOM a:9}
+# channel b: gates
+array set b {G b:0 VCASN b:1 AZ b:2 AZB b:3 PD b:4 PDB b:5 REF b:6 REFB b:7 RST b:8 GATE b:9 VBP b:10}
+
+# amplifier and switch nfets, one ring on VSSA
+set x 0
+set x [mos xin nfet 4 1 4 $x]
+set x [mos xcas nfet 2 0.5 2 $x]
+set x [mos xaz nfet 0.84 0.15 1 $x]
+set x [mos xazdummy nfet 0.42 0.25 1 $x]
+set x [mos xazinvn nfet 0.42 0.5 1 $x]
+set x [mos xpdinvn nfet 0.42 0.5 1 $x]
+set x [mos xrst nfet 0.42 0.5 1 $x]
+set x [mos xrefinvn nfet 0.42 0.5 1 $x]
+set nfet_end [mos xrefn nfet 0.42 0.15 1 $x]
+set vssa_x [expr {$nfet_end - 0.25}]
+
+# injection pfet in its own well on IN, well clear of the VDDA well
+set inj_start [expr {$nfet_end + 1.0}]
+set inj_end [mos xinj pfet 2 0.35 1 $inj_start]
+
+# pfets on VDDA; the three loads sit between two dummies
+set pfet_start [expr {$inj_end + 1.5}]
+set x $pfet_start
+set x [mos xrefp pfet 0.42 0.15 1 $x]
+set x [mos xrefinvp pfet 0.42 0.5 1 $x]
+set x [mos xpdinvp pfet 0.42 0.5 1 $x]
+set x [mos xazinvp pfet 0.42 0.5 1 $x]
+set x [mos xclamp pfet 0.42 0.5 1 $x]
+set x [mos xloaddummy1 pfet 1 4 1 $x]
+set x [mos xload1 pfet 1 4 1 $x]
+set x [mos xload2 pfet 1 4 1 $x]
+set x [mos xload3 pfet 1 4 1 $x]
+set row_end [mos xloaddummy2 pfet 1 4 1 $x]
+
+set row_top 5.26
+
+# rails on the rings' bottom sides
+hwire metal1 0 0 $nfet_end
+hwire metal1 0 $inj_start [expr {$inj_end - 0.5}]
+hwire metal1 0 $pfet_start [expr {$row_end - 0.5}]
+
+# amplifier
+foreach i {0 2 4} { strap xin $i }
+foreach i {1 3} { drain xin $i $a(X) }
+gate xin $b(G)
+drain xcas 0 $a(X)
+drain xcas 2 $a(X)
+drain xcas 1 $a(OUT)
+gate xcas $b(VCASN)
+drain xaz 0 $a(G)
+drain xaz 1 $a(OUT)
+gate xaz $b(AZ)
+drain xazdummy 0 $a(G)
+drain xazdummy 1 $a(G)
+gate xazdummy $b(AZB)
+foreach load {xload1 xload2 xload3} {
+    strap $load 0
+    drain $load 1 $a(OUT)
+    gate $load $b(VBP)
+}
+strap xclamp 1
+drain xclamp 0 $a(OUT)
+gate xclamp $b(PDB)
+
+# load dummies, every terminal on VDDA
+foreach dummy {xloaddummy1 xloaddummy2} {
+    strap $dummy 0
+    strap $dummy 1
+    set x [stripe $dummy 1]
+    set bottom [gate_bottom $dummy]
+    rect metal1 [expr {$x - 0.245}] 1.3 [expr {$x + 0.115}] [expr {$bottom + 0.23}]
+}
+
+# local inverters
+foreach {stem complement} {az AZB pd PDB ref REFB} {
+    set input [string toupper $stem]
+    strap x${stem}invn 0
+    drain x${stem}invn 1 $a($complement)
+    gate x${stem}invn $b($input)
+    strap x${stem}invp 1
+    drain x${stem}invp 0 $a($complement)
+    gate x${stem}invp $b($input)
+}
+
+# injector
+strap xinj 0
+drain xinj 0 $a(IN)
+drain xinj 1 $a(VINT)
+gate xinj $b(GATE)
+drain xrst 0 $a(VRST)
+drain xrst 1 $a(VINT)
+gate xrst $b(RST)
+drain xrefn 0 $a(IN)
+drain xrefn 1 $a(VDETCOM)
+gate xrefn $b(REF)
+drain xrefp 0 $a(IN)
+drain xrefp 1 $a(VDETCOM)
+gate xrefp $b(REFB)
+
+# Plates: C_az on the left with C_ff against it (bottom plates both on IN),
+# C_int on the right. A VSSA plate on metal 2 lies under all three.
+set plate_bottom [expr {[track b:10] + 4.0}]
+
+proc mim {name side x} {
+    box [um $x] [um $::plate_bottom] [um $x] [um $::plate_bottom]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side wmin 1.0 lmin 1.0
+    set center [expr {$x + $side / 2 + 0.93}]
+    global plate
+    set plate($name) [list $center [expr {$::plate_bottom + $side / 2 + 0.2}] $side]
+    return [expr {$x + $side + 1.86}]
+}
+
+# a top plate's metal 4 led south to a via onto metal 3
+proc top_plate {name x} {
+    global plate
+    lassign $plate($name) center middle side
+    set y [expr {$::plate_bottom - 2.0}]
+    vwire metal4 $x $y $middle 0.44
+    m3_to_m4 $x $y
+    return $y
+}
+
+# C_ff sits with its top plate over the OUT crossing, bridged to C_az on metal 3
+set out_x [left_of xrst]
+set caz_end [mim xcaz 15.66 0]
+set cff_start [expr {$out_x - 0.95}]
+set x [mim xcff 1.5 $cff_start]
+rect metal3 [expr {$caz_end - 0.1}] $plate_bottom [expr {$cff_start + 0.1}] [expr {$plate_bottom + 1.9}]
+set cint_start [expr {$x + 3.0}]
+set plates_end [mim xcint 9.85 $cint_start]
+
+# VSSA plate, tied to the bottom plate of C_int through a strip south of it
+set strip_low [expr {$plate_bottom - 1.2}]
+rect metal2 -0.5 [expr {$strip_low - 0.2}] [expr {$plates_end + 0.5}] [expr {$plate_bottom + 16.5}]
+rect metal3 [expr {$vssa_x - 0.22}] $strip_low [expr {$plates_end - 1.0}] $plate_bottom
+for {set x [expr {max($cint_start, $vssa_x) + 0.5}]} {$x < $plates_end - 1.5} {set x [expr {$x + 1.0}]} {
+    set y [expr {$strip_low + 0.5}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+stack $vssa_x 0
+vwire metal3 $vssa_x 0 $strip_low 0.44
+
+# crossings, each in a gap between rings where no stub runs
+set g_x [left_of xcas]
+cross $g_x [list $a(G) $b(G)] [top_plate xcaz $g_x]
+
+set azb_x [left_of xazinvn]
+cross $azb_x [list $a(AZB) $b(AZB)]
+set pdb_x [left_of xpdinvn]
+cross $pdb_x [list $a(PDB) $b(PDB)]
+set refb_x [left_of xrefn]
+cross $refb_x [list $a(REFB) $b(REFB)]
+
+# IN drops straight from the bottom plate of C_az
+set in_x [left_of xazdummy]
+cross $in_x [list $a(IN)] [expr {$plate_bottom + 0.5}]
+
+cross $out_x [list $a(OUT)] [top_plate xcff $out_x]
+
+set vint_x [expr {($inj_end - 0.5 + $pfet_start) / 2}]
+cross $vint_x [list $a(VINT)] [top_plate xcint $vint_x]
+
+# tracks
+foreach name [array names span] {
+    lassign $span($name) low high
+    hwire metal1 [track $name] [expr {$low - 0.3}] [expr {$high + 0.3}]
+}
+
+# port labels, in the schematic's order
+set ports {
+    VDDA  {0 pfet}
+    VSSA  {0 nfet}
+    IN    a:8
+    G     a:0
+    VDETCOM a:9
+    VRST  a:6
+    VINT  a:7
+    OUT   a:2
+    GATE  b:9
+    AZ    b:2
+    REF   b:6
+    RST   b:8
+    PD    b:4
+    VBP   b:10
+    VCASN b:1
+}
+set index 1
+foreach {name where} $ports {
+    if {$name eq "VDDA"} {
+        box [um [expr {$pfet_start + 0.5}]] [um -0.13] [um [expr {$pfet_start + 1.0}]] [um 0.13]
+    } elseif {$name eq "VSSA"} {
+        box [um 0.5] [um -0.13] [um 1.0] [um 0.13]
+    } else {
+        lassign $span($where) low
+        set y [track $where]
+        box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
+    }
+    label $name c metal1
+    port make $index
+    incr index
+}
+
+file mkdir build/layout
+gds write build/layout/jalir_input_stage.gds
+quit -noprompt
