@@ -5,9 +5,9 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep plots
+.PHONY: all clean test frame settle-sweep plots layout layout-gds layout-plot
 
-all: $(RTL_DIR)/jalir_sequencer.vvp
+all: $(RTL_DIR)/jalir_sequencer.vvp layout
 
 $(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
 	$(IVERILOG) -g2012 -s $(COSIM_TOP) -o $@ $(SEQUENCER)
@@ -28,6 +28,21 @@ settle-sweep: all
 plots: frame
 	python3 tools/plot_frame.py
 
+# the drawn input stage, its extraction and its couplings against the layout budgets
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout-gds:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/jalir_input_stage.tcl
+
+layout: layout-gds
+	signoff extract signoff/jalir_input_stage.toml
+	python3 tools/couplings.py build/extracted/jalir_input_stage.spice
+
+# the README's picture of the drawn input stage
+layout-plot: layout-gds
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/jalir_input_stage.gds doc/jalir_input_stage.png
+
 # measurement tests
 test:
 	python3 -m pytest -q tests
@@ -36,4 +51,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle
+	rm -rf $(RTL_DIR) build/settle build/layout build/extracted

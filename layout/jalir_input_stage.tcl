@@ -160,7 +160,10 @@ array set b {G b:0 VCASN b:1 AZ b:2 AZB b:3 PD b:4 PDB b:5 REF b:6 REFB b:7 RST 
 set x 0
 set x [mos xin nfet 4 1 4 $x]
 set x [mos xcas nfet 2 0.5 2 $x]
-set x [mos xaz nfet 0.84 0.15 1 $x]
+# The AZ switch is drawn as two halves, each with G on one side, as the dummy
+# has G on both of its sides. AZ and its complement then couple alike to G.
+set x [mos xaz1 nfet 0.42 0.15 1 $x]
+set x [mos xaz2 nfet 0.42 0.15 1 $x]
 set x [mos xazdummy nfet 0.42 0.25 1 $x]
 set x [mos xazinvn nfet 0.42 0.5 1 $x]
 set x [mos xpdinvn nfet 0.42 0.5 1 $x]
@@ -202,9 +205,11 @@ drain xcas 0 $a(X)
 drain xcas 2 $a(X)
 drain xcas 1 $a(OUT)
 gate xcas $b(VCASN)
-drain xaz 0 $a(G)
-drain xaz 1 $a(OUT)
-gate xaz $b(AZ)
+foreach half {xaz1 xaz2} {
+    drain $half 0 $a(G)
+    drain $half 1 $a(OUT)
+    gate $half $b(AZ)
+}
 drain xazdummy 0 $a(G)
 drain xazdummy 1 $a(G)
 gate xazdummy $b(AZB)

@@ -1,0 +1,13 @@
+* Hand-written extraction of the input stage with known couplings
+.subckt jalir_input_stage VDDA VSSA IN G VDETCOM VRST VINT OUT GATE AZ REF RST PD VBP VCASN
+X0 OUT AZ G VSSA sky130_fd_pr__nfet_01v8 ad=0.24 pd=2.26 as=0.24 ps=2.26 w=0.84 l=0.15
+X1 G xamp_azb G VSSA sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=0.25
+X2 G IN sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66
+Cw0 RST IN 4e-18
+Cw1 IN RST 8e-18
+Cw2 G RST 3a
+Cw3 AZ G 5.0e-17
+Cw4 G xamp_azb 0.07f
+Cw5 G VSSA 7f
+Cw6 AZ RST 90e-18
+.ends jalir_input_stage

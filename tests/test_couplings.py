@@ -1,0 +1,88 @@
+import os
+
+import pytest
+
+import couplings
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "couplings_small.spice")
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        values[name.strip()] = float(value.split()[0])
+    return values
+
+
+def run(path, capsys):
+    code = couplings.main(["couplings.py", str(path)])
+    out = capsys.readouterr().out
+    return code, out
+
+
+def variant(tmp_path, old, new):
+    text = open(CASE).read()
+    assert old in text
+    path = tmp_path / "variant.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_known_couplings(capsys):
+    code, out = run(CASE, capsys)
+    values = figures(out)
+    assert code == 0
+    # both orders of RST and IN add up; the AZ to RST coupling goes to neither row
+    assert values["rst_in_af"] == pytest.approx(12.0)
+    assert values["rst_g_af"] == pytest.approx(3.0)
+    assert values["az_g_af"] == pytest.approx(50.0)
+    assert values["azb_g_af"] == pytest.approx(70.0)
+    assert values["az_imbalance_af"] == pytest.approx(-20.0)
+
+
+def test_imbalance_sign_follows_the_larger_side(tmp_path, capsys):
+    path = variant(tmp_path, "Cw3 AZ G 5.0e-17", "Cw3 AZ G 9.0e-17")
+    code, out = run(path, capsys)
+    assert code == 0
+    assert figures(out)["az_imbalance_af"] == pytest.approx(20.0)
+
+
+def test_absent_pair_is_zero(tmp_path, capsys):
+    path = variant(tmp_path, "Cw2 G RST 3a\n", "")
+    code, out = run(path, capsys)
+    assert code == 0
+    assert figures(out)["rst_g_af"] == 0.0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Cw1 IN RST 8e-18", "Cw1 IN RST 17e-18"),
+    ("Cw2 G RST 3a", "Cw2 G RST 11a"),
+])
+def test_over_budget_fails(tmp_path, capsys, old, new):
+    code, out = run(variant(tmp_path, old, new), capsys)
+    assert code == 1
+    assert "OVER" in out
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code, _ = run(tmp_path / "absent.spice", capsys)
+    assert code == 1
+
+
+def test_missing_net_fails(tmp_path, capsys):
+    text = "".join(line for line in open(CASE, encoding="utf-8").readlines(True) if "xamp_azb" not in line)
+    path = tmp_path / "no_complement.spice"
+    path.write_text(text)
+    code, _ = run(path, capsys)
+    assert code == 1
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Cw5 G VSSA 7f", "Cw5 G VSSA 7.x"),
+    ("Cw5 G VSSA 7f", "Cw5 G VSSA"),
+    ("Cw5 G VSSA 7f", "Cw5 G VSSA 7meg"),
+])
+def test_garbled_capacitor_fails(tmp_path, capsys, old, new):
+    code, _ = run(variant(tmp_path, old, new), capsys)
+    assert code == 1
