@@ -67,7 +67,7 @@ proc via1 {x y} {
 
 # metal 1 track up to metal 3 (or metal 4)
 proc stack {x y {top metal3}} {
-    set pad 0.22
+    set pad 0.25
     foreach layer {metal2 metal3} {
         rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     }
@@ -152,9 +152,17 @@ proc cross {x tracks {top ""}} {
 }
 
 # channel a: sources and drains
-array set a {G a:0 X a:1 OUT a:2 AZB a:3 PDB a:4 REFB a:5 VRST a:6 VINT a:7 IN a:8 VDETCOM a:9}
+# IN and G share the track next to the row, on spans that do not meet, so that
+# no phase line's stub crosses IN. The AZ, PD and REF complements lie furthest off.
+array set a {
+    G a:0:G IN a:0:IN X a:1:X OUT a:2:OUT VDETCOM a:3:VDETCOM VINT a:4:VINT
+    VRST a:5:VRST AZB a:6:AZB PDB a:7:PDB REFB a:8:REFB
+}
 # channel b: gates
-array set b {G b:0 VCASN b:1 AZ b:2 AZB b:3 PD b:4 PDB b:5 REF b:6 REFB b:7 RST b:8 GATE b:9 VBP b:10}
+array set b {
+    G b:0:G VCASN b:1:VCASN AZ b:2:AZ AZB b:3:AZB PD b:4:PD PDB b:5:PDB REF b:6:REF
+    REFB b:7:REFB RST b:8:RST GATE b:9:GATE VBP b:10:VBP
+}
 
 # amplifier and switch nfets, one ring on VSSA
 set x 0
@@ -259,7 +267,7 @@ gate xrefp $b(REFB)
 
 # Plates: C_az on the left with C_ff against it (bottom plates both on IN),
 # C_int on the right. A VSSA plate on metal 2 lies under all three.
-set plate_bottom [expr {[track b:10] + 4.0}]
+set plate_bottom [expr {[track $b(VBP)] + 4.0}]
 
 proc mim {name side x} {
     box [um $x] [um $::plate_bottom] [um $x] [um $::plate_bottom]
@@ -308,12 +316,20 @@ set azb_x [left_of xazinvn]
 cross $azb_x [list $a(AZB) $b(AZB)]
 set pdb_x [left_of xpdinvn]
 cross $pdb_x [list $a(PDB) $b(PDB)]
-set refb_x [left_of xrefn]
+set refb_x [left_of xrefinvn]
 cross $refb_x [list $a(REFB) $b(REFB)]
 
-# IN drops straight from the bottom plate of C_az
-set in_x [left_of xazdummy]
-cross $in_x [list $a(IN)] [expr {$plate_bottom + 0.5}]
+# IN leaves the bottom plates at the metal 4 strip of C_ff and comes down on
+# metal 4 beside the injection pfet, away from the phase lines' crossings.
+lassign $plate(xcff) center middle
+set strip_x [expr {$center + 1.42}]
+set in_x [expr {$inj_start - 0.25}]
+set jog_y [expr {$plate_bottom - 2.8}]
+vwire metal4 $strip_x $jog_y $middle 0.44
+hwire metal4 $jog_y [expr {$strip_x - 0.22}] [expr {$in_x + 0.22}] 0.44
+vwire metal4 $in_x [track $a(IN)] $jog_y 0.44
+stack $in_x [track $a(IN)] metal4
+reach $a(IN) $in_x
 
 cross $out_x [list $a(OUT)] [top_plate xcff $out_x]
 
@@ -328,29 +344,16 @@ foreach name [array names span] {
 
 # port labels, in the schematic's order
 set ports {
-    VDDA  {0 pfet}
-    VSSA  {0 nfet}
-    IN    a:8
-    G     a:0
-    VDETCOM a:9
-    VRST  a:6
-    VINT  a:7
-    OUT   a:2
-    GATE  b:9
-    AZ    b:2
-    REF   b:6
-    RST   b:8
-    PD    b:4
-    VBP   b:10
-    VCASN b:1
+    VDDA VSSA IN G VDETCOM VRST VINT OUT GATE AZ REF RST PD VBP VCASN
 }
 set index 1
-foreach {name where} $ports {
+foreach name $ports {
     if {$name eq "VDDA"} {
         box [um [expr {$pfet_start + 0.5}]] [um -0.13] [um [expr {$pfet_start + 1.0}]] [um 0.13]
     } elseif {$name eq "VSSA"} {
         box [um 0.5] [um -0.13] [um 1.0] [um 0.13]
     } else {
+        set where [expr {[info exists a($name)] ? $a($name) : $b($name)}]
         lassign $span($where) low
         set y [track $where]
         box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
