@@ -117,3 +117,51 @@ source with an AC value, and ``wrdata`` after a noise run needs
 ``setplot previous``, because the integrated-noise plot is current afterwards.
 At the default GMIN the noise bench's injected current was 12.6% short at
 ff_hot and the bench correctly printed no figure.
+
+Layout
+------
+
+The input stage is drawn by layout/jalir_input_stage.tcl from the kit's Magic
+generators in one row (amplifier and switch nfets, the injection pfet in its
+own well, then the VDDA pfets with the three loads between two dummies), with
+a metal 1 channel of source and drain tracks under the row, a channel of gate
+tracks over it, and the three MIM capacitors on a VSSA metal 2 plate north of
+the gate channel. Figures below come from `make layout` and from
+`signoff run signoff/jalir_input_stage.toml --only drc,lvs`.
+
+**Abutted guard rings broke licon.2.** Devices first shared their rings at
+the fixed box, but rings of unequal height put tap contacts of the two rings
+0.1 um apart (14 errors in both decks). Each ring now keeps a 0.5 um gap to
+its neighbour, and the crossings between the channels run in those gaps.
+
+**Small DRC slips in the first cut.** The VSSA stack sat on the very end of
+its rail (via.5a), one via2 of the C_int strip fell outside the strip and
+left a metal 3 island (m3.1, m3.6 and capm.2b_a), and the stack that takes IN
+up to metal 4 had a metal 3 pad of 0.19 um2 (m3.6). The rail was lengthened,
+the vias start inside the strip and stack pads are 0.5 um wide.
+
+**A two-finger AZ switch shorted G, OUT and AZ.** At L = 0.15 um the generator
+alternates the gate contacts of neighbouring fingers top and bottom, which the
+script's wiring does not expect, and LVS saw the ports shorted. The switch is
+drawn as two single-finger halves instead, which LVS merges into the
+schematic's W = 0.84 um.
+
+**The wire estimates made LVS fail.** LVS refuses the schematic's ideal
+capacitors (cwireg, cwireout, cwirein, cwirevint), so they are removed and the
+channel benches take the extracted netlist instead.
+
+**AZ and its complement at G.** With a single AZ switch, AZ coupled 49 aF to G
+and its complement 131 aF, because the dummy has G on both sides of its gate
+contact and the switch on one. Drawn in two halves, each with G on one side,
+the switch brings AZ to 84 aF against 134 aF. The remaining 50 aF lifts G by
+about 0.2 mV when AZ opens, which is the direction in which the dummy is
+already sized.
+
+**The REF complement coupled to IN.** In the first cut IN came down from C_az
+on metal 3 next to the AZ complement's crossing, and the REF complement's
+crossing ran beside the IN stub of the REF nfet. IN took 479 aF from the REF
+complement against 61 aF from REF, and 635 aF from the AZ complement. IN now
+leaves the bottom plates at C_ff's metal 4 strip, comes down on metal 4 beside
+the injection pfet, and shares the track next to the row with G, so no phase
+line's stub crosses it. The figures fell to 176 aF (REF complement), 130 aF
+(REF) and 6 aF (AZ complement). RST couples 6.3 aF to IN and none to G.
