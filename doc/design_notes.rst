@@ -165,3 +165,24 @@ leaves the bottom plates at C_ff's metal 4 strip, comes down on metal 4 beside
 the injection pfet, and shares the track next to the row with G, so no phase
 line's stub crosses it. The figures fell to 176 aF (REF complement), 130 aF
 (REF) and 6 aF (AZ complement). RST couples 6.3 aF to IN and none to G.
+
+**G to OUT coupling costs loop gain.** With the extracted input stage the
+inject bench at tt (`signoff sim signoff/jalir.toml inject --corner tt`, commit
+5e4d2a5) reads 95.0% at 20 pA and 80.9% at 5 pA, against 97.2% and 88.4% on
+the schematic. The extraction puts 1.05 fF directly from G to OUT, mostly
+where the AZ switch's G and OUT stripes and their stubs run side by side
+0.18 um apart, and the amplifier's gain of about 1300 turns it into a Miller
+load on G that lowers k, which is what the cascode is there to avoid. With
+that one capacitor removed from the extracted netlist the bench reads 96.9% and
+85.8%. Moving IN's wiring and taking 33 fF of IN to VSSA off changed the
+figures by under 0.1 point. A single-finger AZ switch measures 0.67 fF from G
+to OUT. Not mended yet: the plan is to tie the switch's G side to the dummy
+on metal 1 across the rings, so that only OUT leaves the switch on a stub, and
+to cross G to the plate beside the dummy, so that no OUT stub crosses G's
+track.
+
+**The MIM extraction adds to C_int.** Magic puts 9.2 fF between the plates of
+a bare 9.85 um cap_mim_m3_1 from the generator, on top of the device, whose
+model already holds a perimeter term of 7.5 fF. In the input stage VINT sees
+13.1 fF to VSSA, and the frame swing at tt reads 0.307 V against 0.325 V on
+the schematic. This extra fringe is probably counted twice.
