@@ -175,7 +175,7 @@ where the AZ switch's G and OUT stripes and their stubs run side by side
 load on G that lowers k, which is what the cascode is there to avoid. With
 that one capacitor removed from the extracted netlist the bench reads 96.9% and
 85.8%. Moving IN's wiring and taking 33 fF of IN to VSSA off changed the
-figures by under 0.1 point. A single-finger AZ switch measures 0.67 fF from G
+figures by under 0.2 point. A single-finger AZ switch measures 0.67 fF from G
 to OUT. Not mended yet: the plan is to tie the switch's G side to the dummy
 on metal 1 across the rings, so that only OUT leaves the switch on a stub, and
 to cross G to the plate beside the dummy, so that no OUT stub crosses G's
