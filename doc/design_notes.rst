@@ -117,3 +117,72 @@ source with an AC value, and ``wrdata`` after a noise run needs
 ``setplot previous``, because the integrated-noise plot is current afterwards.
 At the default GMIN the noise bench's injected current was 12.6% short at
 ff_hot and the bench correctly printed no figure.
+
+Layout
+------
+
+The input stage is drawn by layout/jalir_input_stage.tcl from the kit's Magic
+generators in one row (amplifier and switch nfets, the injection pfet in its
+own well, then the VDDA pfets with the three loads between two dummies), with
+a metal 1 channel of source and drain tracks under the row, a channel of gate
+tracks over it, and the three MIM capacitors on a VSSA metal 2 plate north of
+the gate channel. Figures below come from `make layout` and from
+`signoff run signoff/jalir_input_stage.toml --only drc,lvs`.
+
+**Abutted guard rings broke licon.2.** Devices first shared their rings at
+the fixed box, but rings of unequal height put tap contacts of the two rings
+0.1 um apart (14 errors in both decks). Each ring now keeps a 0.5 um gap to
+its neighbour, and the crossings between the channels run in those gaps.
+
+**Small DRC slips in the first cut.** The VSSA stack sat on the very end of
+its rail (via.5a), one via2 of the C_int strip fell outside the strip and
+left a metal 3 island (m3.1, m3.6 and capm.2b_a), and the stack that takes IN
+up to metal 4 had a metal 3 pad of 0.19 um2 (m3.6). The rail was lengthened,
+the vias start inside the strip and stack pads are 0.5 um wide.
+
+**A two-finger AZ switch shorted G, OUT and AZ.** At L = 0.15 um the generator
+alternates the gate contacts of neighbouring fingers top and bottom, which the
+script's wiring does not expect, and LVS saw the ports shorted. The switch is
+drawn as two single-finger halves instead, which LVS merges into the
+schematic's W = 0.84 um.
+
+**The wire estimates made LVS fail.** LVS refuses the schematic's ideal
+capacitors (cwireg, cwireout, cwirein, cwirevint), so they are removed and the
+channel benches take the extracted netlist instead.
+
+**AZ and its complement at G.** With a single AZ switch, AZ coupled 49 aF to G
+and its complement 131 aF, because the dummy has G on both sides of its gate
+contact and the switch on one. Drawn in two halves, each with G on one side,
+the switch brings AZ to 84 aF against 134 aF. The remaining 50 aF lifts G by
+about 0.2 mV when AZ opens, which is the direction in which the dummy is
+already sized.
+
+**The REF complement coupled to IN.** In the first cut IN came down from C_az
+on metal 3 next to the AZ complement's crossing, and the REF complement's
+crossing ran beside the IN stub of the REF nfet. IN took 479 aF from the REF
+complement against 61 aF from REF, and 635 aF from the AZ complement. IN now
+leaves the bottom plates at C_ff's metal 4 strip, comes down on metal 4 beside
+the injection pfet, and shares the track next to the row with G, so no phase
+line's stub crosses it. The figures fell to 176 aF (REF complement), 130 aF
+(REF) and 6 aF (AZ complement). RST couples 6.3 aF to IN and none to G.
+
+**G to OUT coupling costs loop gain.** With the extracted input stage the
+inject bench at tt (`signoff sim signoff/jalir.toml inject --corner tt`, commit
+5e4d2a5) reads 95.0% at 20 pA and 80.9% at 5 pA, against 97.2% and 88.4% on
+the schematic. The extraction puts 1.05 fF directly from G to OUT, mostly
+where the AZ switch's G and OUT stripes and their stubs run side by side
+0.18 um apart, and the amplifier's gain of about 1300 turns it into a Miller
+load on G that lowers k, which is what the cascode is there to avoid. With
+that one capacitor removed from the extracted netlist the bench reads 96.9% and
+85.8%. Moving IN's wiring and taking 33 fF of IN to VSSA off changed the
+figures by under 0.2 point. A single-finger AZ switch measures 0.67 fF from G
+to OUT. Not mended yet: the plan is to tie the switch's G side to the dummy
+on metal 1 across the rings, so that only OUT leaves the switch on a stub, and
+to cross G to the plate beside the dummy, so that no OUT stub crosses G's
+track.
+
+**The MIM extraction adds to C_int.** Magic puts 9.2 fF between the plates of
+a bare 9.85 um cap_mim_m3_1 from the generator, on top of the device, whose
+model already holds a perimeter term of 7.5 fF. In the input stage VINT sees
+13.1 fF to VSSA, and the frame swing at tt reads 0.307 V against 0.325 V on
+the schematic. This extra fringe is probably counted twice.
