@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep plots
+.PHONY: all clean test frame settle-sweep plots crossings
 
 all: $(RTL_DIR)/jalir_sequencer.vvp
 
@@ -23,6 +23,10 @@ frame: all
 # efficiency against settle length, recorded in doc/records
 settle-sweep: all
 	python3 tools/settle_sweep.py
+
+# each block's shortest bench at the corner crossings, recorded in doc/records
+crossings: all
+	python3 tools/crossings.py
 
 # the README's frame plot, from the frame run
 plots: frame

@@ -130,3 +130,58 @@ def test_no_folder_fails():
     result = subprocess.run([sys.executable, TOOL], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "phase_margin_deg" not in result.stdout
+
+
+# auto-zero loop (azloop bench)
+
+def run_autozero(folder, *arguments):
+    result = subprocess.run([sys.executable, TOOL, *arguments], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+@pytest.fixture
+def autozero_case(tmp_path):
+    folder = tmp_path / "autozero"
+    shutil.copytree(os.path.join(CASES, "phase_margin_autozero"), folder)
+    return folder
+
+
+def test_autozero_least_margin(autozero_case):
+    code, stdout = run_autozero(autozero_case, "azloop")
+    assert code == 0
+    assert figure(stdout) == pytest.approx(MARGIN_20P, abs=0.2)
+    assert "margin at 20pA: 65.5" in stdout
+
+
+def test_autozero_files_are_not_the_injection_loop(autozero_case, case):
+    # each bench reads its own prefix, so either tool call on the other's files fails
+    assert run_autozero(autozero_case)[0] != 0
+    assert run_autozero(case, "azloop")[0] != 0
+
+
+@pytest.mark.parametrize("in_error, out", [(6e-3, 0.57), (-6e-3, 0.57), (1e-4, 0.15), (1e-4, 1.55)])
+def test_autozero_wrong_operating_point_fails(tmp_path, in_error, out):
+    folder = tmp_path / "autozero"
+    phase_margin_cases.write_autozero_case(str(folder), "20p", 1e5, 2e5, in_error, out)
+    phase_margin_cases.write_autozero_case(str(folder), "1600p", 1e5, 1e5)
+    code, stdout = run_autozero(folder, "azloop")
+    assert code != 0
+    assert "phase_margin_deg" not in stdout
+
+
+@pytest.mark.parametrize("name, text", [
+    ("azloop_op_1600p", "in_error = 1e-4\nout = 0.57\n"),
+    ("azloop_op_20p", "in_error = 1e-4\nout = low\nsupply = 1.8\n"),
+])
+def test_autozero_garbled_operating_point_fails(autozero_case, name, text):
+    (autozero_case / name).write_text(text)
+    code, stdout = run_autozero(autozero_case, "azloop")
+    assert code != 0
+    assert "phase_margin_deg" not in stdout
+
+
+def test_unknown_loop_fails(autozero_case):
+    code, stdout = run_autozero(autozero_case, "noloop")
+    assert code != 0
+    assert "phase_margin_deg" not in stdout

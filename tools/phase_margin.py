@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of the injection loop from Tian's two AC runs (loop bench)."""
+"""Phase margin from Tian's two AC runs: the injection loop (loop bench) or the auto-zero loop (azloop bench)."""
 
 import os
 import sys
@@ -11,6 +11,10 @@ import waveform
 CURRENTS = ("20p", "1600p")
 IN_OFFSET_LIMIT = 5e-3
 CURRENT_TOLERANCE = 0.05
+
+# amplifier output range in auto-zero, as the bias bench holds GATE
+OUT_LOW = 0.2
+OUT_HEADROOM = 0.3
 
 
 class MeasurementError(Exception):
@@ -65,8 +69,8 @@ def phase_margin(frequency, gain):
     return 180.0 + crossing_phase
 
 
-def read_operating_point(path):
-    """Lines `name = value` for in_error (V), injected (A) and photocurrent (A)."""
+def read_operating_point(path, names=("in_error", "injected", "photocurrent")):
+    """Lines `name = value`, returned in the order of names."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
     values = {}
@@ -82,7 +86,7 @@ def read_operating_point(path):
             if not equals:
                 raise MeasurementError(f"{path}: unreadable line {line.strip()!r}")
     try:
-        point = [values[name] for name in ("in_error", "injected", "photocurrent")]
+        point = [values[name] for name in names]
     except KeyError as error:
         raise MeasurementError(f"{path}: no {error}")
     if not np.all(np.isfinite(point)):
@@ -91,6 +95,7 @@ def read_operating_point(path):
 
 
 def check_operating_point(path):
+    """Injection loop: IN at VDETCOM and the photocurrent through the injection device."""
     in_error, injected, photocurrent = read_operating_point(path)
     if abs(in_error) > IN_OFFSET_LIMIT:
         raise MeasurementError(f"{path}: IN is {in_error * 1e3:.2f} mV from VDETCOM")
@@ -98,25 +103,45 @@ def check_operating_point(path):
         raise MeasurementError(f"{path}: injected {injected:.4g} A against {photocurrent:.4g} A")
 
 
-def least_margin(folder):
+def check_autozero_point(path):
+    """Auto-zero loop: IN held at VDETCOM by REF, OUT inside the amplifier's range."""
+    in_error, out, supply = read_operating_point(path, ("in_error", "out", "supply"))
+    if abs(in_error) > IN_OFFSET_LIMIT:
+        raise MeasurementError(f"{path}: IN is {in_error * 1e3:.2f} mV from VDETCOM")
+    if not OUT_LOW < out < supply - OUT_HEADROOM:
+        raise MeasurementError(f"{path}: OUT at {out:.3f} V is outside {OUT_LOW} V to VDDA less {OUT_HEADROOM} V")
+
+
+# file prefix and operating-point check of each bench
+LOOPS = {
+    "loop": ("loop", check_operating_point),
+    "azloop": ("azloop", check_autozero_point),
+}
+
+
+def least_margin(folder, loop="loop"):
+    prefix, check = LOOPS[loop]
     margins = []
     for current in CURRENTS:
-        check_operating_point(os.path.join(folder, f"loop_op_{current}"))
-        voltage_run = read_table(os.path.join(folder, f"loop_v_{current}"), 5)
-        current_run = read_table(os.path.join(folder, f"loop_i_{current}"), 3)
+        check(os.path.join(folder, f"{prefix}_op_{current}"))
+        voltage_run = read_table(os.path.join(folder, f"{prefix}_v_{current}"), 5)
+        current_run = read_table(os.path.join(folder, f"{prefix}_i_{current}"), 3)
         margin = phase_margin(*loop_gain(voltage_run, current_run))
         print(f"# margin at {current}A: {margin:.2f} deg")
         margins.append(margin)
     return min(margins)
 
 
-def main():
+def main(arguments):
+    if len(arguments) > 1 or arguments and arguments[0] not in LOOPS:
+        print(f"phase_margin: usage: phase_margin.py [{' | '.join(LOOPS)}]", file=sys.stderr)
+        return 1
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("phase_margin: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        margin = least_margin(folder)
+        margin = least_margin(folder, *arguments)
     except MeasurementError as error:
         print(f"phase_margin: {error}", file=sys.stderr)
         return 1
@@ -125,4 +150,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -36,29 +36,46 @@ def tian_runs(frequency, loop):
     return v_out, v_gate, i_probe
 
 
-def write_case(folder, current, unity_hz, second_pole_hz, in_error=1e-4, injected_ratio=1.0):
+def write_runs(folder, prefix, current, unity_hz, second_pole_hz, driver="out", load="gate"):
     os.makedirs(folder, exist_ok=True)
     frequency = np.logspace(2, 9, 141)
     v_out, v_gate, i_probe = tian_runs(frequency, two_pole_loop(frequency, unity_hz, second_pole_hz))
-    photocurrent = {"20p": 20e-12, "1600p": 1.6e-9}[current]
-    with open(os.path.join(folder, f"loop_v_{current}"), "w") as handle:
-        handle.write(" frequency v(out) v(out) v(gate) v(gate)\n")
+    with open(os.path.join(folder, f"{prefix}_v_{current}"), "w") as handle:
+        handle.write(f" frequency v({driver}) v({driver}) v({load}) v({load})\n")
         for row in zip(frequency, v_out.real, v_out.imag, v_gate.real, v_gate.imag):
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
-    with open(os.path.join(folder, f"loop_i_{current}"), "w") as handle:
+    with open(os.path.join(folder, f"{prefix}_i_{current}"), "w") as handle:
         handle.write(" frequency i(vprobe) i(vprobe)\n")
         for row in zip(frequency, i_probe.real, i_probe.imag):
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def write_case(folder, current, unity_hz, second_pole_hz, in_error=1e-4, injected_ratio=1.0):
+    write_runs(folder, "loop", current, unity_hz, second_pole_hz)
+    photocurrent = {"20p": 20e-12, "1600p": 1.6e-9}[current]
     with open(os.path.join(folder, f"loop_op_{current}"), "w") as handle:
         handle.write(f"in_error = {in_error:e}\n")
         handle.write(f"injected = {photocurrent * injected_ratio:e}\n")
         handle.write(f"photocurrent = {photocurrent:e}\n")
 
 
+def write_autozero_case(folder, current, unity_hz, second_pole_hz, in_error=1e-4, out=0.57, supply=1.8):
+    """The auto-zero loop bench's files: the probe sits between the replica switch and G."""
+    write_runs(folder, "azloop", current, unity_hz, second_pole_hz, driver="replica", load="g")
+    with open(os.path.join(folder, f"azloop_op_{current}"), "w") as handle:
+        handle.write(f"in_error = {in_error:e}\n")
+        handle.write(f"out = {out:e}\n")
+        handle.write(f"supply = {supply:e}\n")
+
+
 def main():
     # 51.83 deg at 20 pA, 65.53 deg at 1.6 nA
     write_case(os.path.join(HERE, "phase_margin_two_pole"), "20p", 1e5, 1e5)
     write_case(os.path.join(HERE, "phase_margin_two_pole"), "1600p", 1e5, 2e5)
+
+    # the other order: 65.53 deg at 20 pA, 51.83 deg at 1.6 nA
+    write_autozero_case(os.path.join(HERE, "phase_margin_autozero"), "20p", 1e5, 2e5)
+    write_autozero_case(os.path.join(HERE, "phase_margin_autozero"), "1600p", 1e5, 1e5)
 
 
 if __name__ == "__main__":
