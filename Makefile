@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep plots crossings
+.PHONY: all clean test frame settle-sweep plots crossings saturation
 
 all: $(RTL_DIR)/jalir_sequencer.vvp
 
@@ -27,6 +27,10 @@ settle-sweep: all
 # each block's shortest bench at the corner crossings, recorded in doc/records
 crossings: all
 	python3 tools/crossings.py
+
+# devices near the edge of saturation at every corner and crossing, recorded in doc/records
+saturation:
+	python3 tools/saturation_record.py
 
 # the README's frame plot, from the frame run
 plots: frame
