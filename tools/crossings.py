@@ -8,6 +8,7 @@ goes to doc/records/crossings.csv, with failed runs recorded as failed.
 """
 
 import csv
+import math
 import os
 import re
 import subprocess
@@ -58,6 +59,10 @@ LEVELS = {
 }
 
 FIGURES = re.compile(r"^(\w+) (\S+): (.*=.*)$", re.MULTILINE)
+MORE = re.compile(r"^(.*) and (\d+) more$")
+# a measure's line goes on with its window, e.g. 'supply =  -2.4e-06 from=  3e-05 to=  9e-05'
+LOGGED = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$",
+                    re.MULTILINE)
 ROW = re.compile(r"^row (\w+), (met|missed|measured) on the (\w+)", re.MULTILINE)
 
 
@@ -110,11 +115,38 @@ def commit():
     return head.stdout.strip() + ("-modified" if changed.stdout.strip() else "")
 
 
-def parse_figures(bench, corner, stdout):
-    """Figures that signoff printed for this bench and corner, and the verdict of each row."""
+def logged_figures(folder):
+    """Lines `name = number` of a run's deck and post script, as signoff reads them."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            with open(path) as handle:
+                for name, value in LOGGED.findall(handle.read()):
+                    figures[name] = float(value)
+    return figures
+
+
+def parse_figures(bench, corner, stdout, folder=None):
+    """Figures that signoff printed for this bench and corner, and the verdict of each row.
+
+    signoff shortens a long list to its first figures and 'and N more'; the rest
+    are then read from the run's logs in folder.
+    """
     figures = {}
     for name, where, listing in FIGURES.findall(stdout):
         if name != bench or not where.startswith(corner):
+            continue
+        shortened = MORE.match(listing)
+        if shortened:
+            listing, more = shortened.group(1), int(shortened.group(2))
+            logged = logged_figures(folder) if folder else {}
+            shown = dict(pair.split("=", 1) for pair in listing.split(", "))
+            if len(logged) != len(shown) + more or any(
+                    key not in logged or not math.isclose(float(value), logged[key], rel_tol=1e-4, abs_tol=1e-12)
+                    for key, value in shown.items()):
+                raise RecordError(f"the run's logs do not hold the {len(shown) + more} figures that signoff read")
+            figures.update(logged)
             continue
         for pair in listing.split(", "):
             key, equals, value = pair.partition("=")
@@ -174,7 +206,8 @@ def run(job):
     result = subprocess.run(command, capture_output=True, text=True)
     base = [crossing["name"], block, bench]
     try:
-        figures, verdicts = parse_figures(bench, crossing["name"], result.stdout)
+        folder = os.path.join(out, "spec", bench, crossing["name"])
+        figures, verdicts = parse_figures(bench, crossing["name"], result.stdout, folder)
         if not figures:
             raise RecordError("no figure printed")
         for word, netlist in verdicts.values():
