@@ -32,10 +32,12 @@ xazdummy G azb G VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1
 * hold capacitor C_az, 500 fF, bottom plate on IN
 xcaz G IN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* feedforward capacitor, 5.4 fF
-* It gives the loop a zero near the injection device's gm over 5 fF, which holds the
+* feedforward capacitor, 2.6 fF, the smallest MIM
+* It gives the loop a zero near the injection device's gm over C_ff, which holds the
 * phase margin at 1.6 nA even though the unit-mirror load sets the gain near 1300.
-xcff OUT IN sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* Keep it small: the loop multiplies it onto IN, so a dark column's injection current
+* decays only as n V_T C_ff / t after REF opens, and the lit frame repays that tail.
+xcff OUT IN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * power-down clamp, turns the injection device off
 xclamp OUT pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
