@@ -202,7 +202,7 @@ def judge(bench, figure, value, crossing, rows, verdicts):
 def run(job):
     crossing, block, bench, extra, config_path, source = job
     out = os.path.join(BUILD, "runs", f"{bench}_{crossing['name']}")
-    command = ["signoff", "sim", config_path, bench, "--corner", crossing["name"], "--out", out, *extra]
+    command = ["signoff", "sim", config_path, bench, "--corner", crossing["name"], "--out", out, "-j", "1", *extra]
     result = subprocess.run(command, capture_output=True, text=True)
     base = [crossing["name"], block, bench]
     try:

@@ -24,7 +24,7 @@ MARGIN = re.compile(r"^# (\S+)A (\S+): (\S+) mV$", re.MULTILINE)
 def run(job):
     corner, config_path = job
     out = os.path.join(BUILD, "runs", corner)
-    command = ["signoff", "sim", config_path, "saturation", "--corner", corner, "--schematic", "--out", out]
+    command = ["signoff", "sim", config_path, "saturation", "--corner", corner, "--schematic", "-j", "1", "--out", out]
     result = subprocess.run(command, capture_output=True, text=True)
     try:
         figures, _ = crossings.parse_figures("saturation", corner, result.stdout)
