@@ -117,3 +117,75 @@ source with an AC value, and ``wrdata`` after a noise run needs
 ``setplot previous``, because the integrated-noise plot is current afterwards.
 At the default GMIN the noise bench's injected current was 12.6% short at
 ff_hot and the bench correctly printed no figure.
+
+Corners, crossings and low-flux efficiency
+------------------------------------------
+
+**The 5 pA efficiency lost a fixed 0.57 pA, and C_ff was the cause.** In the
+inject bench at tt (schematic, commit 53daef3) every column leaves the reset
+edge at the same VINT to within 10 uV, so the charge of RST's falling edge
+cancels in lit less dark. What differs is the dark column: its GATE was still
+climbing 6 mV over the integration window while the 5 pA column's stayed flat,
+and its VINT rose at about 1 pA in the first 40 us. Once REF opens, a dark
+column has to turn the injection device off, and the loop gain multiplies the
+feedforward capacitor onto IN. The device's current then falls only as
+n V_T C_ff / t, which is about 0.6 pA after the 300 us settle at 5.4 fF, and the
+lit frame, whose own settling is exponential, carries no such tail. Removing
+C_ff took the loss away at tt and at ff_hot alike, so leakage into IN or VINT
+and the REF switch's off leakage are not what the row was missing. Without
+C_ff the injection loop's margin at 1.6 nA falls to 47 to 48 degrees, which
+is too close to 45 for the extracted layout, so we kept the smallest MIM
+(1 x 1 um, 2.6 fF) and gave up part of the gain. A faster amplifier output
+pole would let C_ff go altogether.
+
+The attempts, from `signoff sim signoff/jalir.toml inject --corner C` on the
+schematic with only xcff in jalir_amp changed (efficiency at 5 pA and 20 pA):
+
+============================  ==============  ==============  =========================
+C_ff                          tt              ff_hot          kept
+============================  ==============  ==============  =========================
+5.4 fF (1.5 x 1.5 um)         88.4%, 97.2%    81.7%, 96.0%    the starting point
+none                          98.7%, 99.8%    100.5%, 102.4%  no, loop margin 46.8 deg
+2.6 fF (1 x 1 um)             93.7%, 98.5%    87.8%, 98.1%    yes
+============================  ==============  ==============  =========================
+
+At ss_cold the 2.6 fF capacitor moves the figures from 85.4% and 96.3% to
+91.1% and 97.7%. The injection loop's margin is 75.4, 79.8 and 71.4 degrees
+at tt, ss_cold and ff_hot. At tt the frame swing (0.325 V), active power
+(18.4 uW), bias error (0.29 mV, 20 samples), read noise (341 e at 70 C, from
+328 e) and the auto-zero loop margin (84.9 degrees) stay met. The 5 pA row
+is still missed at ff_hot, where the detector bias error is smaller, so R0
+feeds a dark column less standing current and its tail is closer to a pure
+1 / t.
+
+**The auto-zero loop is closed outside the input stage.** During auto-zero the
+amplifier is closed on itself through the AZ switch, with REF on and RST off.
+The input stage will be simulated from its extraction, where no probe can
+reach G, so the azloop bench holds the cell's own switch off and closes OUT to
+G through a replica switch (nfet w=0.84, l=0.15, gate at VDDA through 1 kOhm)
+in series with Tian's probe. The margin is 84.9, 83.4 and 90.6 degrees at tt,
+ss_cold and ff_hot (schematic), with unity loop gain near 25 MHz, and the row
+autozero_loop_stability holds it at 45 degrees or more.
+
+**Saturation margins.** The saturation bench reads Vds and Vdsat of every
+device meant to be saturated at the integration point (REF, AZ and RST off,
+VINT at 0.42 V, G from the auto-zero point, SMP on) at 20 pA and 1.6 nA. Only
+the top device of each series stack is read, because the lower ones run in
+triode by design. The kit's devices are subcircuits, so a device is read as
+``@m.xinput.xamp.xin.msky130_fd_pr__nfet_01v8[vdsat]``, and inside a
+``foreach`` the name must be spelled ``@m.{$device}[vdsat]``, because ngspice
+leaves ``@m.$device`` unsubstituted and then reads a default of 1 uV. `make
+saturation` records every corner and crossing in doc/records/saturation.csv.
+
+**Crossings.** Before the corners were taken as closed, each block's shortest
+bench ran once at four crossings that the specification's ranges allow: ss at
+0 C and 1.7 V with low resistance and capacitance, ff at 70 C and 1.7 V, sf at
+0 C and 1.7 V, and fs at 70 C and 1.9 V. `make crossings` adds them as corners
+to a copy of the configuration under build/ and records every figure in
+doc/records/crossings.csv, judged by the row that reads it or, for the
+follower levels, by the plan's levels. The bias bench runs there without
+mismatch, because signoff takes 0 or at least 2 samples. Every row and level
+held on the schematic. The tightest were SF1's headroom at ss, 0 C and low
+capacitance (HOLD at 1.43 V with VINT at 0.8 V, against 1.6 V), which kept
+the integration INL at 0.20%, and COL's floor at fs and 70 C (0.31 V against
+0.15 V). No crossing needed a row of its own.

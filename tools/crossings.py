@@ -33,6 +33,7 @@ CROSSINGS = (
 # signoff takes --samples 0 or at least 2, so the bias bench runs once here, without mismatch.
 BENCHES = (
     ("input stage", "loop", ()),
+    ("input stage", "azloop", ()),
     ("input stage", "bias", ("--samples", "0")),
     ("sample-and-hold, column buffer", "readout", ()),
     ("bias", "bias_block", ()),
