@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 SETTLES = (50, 100, 200, 298, 400)
 CORNER = "tt"
-WORKERS = 3
+WORKERS = 2
 BUILD = "build/settle"
 RECORD = "doc/records/settle_sweep.csv"
 FIGURE = re.compile(r"\b(efficiency_pct|efficiency_5pa_pct)=([-+0-9.eE]+)")
