@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The saturation bench at every corner and crossing (make saturation).
-
-The bench reads devices by name, so it runs on the schematic. The table goes to
-doc/records/saturation.csv, with failed runs recorded as failed.
-"""
+"""The saturation bench at every corner and crossing, on the schematic (make saturation)."""
 
 import csv
 import os
