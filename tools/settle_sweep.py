@@ -15,7 +15,7 @@ from provenance import revision, source_label
 
 SETTLES = (50, 100, 200, 298, 400)
 CORNER = "tt"
-WORKERS = 3
+WORKERS = 2
 BUILD = "build/settle"
 RECORD = "doc/records/settle_sweep.csv"
 CONFIGURATION = "signoff/jalir.toml"
