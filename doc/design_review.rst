@@ -1,11 +1,21 @@
 Design review of the plan
 =========================
 
-The plan was reviewed three times before any circuit was drawn, each time by
-reviewers who had only the specification and the plan. They worked concrete
-cases by hand and reported six faults. The plan was fixed before design
-started, and each fix is tied below to the run that keeps it covered. The
-severities are the review's own.
+The plan was reviewed once before any circuit was drawn, by three reviewers
+side by side, each with only the specification and the plan. They worked
+concrete cases by hand and reported six faults. After the first cut of the
+channel, the plan's new parts (the wake, hold and power-down figures, the drawn
+input stage, the model and the logic benches) were reviewed once more, with the
+circuit to read as well, and seven faults were shown. A further reading of the
+plan and the specification gave three cases about what the wake, hold and
+model figures measure, and a reading of the first landing's benches found that
+the power-down figure was taken from a column that had never woken. Nothing was
+simulated in any of these reviews. Each fix is tied below to the run that keeps
+it covered. The severities of the first two reviews are their own. The later
+cases came without one, and the severity given for them is the project's.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -63,12 +73,133 @@ severities are the review's own.
      - VDETCOM lowered to 1.0 V so that GATE sits on the trip point at tt,
        A k raised to about 200, and a level shift between OUT and GATE held
        in reserve for the corner runs.
-     - Row bias_error (tt, 20 mismatch samples). The bias bench at ss_cold
-       and ff_hot is part of the corner work and has not been run yet.
+     - Row bias_error (tt, 20 mismatch samples), and ``make bias-corners``,
+       which records the bias bench with 20 mismatch samples at ss_cold and
+       ff_hot in doc/records/bias_corners.csv.
    * - SF1 runs out of headroom at ss, 0 C, 1.7 V with low MIM capacitance at
        1.6 nA (HOLD 1.66 V against 1.60 V).
      - moderate
      - VRST lowered to 0.1 V, SF1 sized for a Vsg of 0.65 V or less at ss and
        0 C, and SF2 made a native nfet.
-     - Row integration_inl at ss_cold. The crossing with low capacitance is
-       part of the corner work and has not been run yet.
+     - Row integration_inl at ss_cold, and the linearity bench at ss, 0 C,
+       1.7 V with low capacitance in ``make crossings``
+       (doc/records/crossings.csv).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake figure can pass a column that never wakes. RST falls twice in
+       a frame, so taking its first fall after PD measures the wake phase
+       alone. With the product column among the candidates a broken short
+       frame still finds a passing 30 us entry, and a rule that takes the
+       shortest passing frame reports 15 us for errors of 0.8, 1.6, 1.3 and
+       1.2% at 15, 25, 35 and 48 us.
+     - serious
+     - The figure runs from PD fall to the RST fall that starts integration
+       (the last before SMP rises). The product column is the reference only,
+       every longer short frame must pass too, and the bench gives no figure
+       when none passes. The short frames come from one co-simulation wrapper
+       that holds several sequencers with their own wake and settle lengths,
+       because ngspice runs one Icarus simulation per process.
+     - Row wake_up (wake bench) at every corner, and the wake measurement's
+       tests, which hold these cases.
+   * - RST and AZ couple into IN and G in the layout. RST falls at the first
+       instant of integration, so a capacitance from RST to IN takes charge
+       that the lit frame must repay. At tt the 20 pA row fails above about
+       90 aF from RST to IN or 40 aF from RST to G.
+     - serious
+     - Budgets of 20 aF from RST to IN and 10 aF from RST to G, AZ and its
+       complement balanced at G, phase lines kept off the injection device's
+       well and out from under C_az and C_ff, and a VSSA plate under the
+       capacitors.
+     - The coupling table that ``make layout`` prints from the extracted
+       netlist, and rows injection_efficiency and bias_error on the extracted
+       input stage.
+   * - A schematic slip in the drawn input stage reaches no simulation, because
+       every bench simulates the extraction and the schematic only feeds LVS.
+     - serious
+     - Planted circuit faults go in blocks that stay schematic, and a slip in
+       the input stage is planted in the layout script.
+     - The faults sample_pfet_on_smp (hold row, channel configuration) and
+       injection_well_on_vdda (LVS, input stage configuration).
+   * - The model's agreement at 1 nA cannot see the low-flux laws. There
+       g'R0 is about 3e4 and the loop settles in 32 ns, so a model with no
+       settling law and no lag passes the 10 mV row.
+     - serious
+     - Project rows compare the model's efficiency at 20 and 5 pA with the
+       transistors' at the same corner, and its lag with a transistor run of
+       a dark frame after a 1.6 nA frame.
+     - Not built yet. The model and these rows stand on the pending list.
+   * - A healthy hold droop reads as a unit error, because signoff takes a
+       figure of a few microvolts against a 2 mV limit as one printed without
+       its prefix.
+     - moderate
+     - The frame bench lists hold_droop_mv in its as_printed.
+     - Row hold_droop (frame bench) at every corner.
+   * - The saturation and auto-zero margin checks need device names that
+       extraction removes, and the auto-zero loop lies wholly inside the drawn
+       cell.
+     - moderate
+     - The saturation bench runs on the schematic (``--schematic``), because
+       a capacitance-only extraction leaves the DC point unchanged. The
+       auto-zero loop is closed outside the cell, from OUT to G through a
+       replica of the AZ switch that carries the probe, with the cell's own
+       switch held off.
+     - ``make saturation`` (doc/records/saturation.csv) at every corner and
+       crossing, and row autozero_loop_stability (azloop bench) at every
+       corner.
+   * - The settle sweep's record calls extracted runs schematic, because its
+       label was fixed text.
+     - moderate
+     - The label is read from the configuration's layout keys.
+     - The header of doc/records/settle_sweep.csv, written through
+       tools/provenance.py, whose tests cover both labels.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake-up figure leaves out about 310 us of settling. It counted PD
+       fall to AZ rise and then added the product frame's auto-zero, hand-over
+       and 298-cycle settle, so a column whose VBN took 200 us to settle still
+       printed 5 us.
+     - serious
+     - wake_time_us runs from PD fall to the start of integration, and short
+       frames fit wake-up, auto-zero, hand-over and settle into 50 us.
+     - Row wake_up (wake bench) at every corner.
+   * - No row looks at COL after SMP opens, so a sample switch that stays on
+       passes. The injection stage goes on integrating during the read, and
+       at 1 nA COL would rise about 39 mV by cycle 430.
+     - serious
+     - The frame and linearity benches read COL at the end of the read phase
+       (cycle 429), and the frame bench prints how far the lit COL moves from
+       cycle 421 to 429.
+     - Row hold_droop (at most 2 mV, every corner) and the planted fault
+       sample_pfet_on_smp, which drives the sample switch's pfet from SMP.
+   * - The model agreement row passes any negative error, because the locked
+       row has a maximum only and the figure was a signed difference.
+     - serious
+     - model.eoi_error_mv is the absolute difference of COL at the end of
+       the read phase.
+     - Not built yet. The rule is in the model's entry on the pending list.
+   * - The power-down figure came from a column that had never woken, so it
+       could not see a bias line or a node that fails to park after a frame.
+     - moderate
+     - The powerdown bench runs a 1.6 nA frame and averages the VDDA current
+       over the power-down phase that follows, at 70 C.
+     - Row powerdown_current (powerdown bench) at every corner.
