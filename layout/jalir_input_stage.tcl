@@ -96,6 +96,11 @@ proc drain {name i track} {
     reach $track $x
 }
 
+# source and drain stripes of neighbours joined on metal 1 across their rings
+proc link {x1 x2} {
+    rect metal1 [expr {$x1 - 0.13}] 0.465 [expr {$x2 + 0.13}] 0.905
+}
+
 # source stripe to the ring's rail
 proc strap {name i} {
     set x [stripe $name $i]
@@ -152,10 +157,10 @@ proc cross {x tracks {top ""}} {
 }
 
 # channel a: sources and drains
-# IN and G share the track next to the row, on spans that do not meet, so that
-# no phase line's stub crosses IN. The AZ, PD and REF complements lie furthest off.
+# IN has the track next to the row, so that no phase line's stub crosses it.
+# G has no track here. The AZ, PD and REF complements lie furthest off.
 array set a {
-    G a:0:G IN a:0:IN X a:1:X OUT a:2:OUT VDETCOM a:3:VDETCOM VINT a:4:VINT
+    IN a:0:IN X a:1:X OUT a:2:OUT VDETCOM a:3:VDETCOM VINT a:4:VINT
     VRST a:5:VRST AZB a:6:AZB PDB a:7:PDB REFB a:8:REFB
 }
 # channel b: gates
@@ -168,11 +173,12 @@ array set b {
 set x 0
 set x [mos xin nfet 4 1 4 $x]
 set x [mos xcas nfet 2 0.5 2 $x]
-# The AZ switch is drawn as two halves, each with G on one side, as the dummy
-# has G on both of its sides. AZ and its complement then couple alike to G.
+# The AZ switch is drawn as two halves on either side of the dummy with their
+# G sides facing it. G then stays on metal 1 between the three, only OUT leaves
+# the switch on a stub, and AZ and its complement see the same wiring near G.
 set x [mos xaz1 nfet 0.42 0.15 1 $x]
-set x [mos xaz2 nfet 0.42 0.15 1 $x]
 set x [mos xazdummy nfet 0.42 0.25 1 $x]
+set x [mos xaz2 nfet 0.42 0.15 1 $x]
 set x [mos xazinvn nfet 0.42 0.5 1 $x]
 set x [mos xpdinvn nfet 0.42 0.5 1 $x]
 set x [mos xrst nfet 0.42 0.5 1 $x]
@@ -213,14 +219,13 @@ drain xcas 0 $a(X)
 drain xcas 2 $a(X)
 drain xcas 1 $a(OUT)
 gate xcas $b(VCASN)
-foreach half {xaz1 xaz2} {
-    drain $half 0 $a(G)
-    drain $half 1 $a(OUT)
-    gate $half $b(AZ)
-}
-drain xazdummy 0 $a(G)
-drain xazdummy 1 $a(G)
+drain xaz1 0 $a(OUT)
+drain xaz2 1 $a(OUT)
+gate xaz1 $b(AZ)
+gate xaz2 $b(AZ)
 gate xazdummy $b(AZB)
+link [stripe xaz1 1] [stripe xazdummy 0]
+link [stripe xazdummy 1] [stripe xaz2 0]
 foreach load {xload1 xload2 xload3} {
     strap $load 0
     drain $load 1 $a(OUT)
@@ -309,8 +314,18 @@ stack $vssa_x 0
 vwire metal3 $vssa_x 0 $strip_low 0.44
 
 # crossings, each in a gap between rings where no stub runs
-set g_x [left_of xcas]
-cross $g_x [list $a(G) $b(G)] [top_plate xcaz $g_x]
+# G leaves the switch in the gaps on both sides of the dummy, which also joins
+# the dummy's two sides through C_az. Each link rises on metal 1 above the gate
+# contacts, away from the OUT stubs, and then on metal 4 straight to the plate,
+# because a metal 3 rise here would run beside the AZ complement's crossing.
+set rise_y [expr {[gate_bottom xazdummy] + 0.85}]
+foreach g_x [list [left_of xazdummy] [left_of xaz2]] {
+    vwire metal1 $g_x 0.685 $rise_y
+    stack $g_x $rise_y metal4
+    vwire metal4 $g_x $rise_y [lindex $plate(xcaz) 1] 0.44
+}
+set gate_x [left_of xcas]
+cross $gate_x [list $b(G)] [top_plate xcaz $gate_x]
 
 set azb_x [left_of xazinvn]
 cross $azb_x [list $a(AZB) $b(AZB)]
