@@ -321,6 +321,7 @@ vwire metal3 $vssa_x 0 $strip_low 0.44
 set rise_y [expr {[gate_bottom xazdummy] + 0.85}]
 foreach g_x [list [left_of xazdummy] [left_of xaz2]] {
     vwire metal1 $g_x 0.685 $rise_y
+    rect metal1 [expr {$g_x - 0.19}] [expr {$rise_y - 0.19}] [expr {$g_x + 0.19}] [expr {$rise_y + 0.19}]
     stack $g_x $rise_y metal4
     vwire metal4 $g_x $rise_y [lindex $plate(xcaz) 1] 0.44
 }
