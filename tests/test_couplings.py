@@ -36,6 +36,8 @@ def test_known_couplings(capsys):
     # both orders of RST and IN add up; the AZ to RST coupling goes to neither row
     assert values["rst_in_af"] == pytest.approx(12.0)
     assert values["rst_g_af"] == pytest.approx(3.0)
+    # G to OUT in both orders; OUT to AZ goes to no row
+    assert values["g_out_af"] == pytest.approx(190.0)
     assert values["az_g_af"] == pytest.approx(50.0)
     assert values["azb_g_af"] == pytest.approx(70.0)
     assert values["az_imbalance_af"] == pytest.approx(-20.0)
@@ -53,6 +55,13 @@ def test_absent_pair_is_zero(tmp_path, capsys):
     code, out = run(path, capsys)
     assert code == 0
     assert figures(out)["rst_g_af"] == 0.0
+
+
+def test_g_out_follows_its_capacitors(tmp_path, capsys):
+    path = variant(tmp_path, "Cw7 OUT G 0.15f\n", "")
+    code, out = run(path, capsys)
+    assert code == 0
+    assert figures(out)["g_out_af"] == pytest.approx(40.0)
 
 
 @pytest.mark.parametrize("old, new", [

@@ -11,6 +11,7 @@ AZ_COMPLEMENT = "xamp_azb"
 COUPLINGS = [
     ("rst_in", "RST", "IN", 20.0),
     ("rst_g", "RST", "G", 10.0),
+    ("g_out", "G", "OUT", None),
     ("az_g", "AZ", "G", None),
     ("azb_g", AZ_COMPLEMENT, "G", None),
 ]

@@ -10,4 +10,7 @@ Cw3 AZ G 5.0e-17
 Cw4 G xamp_azb 0.07f
 Cw5 G VSSA 7f
 Cw6 AZ RST 90e-18
+Cw7 OUT G 0.15f
+Cw8 G OUT 40a
+Cw9 OUT AZ 60a
 .ends jalir_input_stage
