@@ -126,8 +126,11 @@ generators in one row (amplifier and switch nfets, the injection pfet in its
 own well, then the VDDA pfets with the three loads between two dummies), with
 a metal 1 channel of source and drain tracks under the row, a channel of gate
 tracks over it, and the three MIM capacitors on a VSSA metal 2 plate north of
-the gate channel. Figures below come from `make layout` and from
-`signoff run signoff/jalir_input_stage.toml --only drc,lvs`.
+the gate channel. The AZ switch is drawn as two halves on either side of its
+dummy. Couplings below come from `make layout` (tools/couplings.py on the
+extracted netlist), and the checks from
+`signoff run signoff/jalir_input_stage.toml`, which passes DRC in both decks,
+LVS, the loop row and the planted fault.
 
 **Abutted guard rings broke licon.2.** Devices first shared their rings at
 the fixed box, but rings of unequal height put tap contacts of the two rings
@@ -138,7 +141,9 @@ its neighbour, and the crossings between the channels run in those gaps.
 its rail (via.5a), one via2 of the C_int strip fell outside the strip and
 left a metal 3 island (m3.1, m3.6 and capm.2b_a), and the stack that takes IN
 up to metal 4 had a metal 3 pad of 0.19 um2 (m3.6). The rail was lengthened,
-the vias start inside the strip and stack pads are 0.5 um wide.
+the vias start inside the strip and stack pads are 0.5 um wide. In the second
+cut the vias where G rises from metal 1 first sat on a 0.26 um wire (via.5a
+in both decks) and now have a 0.38 um pad.
 
 **A two-finger AZ switch shorted G, OUT and AZ.** At L = 0.15 um the generator
 alternates the gate contacts of neighbouring fingers top and bottom, which the
@@ -150,39 +155,116 @@ schematic's W = 0.84 um.
 capacitors (cwireg, cwireout, cwirein, cwirevint), so they are removed and the
 channel benches take the extracted netlist instead.
 
-**AZ and its complement at G.** With a single AZ switch, AZ coupled 49 aF to G
-and its complement 131 aF, because the dummy has G on both sides of its gate
-contact and the switch on one. Drawn in two halves, each with G on one side,
-the switch brings AZ to 84 aF against 134 aF. The remaining 50 aF lifts G by
-about 0.2 mV when AZ opens, which is the direction in which the dummy is
-already sized.
-
 **The REF complement coupled to IN.** In the first cut IN came down from C_az
 on metal 3 next to the AZ complement's crossing, and the REF complement's
 crossing ran beside the IN stub of the REF nfet. IN took 479 aF from the REF
 complement against 61 aF from REF, and 635 aF from the AZ complement. IN now
 leaves the bottom plates at C_ff's metal 4 strip, comes down on metal 4 beside
-the injection pfet, and shares the track next to the row with G, so no phase
+the injection pfet, and has the track next to the row to itself, so no phase
 line's stub crosses it. The figures fell to 176 aF (REF complement), 130 aF
-(REF) and 6 aF (AZ complement). RST couples 6.3 aF to IN and none to G.
+(REF) and 6 aF (AZ complement). RST couples 6.3 aF to IN.
 
-**G to OUT coupling costs loop gain.** With the extracted input stage the
-inject bench at tt (`signoff sim signoff/jalir.toml inject --corner tt`, commit
-5e4d2a5) reads 95.0% at 20 pA and 80.9% at 5 pA, against 97.2% and 88.4% on
-the schematic. The extraction puts 1.05 fF directly from G to OUT, mostly
-where the AZ switch's G and OUT stripes and their stubs run side by side
-0.18 um apart, and the amplifier's gain of about 1300 turns it into a Miller
-load on G that lowers k, which is what the cascode is there to avoid. With
-that one capacitor removed from the extracted netlist the bench reads 96.9% and
-85.8%. Moving IN's wiring and taking 33 fF of IN to VSSA off changed the
-figures by under 0.2 point. A single-finger AZ switch measures 0.67 fF from G
-to OUT. Not mended yet: the plan is to tie the switch's G side to the dummy
-on metal 1 across the rings, so that only OUT leaves the switch on a stub, and
-to cross G to the plate beside the dummy, so that no OUT stub crosses G's
-track.
+**G to OUT coupling cost loop gain.** In the first cut both halves of the AZ
+switch had G on one stripe and OUT on the other, and their G and OUT stubs ran
+down side by side 0.18 um apart to tracks in the source channel, where the
+OUT stubs also crossed G's track. The extraction put 1.05 fF directly from G
+to OUT. The amplifier's gain of about 1300 turns it into a Miller load on G,
+which lowers k, and the inject bench at tt read 95.0% at 20 pA and 80.9% at
+5 pA (97.2% and 88.4% on the schematic). Now the halves sit on either side of
+the dummy with their G stripes facing it, and G is joined to the dummy on
+metal 1 across the rings, so only OUT leaves the switch on a stub. G has no
+track in the source channel any more. From each gap beside the dummy it rises
+on metal 1 above the gate contacts and then on metal 4 straight to C_az, and
+the input device's gate track takes G from its own crossing to C_az. G to OUT
+is now 0.23 fF. Of that, 78 aF per half stays with the OUT stub left off,
+which is the coupling between the device's own source and drain stripes across
+the 0.15 um gate, so about 0.16 fF stays with any drawing of this switch.
 
-**The MIM extraction adds to C_int.** Magic puts 9.2 fF between the plates of
-a bare 9.85 um cap_mim_m3_1 from the generator, on top of the device, whose
-model already holds a perimeter term of 7.5 fF. In the input stage VINT sees
-13.1 fF to VSSA, and the frame swing at tt reads 0.307 V against 0.325 V on
-the schematic. This extra fringe is probably counted twice.
+**A metal 3 rise took G to the AZ complement.** The first try at the rises
+used metal 3. Magic counts coupling up to 8 um sideways (``sidehalo 8`` in
+the kit's tech file), and a rise 2 um from the AZ complement's metal 3
+crossing took 554 aF from it against 314 aF from AZ. The rises on metal 4 do
+not run beside any other net's vertical wire.
+
+**AZ and its complement at G.** With a single AZ switch, AZ coupled 49 aF to
+G and its complement 131 aF, because the dummy has G on both sides of its gate
+contact and the switch on one. In the first cut's two halves, each with G on
+one side, AZ had 84 aF against 134 aF. With the halves mirrored about the
+dummy and a G rise in each gap beside it, each half's gate stub has one rise
+beside it and the dummy's has two, and AZ and its complement couple 276 aF and
+275 aF (AZ less its complement 1.8 aF). The totals are larger than before
+because the rises and links run beside the gate stubs. RST couples 2.2 aF to G
+(10 aF budget).
+
+**The MIM extraction adds to every MIM.** Magic puts 9.22 fF between the
+plates of a bare 9.85 um cap_mim_m3_1 from the generator, and this extra term
+is the kit's tech file, not the drawing. Extracting bare generator MIMs of 4,
+9.85 and 20 um gives 1.74, 9.22 and 35.84 fF, which fit 84.03 aF/um2 times the
+area plus 0.114 fF per um of side length. 84.03 aF/um2 is exactly the tech file's
+metal 4 to metal 3 overlap (``defaultoverlap allm4 metal4 allm3 metal3 84.03``
+in the ngspice extract style of sky130A.tech). The generator covers the whole
+top plate with metal 4, the bottom plate is metal 3, and the MIM layer sits in
+its own plane (``cap1``) that the extract style orders after every metal
+(``planeorder cap1 12``, under the tech file's own note that the MiM layers
+are out of order). So the MIM top plate does not shield metal 4 from metal 3,
+and the overlap is counted across the whole MIM area. The kit's model
+(sky130_fd_pr__cap_mim_m3_1.model.spice) already holds the device's area term
+(camimc, 2.00 fF/um2 at typical) and its perimeter term (cpmimc, 0.19 fF/um,
+7.5 fF for C_int), so this is a second capacitor across the same plates, a
+metal 4 to metal 3 plate term that the MIM top plate between them screens on
+silicon. It adds 9.2 fF to C_int, 22.3 fF to C_az and 0.3 fF to C_ff. We record
+it as the extraction's doing and do not draw round it. VINT carries 12.9 fF to
+VSSA in all, 3.7 fF of it wiring. With the 9.22 fF taken out of a copy of the
+extracted netlist (named as ``extracted`` in a copy of signoff/jalir.toml) the
+frame swing at tt reads 0.320 V, against 0.306 V with it and
+0.330 V on the schematic.
+
+**At ff_hot the extraction loses most of the 5 pA efficiency.** The inject
+bench at ff_hot reads 90.5% at 20 pA and 58.3% at 5 pA on the extraction,
+against 95.9% and 81.7% on the schematic, and the first cut's layout read
+90.6% and 64.9%. Three runs on edited copies of the extracted netlist at
+ff_hot show where it goes. Without the G to OUT capacitor the bench reads
+90.5% and 56.7%, so the Miller load matters little when hot. With 50 aF more
+from the AZ complement to G (the first cut's imbalance) it reads 91.0% and
+61.1%, because G then ends higher when AZ opens, the direction in which the
+dummy is sized. The largest part is the junction area on G. The four G
+stripes (0.42 by 0.29 um each) hold 0.487 um2, which the schematic also
+carries, but the extracted netlist puts 0.853 um2 on G's device terminals,
+because the dummy, whose source and drain are both G, gets the whole net's
+area as its source area on top of each device's own stripe. The first cut's
+extraction did the same. With the dummy's source area set back to its own
+stripe the bench reads 93.3% and 72.1% at ff_hot, and 95.93% and 82.37% at tt
+(95.91% and 82.29% unedited), so the extra leakage from G matters only when
+hot. This is how the extraction assigns areas, and the drawing is left as it
+is. These edited-netlist runs used the same command with a copy of
+signoff/jalir.toml that names the edited netlist as ``extracted``.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+Each figure is from `signoff sim signoff/jalir.toml BENCH --corner X`, with
+the input stage extracted from the layout of commit 1a0c327, against the same
+command with ``--schematic``.
+
+=================  ========  ==============  ==============
+Bench              Corner    Extracted       Schematic
+=================  ========  ==============  ==============
+inject, 20 pA      tt        95.91%          97.16%
+inject, 5 pA       tt        82.29%          88.43%
+inject, 20 pA      ss_cold   95.26%          96.27%
+inject, 5 pA       ss_cold   79.97%          85.38%
+inject, 20 pA      ff_hot    90.49%          95.93%
+inject, 5 pA       ff_hot    58.27%          81.72%
+frame swing        tt        0.306 V         0.330 V
+frame swing        ss_cold   0.272 V         0.291 V
+frame swing        ff_hot    0.345 V         0.376 V
+active power       tt        18.39 uW        18.39 uW
+loop margin        tt        84.8 deg        89.8 deg
+bias error         tt        -0.385 mV       -0.292 mV
+=================  ========  ==============  ==============
+
+The bias error is the row's statistic (mean plus three sigma, signed) over
+its default 20 mismatch samples, because the bench takes no single sample.
+
+The loop row of `signoff run signoff/jalir_input_stage.toml` on the extracted
+block reads 82.65 deg at worst (ff_hot) and 86.68 deg at best.
