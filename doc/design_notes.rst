@@ -179,6 +179,10 @@ the input device's gate track takes G from its own crossing to C_az. G to OUT
 is now 0.23 fF. Of that, 78 aF per half stays with the OUT stub left off,
 which is the coupling between the device's own source and drain stripes across
 the 0.15 um gate, so about 0.16 fF stays with any drawing of this switch.
+At tt the bench now reads 95.9% at 20 pA and 82.3% at 5 pA. On edited copies
+of the extracted netlist it reads 96.3% and 83.4% without the remaining G to
+OUT capacitor, and 96.3% and 83.9% with the first cut's 50 aF imbalance put
+back on the AZ complement, which lifts G when AZ opens.
 
 **A metal 3 rise took G to the AZ complement.** The first try at the rises
 used metal 3. Magic counts coupling up to 8 um sideways (``sidehalo 8`` in
