@@ -127,8 +127,8 @@ own well, then the VDDA pfets with the three loads between two dummies), with
 a metal 1 channel of source and drain tracks under the row, a channel of gate
 tracks over it, and the three MIM capacitors on a VSSA metal 2 plate north of
 the gate channel. The AZ switch is drawn as two halves on either side of its
-dummy. Couplings below come from `make layout` (tools/couplings.py on the
-extracted netlist), and the checks from
+dummy. Couplings below come from `make layout` at commit 1a0c327
+(tools/couplings.py on the extracted netlist), and the checks from
 `signoff run signoff/jalir_input_stage.toml`, which passes DRC in both decks,
 LVS, the loop row and the planted fault.
 
