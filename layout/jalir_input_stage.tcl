@@ -293,11 +293,14 @@ proc top_plate {name x} {
     return $y
 }
 
-# C_ff sits with its top plate over the OUT crossing, bridged to C_az on metal 3
+# C_ff sits with its top plate centred on the OUT crossing, bridged to C_az on
+# metal 3. The generator puts the plate 0.2 um in from the cell's corner and the
+# bottom plate's metal 4 strip 1.6 um beyond the plate's far edge.
 set out_x [left_of xrst]
 set caz_end [mim xcaz 15.66 0]
-set cff_start [expr {$out_x - 0.95}]
-set x [mim xcff 1.5 $cff_start]
+set cff_side 1.0
+set cff_start [expr {$out_x - 0.2 - $cff_side / 2}]
+set x [mim xcff $cff_side $cff_start]
 rect metal3 [expr {$caz_end - 0.1}] $plate_bottom [expr {$cff_start + 0.1}] [expr {$plate_bottom + 1.9}]
 set cint_start [expr {$x + 3.0}]
 set plates_end [mim xcint 9.85 $cint_start]
@@ -338,7 +341,7 @@ cross $refb_x [list $a(REFB) $b(REFB)]
 # IN leaves the bottom plates at the metal 4 strip of C_ff and comes down on
 # metal 4 beside the injection pfet, away from the phase lines' crossings.
 lassign $plate(xcff) center middle
-set strip_x [expr {$center + 1.42}]
+set strip_x [expr {$cff_start + $cff_side + 1.6}]
 set in_x [expr {$inj_start - 0.25}]
 set jog_y [expr {$plate_bottom - 2.8}]
 vwire metal4 $strip_x $jog_y $middle 0.44
