@@ -3,12 +3,15 @@
 // The sequencer drives the column's phases from the 1 MHz clock. While run is
 // high it repeats a 1000-cycle frame of wake-up, auto-zero, hand-over, settle,
 // integration, read and power-down, and while run is low (or in reset) it holds
-// the power-down state. Every output comes straight from a flop, decoded from
-// the cycle that the flop is about to enter, so the phases carry no glitches.
+// the power-down state. The wake and settle lengths are parameters, so the
+// wake-up bench can run short frames; the product frame keeps 30 and 298. Every
+// output comes straight from a flop, decoded from the cycle that the flop is
+// about to enter, so the phases carry no glitches.
 
 `timescale 1ns / 1ps
 
 module jalir_sequencer #(
+    parameter int WAKE_CYCLES   = 30,
     parameter int SETTLE_CYCLES = 298
 ) (
     input  logic clk,
@@ -25,18 +28,18 @@ module jalir_sequencer #(
 
     // frame layout, in clock cycles
     localparam int FRAME_CYCLES     = 1000;
-    localparam int AUTOZERO_START   = 30;
-    localparam int HANDOVER_START   = 40;
-    localparam int RESET_AGAIN      = 41;
-    localparam int SETTLE_START     = 42;
+    localparam int AUTOZERO_START   = WAKE_CYCLES;
+    localparam int HANDOVER_START   = AUTOZERO_START + 10;
+    localparam int RESET_AGAIN      = HANDOVER_START + 1;
+    localparam int SETTLE_START     = HANDOVER_START + 2;
     localparam int INTEGRATE_START  = SETTLE_START + SETTLE_CYCLES;
     localparam int SAMPLE_START     = INTEGRATE_START + 75;
     localparam int READ_START       = INTEGRATE_START + 80;
     localparam int POWERDOWN_START  = READ_START + 10;
 
     // The read phase and at least one power-down cycle must fit in the frame.
-    if (SETTLE_CYCLES < 1 || POWERDOWN_START >= FRAME_CYCLES) begin : settle_check
-        $error("SETTLE_CYCLES does not fit the 1000-cycle frame");
+    if (WAKE_CYCLES < 1 || SETTLE_CYCLES < 1 || POWERDOWN_START >= FRAME_CYCLES) begin : length_check
+        $error("WAKE_CYCLES and SETTLE_CYCLES do not fit the 1000-cycle frame");
     end
 
     logic [9:0] cycle;

@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 
 module jalir_sequencer_cosim #(
+    parameter int WAKE_CYCLES   = 30,
     parameter int SETTLE_CYCLES = 298
 ) (
     input  wire [2:0] inputs,   // {clk, rst_n, run}
@@ -10,6 +11,7 @@ module jalir_sequencer_cosim #(
 );
 
     jalir_sequencer #(
+        .WAKE_CYCLES  (WAKE_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES)
     ) sequencer (
         .clk      (inputs[2]),
