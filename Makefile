@@ -7,10 +7,14 @@ COSIM_TOP := jalir_sequencer_cosim
 
 .PHONY: all clean test frame settle-sweep plots
 
-all: $(RTL_DIR)/jalir_sequencer.vvp
+all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp
 
 $(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
 	$(IVERILOG) -g2012 -s $(COSIM_TOP) -o $@ $(SEQUENCER)
+
+# the wake-up bench's product and short frames in one Icarus run
+$(RTL_DIR)/jalir_wake.vvp: rtl/jalir_sequencer.sv bench/cosim/jalir_wake_cosim.sv | $(RTL_DIR)
+	$(IVERILOG) -g2012 -s jalir_wake_cosim -o $@ $^
 
 # another settle length, e.g. build/rtl/jalir_sequencer_settle100.vvp
 $(RTL_DIR)/jalir_sequencer_settle%.vvp: $(SEQUENCER) | $(RTL_DIR)

@@ -1,43 +1,80 @@
-* JALIR wake-up: 500 pA columns woken at different times before auto-zero
-* Each column has its own PD, falling w us before AZ rises, and shares every
-* other phase with the sequencer. The frame starts at 202.5 us, so AZ rises at
-* 232.5 us and the 200 us wake starts at 32.5 us.
-.param run_at = 202.2u
-.param auto_zero = 232.5u
+* JALIR wake-up: 500 pA columns in short frames against one in the product frame
+.param run_at = 2.2u
 .include ip/jalir_channel.spice
 .include bench/include/jalir_reference.spice
 .include bench/include/jalir_fixture.spice
-.include bench/include/jalir_phases.spice
 .include bench/include/jalir_stimulus.spice
 
-xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
+* sequencers
+* ngspice runs one Icarus simulation per process, so all six frames come from one
+* wrapper (bench/cosim/jalir_wake_cosim.sv). The short frames wake for 4 cycles and
+* settle for 1, 6, 12, 20 and 32, which puts integration 17 to 48 us after PD falls.
+ain [clock resetn run] [clock_d resetn_d run_d] phase_in
+.model phase_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1e-9 fall_delay=1e-9
+aseq [clock_d resetn_d run_d] [
++ pd_product_d ref_product_d az_product_d rst_product_d smp_product_d
++ pd_short1_d ref_short1_d az_short1_d rst_short1_d smp_short1_d
++ pd_short2_d ref_short2_d az_short2_d rst_short2_d smp_short2_d
++ pd_short3_d ref_short3_d az_short3_d rst_short3_d smp_short3_d
++ pd_short4_d ref_short4_d az_short4_d rst_short4_d smp_short4_d
++ pd_short5_d ref_short5_d az_short5_d rst_short5_d smp_short5_d
++ ] wake_sequencers
+.model wake_sequencers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jalir_wake.vvp"]
 
-.subckt wake_driver VDDD VSS PD wake=1u
-vsource source VSS pwl(0 {vddd} {auto_zero - wake} {vddd} {auto_zero - wake + 2n} 0)
-rsource source input 1k
-xbuffer input VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
-.ends wake_driver
+* logic outputs, 2 ns edges
+aout [
++ pd_product_d ref_product_d az_product_d rst_product_d smp_product_d
++ pd_short1_d ref_short1_d az_short1_d rst_short1_d smp_short1_d
++ pd_short2_d ref_short2_d az_short2_d rst_short2_d smp_short2_d
++ pd_short3_d ref_short3_d az_short3_d rst_short3_d smp_short3_d
++ pd_short4_d ref_short4_d az_short4_d rst_short4_d smp_short4_d
++ pd_short5_d ref_short5_d az_short5_d rst_short5_d smp_short5_d
++ ] [
++ pd_product_a ref_product_a az_product_a rst_product_a smp_product_a
++ pd_short1_a ref_short1_a az_short1_a rst_short1_a smp_short1_a
++ pd_short2_a ref_short2_a az_short2_a rst_short2_a smp_short2_a
++ pd_short3_a ref_short3_a az_short3_a rst_short3_a smp_short3_a
++ pd_short4_a ref_short4_a az_short4_a rst_short4_a smp_short4_a
++ pd_short5_a ref_short5_a az_short5_a rst_short5_a smp_short5_a
++ ] phase_out
+.model phase_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=2e-9 t_fall=2e-9
 
+* phase drivers, one set for each frame
+.subckt phase_drivers VDDD VSS pd_in ref_in az_in rst_in smp_in PD REF AZ RST SMP
+xbpd pd_in VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
+xbref ref_in VSS VSS VDDD VDDD REF sky130_fd_sc_hd__buf_2
+xbaz az_in VSS VSS VDDD VDDD AZ sky130_fd_sc_hd__buf_2
+xbrst rst_in VSS VSS VDDD VDDD RST sky130_fd_sc_hd__buf_2
+xbsmp smp_in VSS VSS VDDD VDDD SMP sky130_fd_sc_hd__buf_2
+.ends phase_drivers
+
+xdrive_product vddd 0 pd_product_a ref_product_a az_product_a rst_product_a smp_product_a pd_product ref_product az_product rst_product smp_product phase_drivers
+xdrive_short1 vddd 0 pd_short1_a ref_short1_a az_short1_a rst_short1_a smp_short1_a pd_short1 ref_short1 az_short1 rst_short1 smp_short1 phase_drivers
+xdrive_short2 vddd 0 pd_short2_a ref_short2_a az_short2_a rst_short2_a smp_short2_a pd_short2 ref_short2 az_short2 rst_short2 smp_short2 phase_drivers
+xdrive_short3 vddd 0 pd_short3_a ref_short3_a az_short3_a rst_short3_a smp_short3_a pd_short3 ref_short3 az_short3 rst_short3 smp_short3 phase_drivers
+xdrive_short4 vddd 0 pd_short4_a ref_short4_a az_short4_a rst_short4_a smp_short4_a pd_short4 ref_short4 az_short4 rst_short4 smp_short4 phase_drivers
+xdrive_short5 vddd 0 pd_short5_a ref_short5_a az_short5_a rst_short5_a smp_short5_a pd_short5 ref_short5 az_short5 rst_short5 smp_short5 phase_drivers
+
+* a lit column and its dark twin in each frame
 vdda vdda 0 {vdd}
-xpd_w2 vddd 0 pd_w2 wake_driver wake=2u
-xpd_w5 vddd 0 pd_w5 wake_driver wake=5u
-xpd_w10 vddd 0 pd_w10 wake_driver wake=10u
-xpd_w1 vddd 0 pd_w1 wake_driver wake=1u
-xpd_w30 vddd 0 pd_w30 wake_driver wake=30u
-xpd_w200 vddd 0 pd_w200 wake_driver wake=200u
-xw2 vdda vrefsup 0 detcom vrst pd_w2 az ref rst smp col_w2 jalir_fixture iph=500p
-xw5 vdda vrefsup 0 detcom vrst pd_w5 az ref rst smp col_w5 jalir_fixture iph=500p
-xw10 vdda vrefsup 0 detcom vrst pd_w10 az ref rst smp col_w10 jalir_fixture iph=500p
-xw1 vdda vrefsup 0 detcom vrst pd_w1 az ref rst smp col_w1 jalir_fixture iph=500p
-xw30 vdda vrefsup 0 detcom vrst pd_w30 az ref rst smp col_w30 jalir_fixture iph=500p
-xw200 vdda vrefsup 0 detcom vrst pd_w200 az ref rst smp col_w200 jalir_fixture iph=500p
-xdark vdda vrefsup 0 detcom vrst pd_w200 az ref rst smp col_dark jalir_fixture iph=0
+xlit_product vdda vrefsup 0 detcom vrst pd_product az_product ref_product rst_product smp_product col_product jalir_fixture iph=500p
+xdark_product vdda vrefsup 0 detcom vrst pd_product az_product ref_product rst_product smp_product dark_product jalir_fixture iph=0
+xlit_short1 vdda vrefsup 0 detcom vrst pd_short1 az_short1 ref_short1 rst_short1 smp_short1 col_short1 jalir_fixture iph=500p
+xdark_short1 vdda vrefsup 0 detcom vrst pd_short1 az_short1 ref_short1 rst_short1 smp_short1 dark_short1 jalir_fixture iph=0
+xlit_short2 vdda vrefsup 0 detcom vrst pd_short2 az_short2 ref_short2 rst_short2 smp_short2 col_short2 jalir_fixture iph=500p
+xdark_short2 vdda vrefsup 0 detcom vrst pd_short2 az_short2 ref_short2 rst_short2 smp_short2 dark_short2 jalir_fixture iph=0
+xlit_short3 vdda vrefsup 0 detcom vrst pd_short3 az_short3 ref_short3 rst_short3 smp_short3 col_short3 jalir_fixture iph=500p
+xdark_short3 vdda vrefsup 0 detcom vrst pd_short3 az_short3 ref_short3 rst_short3 smp_short3 dark_short3 jalir_fixture iph=0
+xlit_short4 vdda vrefsup 0 detcom vrst pd_short4 az_short4 ref_short4 rst_short4 smp_short4 col_short4 jalir_fixture iph=500p
+xdark_short4 vdda vrefsup 0 detcom vrst pd_short4 az_short4 ref_short4 rst_short4 smp_short4 dark_short4 jalir_fixture iph=0
+xlit_short5 vdda vrefsup 0 detcom vrst pd_short5 az_short5 ref_short5 rst_short5 smp_short5 col_short5 jalir_fixture iph=500p
+xdark_short5 vdda vrefsup 0 detcom vrst pd_short5 az_short5 ref_short5 rst_short5 smp_short5 dark_short5 jalir_fixture iph=0
 
 .control
-save v(az) v(smp) v(col_dark) v(pd_w2) v(pd_w5) v(pd_w10) v(pd_w1) v(pd_w30) v(pd_w200) v(col_w2) v(col_w5) v(col_w10) v(col_w1) v(col_w30) v(col_w200)
-tran 20n 625u 0 100n
+save v(pd_product) v(rst_product) v(smp_product) v(col_product) v(dark_product) v(pd_short1) v(rst_short1) v(smp_short1) v(col_short1) v(dark_short1) v(pd_short2) v(rst_short2) v(smp_short2) v(col_short2) v(dark_short2) v(pd_short3) v(rst_short3) v(smp_short3) v(col_short3) v(dark_short3) v(pd_short4) v(rst_short4) v(smp_short4) v(col_short4) v(dark_short4) v(pd_short5) v(rst_short5) v(smp_short5) v(col_short5) v(dark_short5)
+tran 20n 434u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(az) v(smp) v(col_dark) v(pd_w2) v(pd_w5) v(pd_w10) v(pd_w1) v(pd_w30) v(pd_w200) v(col_w2) v(col_w5) v(col_w10) v(col_w1) v(col_w30) v(col_w200)
+wrdata wake.dat v(pd_product) v(rst_product) v(smp_product) v(col_product) v(dark_product) v(pd_short1) v(rst_short1) v(smp_short1) v(col_short1) v(dark_short1) v(pd_short2) v(rst_short2) v(smp_short2) v(col_short2) v(dark_short2) v(pd_short3) v(rst_short3) v(smp_short3) v(col_short3) v(dark_short3) v(pd_short4) v(rst_short4) v(smp_short4) v(col_short4) v(dark_short4) v(pd_short5) v(rst_short5) v(smp_short5) v(col_short5) v(dark_short5)
 .endc
 .end
