@@ -17,10 +17,10 @@ x1000p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1000p jalir_fixture iph=
 x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
 
 .control
-save v(smp) v(col_20p) v(col_60p) v(col_200p) v(col_500p) v(col_1000p) v(col_1600p)
-tran 20n 425u 0 100n
+save v(pd) v(smp) v(col_20p) v(col_60p) v(col_200p) v(col_500p) v(col_1000p) v(col_1600p)
+tran 20n 434u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.dat v(smp) v(col_20p) v(col_60p) v(col_200p) v(col_500p) v(col_1000p) v(col_1600p)
+wrdata linearity.dat v(pd) v(smp) v(col_20p) v(col_60p) v(col_200p) v(col_500p) v(col_1000p) v(col_1600p)
 .endc
 .end

@@ -1,7 +1,8 @@
 """Integration INL: largest distance of COL from its least-squares line, as a share of full scale.
 
-Each column col_<N>p is a frame at N pA. COL is taken at the fall of SMP,
-and full scale is the fitted slope times the largest photocurrent.
+Each column col_<N>p is a frame at N pA. COL is taken at the end of the read
+phase (cycle 429), and full scale is the fitted slope times the largest
+photocurrent.
 """
 
 import re
@@ -28,16 +29,17 @@ def inl_pct(currents, outputs):
 
 
 def measure(argv):
-    waves = wf.read(wf.run_folder_file(argv, "linearity.dat"), ("smp",))
+    waves = wf.read(wf.run_folder_file(argv, "linearity.dat"), ("pd", "smp"))
     time = waves["time"]
-    sample = wf.logic_edges(time, waves["smp"], "fall")[0]
+    wake = wf.logic_edges(time, waves["pd"], "fall")[0]
+    read = wf.read_time(time, waves["pd"], waves["smp"], wake)
 
     currents, outputs = [], []
     for name, wave in waves.items():
         match = NAME.match(name)
         if match:
             currents.append(float(match.group(1)) * 1e-12)
-            outputs.append(wf.value_at(time, wave, sample))
+            outputs.append(wf.value_at(time, wave, read))
         elif name.startswith("col"):
             raise wf.WaveformError(f"column {name} names no photocurrent")
     return [("inl_pct", inl_pct(currents, outputs))]

@@ -139,3 +139,21 @@ def main_guard(measure, argv):
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+CLOCK_PERIOD = 1e-6
+
+# the read phase runs from the fall of SMP (cycle 420) to PD (cycle 430)
+READ_END_CYCLES = 9
+
+
+def read_time(time, pd, smp, wake):
+    """Start of cycle 429, the last of the read phase, of the frame that PD's fall at wake starts."""
+    sample_end = first_after(logic_edges(time, smp, "fall"), wake, "fall of SMP")
+    read = sample_end + READ_END_CYCLES * CLOCK_PERIOD
+    sleep = [t for t in logic_edges(time, pd, "rise") if t > wake]
+    if sleep and sleep[0] < read:
+        raise WaveformError(f"PD rises at {sleep[0] * 1e6:.3f} us, inside the read phase")
+    if read > time[-1]:
+        raise WaveformError(f"the run ends before the end of the read phase ({read * 1e6:.3f} us)")
+    return read
