@@ -1,23 +1,33 @@
-"""Power-down supply current: VDDA current averaged over the last 100 us, PD high throughout."""
+"""Power-down supply current: VDDA current averaged over the power-down phase that follows a frame.
+
+The window starts SETTLING after PD rises, once the edges of the power-down
+have passed, and ends where PD falls again or the run ends.
+"""
 
 import sys
 
-import numpy as np
-
 import waveform as wf
 
-WINDOW = 100e-6
+# The bias lines park and the phase charge settles within a few us of PD's
+# rise, so 20 us clears the edges while the slow tail of COL charging the bus
+# through SF2 stays in the average, where it belongs.
+SETTLING = 20e-6
+
+# least window that still averages the bus tail
+MINIMUM_WINDOW = 100e-6
 
 
 def measure(argv):
     waves = wf.read(wf.run_folder_file(argv, "powerdown.dat"), ("pd", "vdda", "i(vdda)"))
     time = waves["time"]
-    end = time[-1]
-    start = end - WINDOW
 
-    pd = waves["pd"][time >= start]
-    if np.min(pd) < 0.9 * np.max(waves["vdda"]):
-        raise wf.WaveformError("PD is not high throughout the window")
+    wake = wf.logic_edges(time, waves["pd"], "fall")[0]
+    sleep = wf.first_after(wf.logic_edges(time, waves["pd"], "rise"), wake, "rise of PD")
+    start = sleep + SETTLING
+    later_wakes = [t for t in wf.logic_edges(time, waves["pd"], "fall") if t > sleep]
+    end = later_wakes[0] if later_wakes else time[-1]
+    if end - start < MINIMUM_WINDOW:
+        raise wf.WaveformError(f"the power-down window is only {(end - start) * 1e6:.1f} us")
 
     # ngspice counts a supply's delivered current as negative
     current = wf.mean_over(time, -waves["i(vdda)"], start, end)
