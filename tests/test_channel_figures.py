@@ -18,16 +18,20 @@ def figures(module, path):
 
 # frame
 
-def frame_columns():
+def frame_columns(droop_mv=0.0, pedestal_mv=0.0):
+    """1 nA frame: lit ramps 0.31 V from 340 to 420 us, then moves droop_mv from 421 to 429 us."""
     t = time_axis(440)
-    ramp = np.clip((t - 340 * US) / (80 * US), 0, None)
+    ramp = np.clip((t - 340 * US) / (80 * US), 0, 1)
+    hold = np.where(t > 420 * US, pedestal_mv * 1e-3, 0.0)
+    hold = hold + droop_mv * 1e-3 * np.clip((t - 421 * US) / (8 * US), 0, None)
+    lit = np.where(t < 430 * US, 0.5 + 0.31 * ramp + hold, 0.2)
     current = np.where((t >= 10 * US) & (t < 430 * US), -10e-6, -0.1e-6)
     return {
         "time": t,
         "pd": 1.8 - phase(t, 10, 430),
         "smp": phase(t, 415, 420),
         "col_dark": np.full_like(t, 0.5),
-        "col_lit": 0.5 + 0.31 * ramp,
+        "col_lit": lit,
         "vdda_lit": np.full_like(t, 1.8),
         "i(vdda_lit)": current,
     }
@@ -36,13 +40,39 @@ def frame_columns():
 def test_frame_known_answer(tmp_path):
     result = figures(frame, write(tmp_path / "frame.dat", frame_columns()))
     assert result["swing_v"] == pytest.approx(0.31, abs=1e-4)
+    assert result["hold_droop_mv"] == pytest.approx(0.0, abs=1e-6)
     assert result["active_uw"] == pytest.approx(18.0, rel=1e-3)
 
 
+def test_frame_reads_at_the_end_of_the_read_phase(tmp_path):
+    result = figures(frame, write(tmp_path / "frame.dat", frame_columns(droop_mv=5.0)))
+    assert result["swing_v"] == pytest.approx(0.315, abs=1e-4)
+
+
+def test_frame_droop_is_a_magnitude_either_way(tmp_path):
+    for droop in (1.5, -1.5):
+        result = figures(frame, write(tmp_path / "frame.dat", frame_columns(droop_mv=droop)))
+        assert result["hold_droop_mv"] == pytest.approx(1.5, abs=0.01)
+    result = figures(frame, write(tmp_path / "frame.dat", frame_columns(droop_mv=0.3)))
+    assert result["hold_droop_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_frame_droop_starts_at_cycle_421_not_at_the_sample(tmp_path):
+    result = figures(frame, write(tmp_path / "frame.dat", frame_columns(droop_mv=0.5, pedestal_mv=3.0)))
+    assert result["hold_droop_mv"] == pytest.approx(0.5, abs=0.01)
+
+
 def test_frame_takes_the_fall_of_smp_not_its_rise(tmp_path):
-    columns = frame_columns()
+    columns = frame_columns(droop_mv=5.0)
     columns["smp"] = 1.8 - columns["smp"]
-    assert figures(frame, write(tmp_path / "frame.dat", columns))["swing_v"] != pytest.approx(0.31, abs=0.01)
+    assert figures(frame, write(tmp_path / "frame.dat", columns))["swing_v"] != pytest.approx(0.315, abs=1e-3)
+
+
+def test_frame_refuses_pd_inside_the_read_phase(tmp_path):
+    columns = frame_columns()
+    columns["pd"] = 1.8 - phase(columns["time"], 10, 425)
+    with pytest.raises(wf.WaveformError):
+        figures(frame, write(tmp_path / "frame.dat", columns))
 
 
 def test_frame_refuses_a_supply_that_sinks(tmp_path):
@@ -153,15 +183,16 @@ def test_inl_is_a_share_of_full_scale_not_of_the_offset():
     assert linearity.inl_pct(currents, -outputs) == pytest.approx(0.8, rel=1e-6)
 
 
-def test_inl_reads_currents_from_column_names_at_the_fall_of_smp(tmp_path):
+def test_inl_reads_currents_from_column_names_at_the_end_of_the_read_phase(tmp_path):
     t = time_axis(440)
-    columns = {"time": t, "smp": phase(t, 415, 420)}
+    columns = {"time": t, "pd": 1.8 - phase(t, 10, 430), "smp": phase(t, 415, 420)}
     currents = np.array([20, 60, 200, 500, 1000, 1600])
-    settled = 0.3 + 0.2e-3 * currents
-    settled[3] += 3.2e-3
-    for current, level in zip(currents, settled):
-        columns[f"col_{current}p"] = np.where(t < 417 * US, 0.3, level)
-    expected = linearity.inl_pct(currents * 1e-12, settled)
+    read = 0.3 + 0.2e-3 * currents
+    read[3] += 3.2e-3
+    for current, level in zip(currents, read):
+        sampled = 0.3 + 0.2e-3 * current
+        columns[f"col_{current}p"] = np.where(t < 417 * US, 0.3, np.where(t < 425 * US, sampled, level))
+    expected = linearity.inl_pct(currents * 1e-12, read)
     assert 0.3 < expected < 1.0
     result = figures(linearity, write(tmp_path / "linearity.dat", columns))
     assert result["inl_pct"] == pytest.approx(expected, rel=1e-6)
@@ -169,7 +200,7 @@ def test_inl_reads_currents_from_column_names_at_the_fall_of_smp(tmp_path):
 
 def test_inl_unnamed_column_fails(tmp_path):
     t = time_axis(440)
-    columns = {"time": t, "smp": phase(t, 415, 420), "col_a": t, "col_20p": t, "col_60p": t, "col_99p": t}
+    columns = {"time": t, "pd": 1.8 - phase(t, 10, 430), "smp": phase(t, 415, 420), "col_a": t, "col_20p": t, "col_60p": t, "col_99p": t}
     with pytest.raises(wf.WaveformError):
         figures(linearity, write(tmp_path / "linearity.dat", columns))
 
@@ -177,58 +208,161 @@ def test_inl_unnamed_column_fails(tmp_path):
 # wake
 
 def test_wake_time_known_answer_in_both_orders():
-    wakes = [2e-6, 5e-6, 10e-6, 30e-6, 200e-6]
-    errors = [0.05, 0.02, 0.005, 0.002, 0.0]
-    assert wake.wake_time(wakes, errors) == 10e-6
-    assert wake.wake_time(wakes[::-1], errors[::-1]) == 10e-6
+    times = [17e-6, 22e-6, 28e-6, 36e-6, 48e-6]
+    errors = [0.05, 0.02, 0.005, 0.002, 0.001]
+    assert wake.wake_time(times, errors) == 28e-6
+    assert wake.wake_time(times[::-1], errors[::-1]) == 28e-6
 
 
-def test_wake_time_needs_every_longer_wake_within_tolerance():
-    assert wake.wake_time([2e-6, 5e-6, 10e-6, 200e-6], [0.002, 0.03, 0.002, 0.0]) == 10e-6
+def test_wake_time_needs_every_longer_frame_within_tolerance():
+    assert wake.wake_time([17e-6, 22e-6, 28e-6, 48e-6], [0.002, 0.03, 0.002, 0.0]) == 28e-6
 
 
-def wake_columns(errors):
-    t = time_axis(700)
-    auto_zero = 230
-    columns = {"time": t, "az": phase(t, auto_zero, auto_zero + 10), "smp": phase(t, 645, 650)}
-    columns["col_dark"] = np.full_like(t, 0.40)
-    for wake_us, error in errors.items():
-        columns[f"pd_w{wake_us}"] = 1.8 - phase(t, auto_zero - wake_us, 660)
-        columns[f"col_w{wake_us}"] = np.full_like(t, 0.40 + 0.20 * (1 + error))
+def test_wake_time_plan_review_case():
+    # 0.8, 1.6, 1.3 and 1.2% at 15, 25, 35 and 48 us: the 48 us frame misses 1% too,
+    # so no frame qualifies; a shortest-passing rule would have said 15 us
+    times = [15e-6, 25e-6, 35e-6, 48e-6]
+    with pytest.raises(wf.WaveformError):
+        wake.wake_time(times, [0.008, 0.016, 0.013, 0.012])
+    assert wake.wake_time(times, [0.008, 0.016, 0.013, 0.009]) == 48e-6
+    assert wake.wake_time(times[::-1], [0.009, 0.013, 0.016, 0.008]) == 48e-6
+
+
+def test_wake_time_fails_when_no_frame_passes():
+    with pytest.raises(wf.WaveformError):
+        wake.wake_time([17e-6, 48e-6], [0.02, 0.011])
+    with pytest.raises(wf.WaveformError):
+        wake.wake_time([], [])
+
+
+def frame_phases(t, wake_cycles, settle_cycles):
+    """PD, RST and SMP of one frame by the sequencer's table, with cycle 0 at 2.5 us."""
+    start = 2.5
+    integrate = start + wake_cycles + 12 + settle_cycles
+    pd = 1.8 - phase(t, start, integrate + 90)
+    rst = phase(t, 0, start + wake_cycles, start + wake_cycles + 11, integrate)
+    smp = phase(t, integrate + 75, integrate + 80)
+    return pd, rst, smp, integrate
+
+
+def wake_columns(frames):
+    """frames: name -> (wake cycles, settle cycles, swing error); the 500 pA swing is 0.2 V."""
+    t = time_axis(440)
+    columns = {"time": t}
+    for number, (name, (wake_cycles, settle_cycles, error)) in enumerate(frames.items()):
+        pd, rst, smp, integrate = frame_phases(t, wake_cycles, settle_cycles)
+        dark = 0.40 + 0.01 * number
+        # the swing is right only in the last read cycles; elsewhere it is 0.1 V
+        read = (t >= (integrate + 85) * US) & (t < (integrate + 90) * US)
+        columns[f"pd_{name}"] = pd
+        columns[f"rst_{name}"] = rst
+        columns[f"smp_{name}"] = smp
+        columns[f"col_{name}"] = dark + np.where(read, 0.20 * (1 + error), 0.10)
+        columns[f"dark_{name}"] = np.full_like(t, dark)
     return columns
 
 
-def test_wake_measures_the_phase_from_the_waveforms(tmp_path):
-    columns = wake_columns({4: 0.04, 8: 0.015, 12: 0.004, 30: 0.001, 200: 0.0})
-    assert figures(wake, write(tmp_path / "wake.dat", columns))["wake_time_us"] == pytest.approx(12, abs=0.1)
+def short_frames(errors):
+    """Frames at 15, 25, 35 and 48 us from PD fall to integration, beside the product frame."""
+    lengths = {"a": (2, 1), "b": (4, 9), "c": (4, 19), "d": (4, 32)}
+    frames = {"product": (30, 298, 0.0)}
+    for (name, (wake_cycles, settle_cycles)), error in zip(lengths.items(), errors):
+        frames[name] = (wake_cycles, settle_cycles, error)
+    return frames
 
 
-def test_wake_without_dark_reference_fails(tmp_path):
-    columns = wake_columns({4: 0.04, 200: 0.0})
-    del columns["col_dark"]
+def test_wake_measures_from_pd_fall_to_integration(tmp_path):
+    columns = wake_columns(short_frames([0.04, 0.015, 0.004, 0.001]))
+    assert figures(wake, write(tmp_path / "wake.dat", columns))["wake_time_us"] == pytest.approx(35, abs=0.01)
+
+
+def test_wake_takes_the_last_fall_of_rst_before_smp(tmp_path):
+    t = time_axis(440)
+    pd, rst, smp, integrate = frame_phases(t, 4, 19)
+    wake_at, integrate_at, read_at = wake.frame_timing(t, pd, rst, smp)
+    assert integrate_at - wake_at == pytest.approx(35 * US, abs=1e-9)
+    assert read_at == pytest.approx((integrate + 89) * US, abs=0.05 * US)
+
+
+def test_wake_plan_review_case_from_waveforms(tmp_path):
+    path = write(tmp_path / "wake.dat", wake_columns(short_frames([0.008, 0.016, 0.013, 0.012])))
+    assert wf.main_guard(wake.measure, ["tool", path]) == 2
+    columns = wake_columns(short_frames([0.008, 0.016, 0.013, 0.009]))
+    assert figures(wake, write(tmp_path / "wake.dat", columns))["wake_time_us"] == pytest.approx(48, abs=0.01)
+
+
+def test_wake_broken_short_frame_fails_though_the_product_frame_passes(tmp_path, capsys):
+    path = write(tmp_path / "wake.dat", wake_columns(short_frames([0.001, 0.001, 0.001, 0.5])))
+    assert wf.main_guard(wake.measure, ["tool", path]) == 2
+    assert "=" not in capsys.readouterr().out
+
+
+def test_wake_uses_each_frame_s_own_dark_twin(tmp_path):
+    columns = wake_columns(short_frames([0.001, 0.001, 0.001, 0.001]))
+    columns["dark_d"] = columns["dark_product"]
+    path = write(tmp_path / "wake.dat", columns)
+    assert wf.main_guard(wake.measure, ["tool", path]) == 2
+
+
+def test_wake_without_product_frame_or_dark_twin_fails(tmp_path):
+    columns = wake_columns(short_frames([0.04, 0.001]))
+    del columns["dark_a"]
     with pytest.raises(wf.WaveformError):
         figures(wake, write(tmp_path / "wake.dat", columns))
+    frames = short_frames([0.04, 0.001])
+    frames["spare"] = frames.pop("product")
+    with pytest.raises(wf.WaveformError):
+        figures(wake, write(tmp_path / "wake.dat", wake_columns(frames)))
 
 
 # powerdown
 
-def powerdown_columns():
-    t = time_axis(300, 0.1)
-    return {
-        "time": t,
-        "pd": np.full_like(t, 1.8),
-        "vdda": np.full_like(t, 1.8),
-        "i(vdda)": np.where(t < 200 * US, -1e-6, -50e-9),
-    }
+def powerdown_columns(edge_na=1000.0):
+    """1 ms frame: 10 uA while active, edge_na for 7.5 us after PD rises at 432.5 us, then 50 nA."""
+    t = time_axis(1002, 0.1)
+    pd = 1.8 - phase(t, 2.5, 432.5)
+    current = np.where((t >= 2.5 * US) & (t < 432.5 * US), 10e-6, 50e-9)
+    current = np.where((t >= 432.5 * US) & (t < 440 * US), edge_na * 1e-9, current)
+    return {"time": t, "pd": pd, "vdda": np.full_like(t, 1.8), "i(vdda)": -current}
 
 
 def test_powerdown_known_answer(tmp_path):
     assert figures(powerdown, write(tmp_path / "pd.dat", powerdown_columns()))["supply_na"] == pytest.approx(50, rel=1e-3)
 
 
-def test_powerdown_needs_pd_high_in_the_window(tmp_path):
+def test_powerdown_window_skips_the_edges_but_not_a_tail(tmp_path):
     columns = powerdown_columns()
-    columns["pd"] = phase(columns["time"], 0, 250)
+    t = columns["time"]
+    tail = np.where(t > 432.5 * US, 100e-9 * np.exp(-(t - 432.5 * US) / (100 * US)), 0.0)
+    columns["i(vdda)"] = columns["i(vdda)"] - tail
+    window = (t >= 452.5 * US)
+    expected = 50 + 1e9 * np.trapezoid(tail[window], t[window]) / (t[-1] - 452.5 * US)
+    assert expected > 60
+    assert figures(powerdown, write(tmp_path / "pd.dat", columns))["supply_na"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_powerdown_window_ends_where_the_next_frame_wakes(tmp_path):
+    columns = powerdown_columns()
+    t = columns["time"]
+    columns["pd"] = np.where(t >= 980 * US, 0.0, columns["pd"])
+    columns["i(vdda)"] = np.where(t >= 980.2 * US, -10e-6, columns["i(vdda)"])
+    assert figures(powerdown, write(tmp_path / "pd.dat", columns))["supply_na"] == pytest.approx(50, rel=1e-3)
+
+
+def test_powerdown_needs_a_frame_and_a_window(tmp_path):
+    columns = powerdown_columns()
+    columns["pd"] = 1.8 - phase(columns["time"], 2.5, 1002)
+    with pytest.raises(wf.WaveformError):
+        figures(powerdown, write(tmp_path / "pd.dat", columns))
+    columns = powerdown_columns()
+    columns["pd"] = 1.8 - phase(columns["time"], 2.5, 900)
+    with pytest.raises(wf.WaveformError):
+        figures(powerdown, write(tmp_path / "pd.dat", columns))
+
+
+def test_powerdown_refuses_a_supply_that_sinks(tmp_path):
+    columns = powerdown_columns()
+    columns["i(vdda)"] = -columns["i(vdda)"]
     with pytest.raises(wf.WaveformError):
         figures(powerdown, write(tmp_path / "pd.dat", columns))
 
