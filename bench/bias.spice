@@ -1,63 +1,48 @@
-* JALIR detector bias error after auto-zero
-.include ../ip/jalir_input_stage.spice
-.include ../ip/jalir_bias.spice
-.include include/jalir_reference.spice
+* JALIR detector bias error after auto-zero, one column at 20 pA
+.param run_at = 2.2u
+.include ip/jalir_channel.spice
+.include bench/include/jalir_reference.spice
+.include bench/include/jalir_fixture.spice
+.include bench/include/jalir_phases.spice
+.include bench/include/jalir_stimulus.spice
 
-* The kit's junctions carry GMIN (1e-12 S by default), which leaks 0.6 pA per
-* junction here and would discharge G during the frame. Lower it.
-.option gmin=1e-15
+xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
 
-* supplies and reference
 vdda vdda 0 {vdd}
-vrefsup vrefsup 0 {vdd}
-xref vdda vrefsup 0 ibias jalir_reference
-xbias vdda 0 ibias pd vbn vbp vcasn jalir_bias
-
-* frame phases, 2 ns edges through 1 kOhm
-vpd pdsrc 0 0
-rpd pdsrc pd 1k
-vref refsrc 0 pwl(0 {vdd} 42u {vdd} 42.002u 0)
-rref refsrc ref 1k
-vaz azsrc 0 pwl(0 0 30u 0 30.002u {vdd} 40u {vdd} 40.002u 0)
-raz azsrc az 1k
-vrstphase rstphasesrc 0 pwl(0 {vdd} 30u {vdd} 30.002u 0 41u 0 41.002u {vdd} 340u {vdd} 340.002u 0)
-rrstphase rstphasesrc rst 1k
-
-* detector common and reset level
-vdetcom dcsrc 0 1.0
-rdetcom dcsrc vdetcom 1k
-vrst rstsrc 0 0.1
-rrst rstsrc vrst 1k
-
-* detector, 20 pA
-iph dcsrc in 20p
-rdet in dcsrc 1g
-xcdet in dcsrc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* sample-and-hold input (SF1 gate), estimated
-cshload vint 0 4f
-
-xdut vdda 0 in g vdetcom vrst vint gate gate az ref rst pd vbp vcasn jalir_input_stage
+xcolumn vdda vrefsup 0 detcom vrst pd az ref rst smp col jalir_fixture iph=20p
 
 .control
-tran 20n 420u
-let offset = v(in) - v(dcsrc)
-meas tran error_v avg offset from=340u to=420u
-meas tran gate_settled find v(gate) at=339u
-meas tran gate_end find v(gate) at=420u
-meas tran vint_start find v(vint) at=341u
-meas tran vint_end find v(vint) at=420u
-let gate_low = 0.2
-meas tran supply find v(vdda) at=339u
-let gate_high = supply - 0.3
+save v(rst) v(smp) v(detcom) v(vdda) v(vddd) v(xcolumn.in) v(xcolumn.xchannel.gate)
+tran 20n 424u 0 100n
+
+* integration window, from the fall of RST that ends the settle to the fall of SMP
+let half = mean(v(vddd)) / 2
+meas tran integrate_start when v(rst)=$&half fall=2
+meas tran sample_end when v(smp)=$&half fall=1
+let window_us = (sample_end - integrate_start) * 1e6
+
+let offset = v(xcolumn.in) - v(detcom)
+meas tran error_v avg offset from=$&integrate_start to=$&sample_end
 let error_mv = error_v * 1000
-echo "GATE $&gate_settled V at the end of the settle, $&gate_end V at 420 us; VINT from $&vint_start to $&vint_end V"
+
+* GATE just before integration and at its end
+let settle_end = integrate_start - 1u
+meas tran gate_settled find v(xcolumn.xchannel.gate) at=$&settle_end
+meas tran gate_end find v(xcolumn.xchannel.gate) at=$&sample_end
+meas tran supply find v(vdda) at=$&settle_end
+let gate_low = 0.2
+let gate_high = supply - 0.3
+echo "GATE $&gate_settled V at the end of the settle, $&gate_end V at the end of integration; window $&window_us us"
 
 * the loop must hold GATE inside the amplifier's range, or the figure means nothing
-if (gate_settled > gate_low) & (gate_settled < gate_high) & (gate_end > gate_low) & (gate_end < gate_high)
-  echo "error_mv = $&error_mv"
+if (window_us < 79.9) | (window_us > 80.1)
+  echo "no figure: the integration window is not 80 us"
 else
-  echo "no figure: GATE left the range 0.2 V to VDDA less 0.3 V, so the loop did not hold IN"
+  if (gate_settled > gate_low) & (gate_settled < gate_high) & (gate_end > gate_low) & (gate_end < gate_high)
+    echo "error_mv = $&error_mv"
+  else
+    echo "no figure: GATE left the range 0.2 V to VDDA less 0.3 V, so the loop did not hold IN"
+  end
 end
 .endc
 .end
