@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep plots
+.PHONY: all clean test frame settle-sweep bias-corners plots
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp
 
@@ -28,6 +28,10 @@ frame: all
 settle-sweep: all
 	python3 tools/settle_sweep.py
 
+# bias error with mismatch at ss_cold and ff_hot, recorded in doc/records
+bias-corners: all
+	python3 tools/bias_corners.py
+
 # the README's frame plot, from the frame run
 plots: frame
 	python3 tools/plot_frame.py
@@ -40,4 +44,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle
+	rm -rf $(RTL_DIR) build/settle build/bias_corners
