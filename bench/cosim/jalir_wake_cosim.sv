@@ -15,7 +15,7 @@ module jalir_wake_cosim (
     localparam int FRAMES = 6;
 
     // Frame 0 is the product frame. The short frames wake for 4 cycles, and
-    // PD fall to integration takes wake + 12 + settle cycles (17 to 48 us).
+    // PD fall to integration takes wake + 12 + settle cycles (18 to 46 us).
     function automatic int wake_cycles(int k);
         return k == 0 ? 30 : 4;
     endfunction
@@ -23,11 +23,11 @@ module jalir_wake_cosim (
     function automatic int settle_cycles(int k);
         case (k)
             0:       return 298;
-            1:       return 1;
-            2:       return 6;
-            3:       return 12;
-            4:       return 20;
-            default: return 32;
+            1:       return 2;
+            2:       return 10;
+            3:       return 18;
+            4:       return 24;
+            default: return 30;
         endcase
     endfunction
 
