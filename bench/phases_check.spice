@@ -28,7 +28,10 @@ csmp smp 0 20f
 cvalid valid 0 20f
 
 .control
-tran 100n 456u
+* adc_bridge samples the clock only at the solver's time points, so a step over a
+* clock edge delays that cycle's phases by the step (10 ns on RST's rise without
+* a limit). 2 ns keeps every edge within 2 ns of its true time.
+tran 100n 456u 0 2n
 
 * frame start: the first clock edge that sees run high
 let half = mean(v(vddd)) / 2
