@@ -117,3 +117,68 @@ source with an AC value, and ``wrdata`` after a noise run needs
 ``setplot previous``, because the integrated-noise plot is current afterwards.
 At the default GMIN the noise bench's injected current was 12.6% short at
 ff_hot and the bench correctly printed no figure.
+
+Wake, hold, power-down and bias benches
+---------------------------------------
+
+**The first wake bench timed the wake phase alone.** It measured from PD's fall
+to AZ's rise and then gave every column the full 298-cycle settle, so any slow
+start was hidden and it printed 1.0 us. The bench now runs short frames from
+one co-simulation wrapper of six sequencers (bench/cosim/jalir_wake_cosim.sv),
+because ngspice runs one Icarus simulation per process. Each short frame wakes
+for 4 cycles and settles for 2 to 30, and the figure runs from PD's fall to the
+RST fall that starts integration. Six sequencers of five phases make a 30-bit
+output vector, under the 32 bits past which d_cosim hangs at t = 0.
+
+**Shared bench references coupled the frames of the wake bench.** With one
+VDETCOM and one VRST source (1 kOhm each) for every frame, the product frame's
+auto-zero at 32.5 us kicked VDETCOM by up to 168 mV for a fraction of a
+microsecond, and the detector's 1 pF carried the step into IN of every column.
+The dark twins of the short frames that were integrating then collected about
+1.5 fC (at tt VINT rose 2.5 mV where it normally falls about 5 mV), and their
+swing read 2.5 to 5.7% short at the three corners until integration started
+after 32.5 us. It looked like a slow settle after the hand-over. Each frame of
+the wake bench now has its own VDETCOM and VRST sources, as an array running
+one frame would.
+
+**The dark twin's settle sets the wake-up time.** With the frames apart, the
+error falls smoothly with the settle. In the first grid of short frames at tt
+it was 2.8, 1.6, 1.2, 0.9 and 0.7% at 17, 22, 28, 36 and 48 us (3.1 to 0.7% at
+ss_cold). The 500 pA column settles within 4 us of REF opening, but its dark
+twin's GATE is still climbing from the trip point towards cut-off, as the
+dark-frame settling law predicts, and the injection device goes on leaking
+into VINT during integration. In the 28 us frame at tt the dark VINT rose 2.9
+mV during integration against 0.4 mV in the product frame, which accounts for
+nearly all of the 1.2%. The wake phase plays no part, because VBP, VBN and
+VCASN are within 1 mV of their final values about 5 us after PD falls, before
+the 4-cycle wake and the auto-zero are over. A shorter wake-up would need a
+faster dark settle in the input stage.
+
+**The bus keeps charging through SF2 in power-down.** Once VBN parks, the sink
+stops, but the native follower still conducts in weak inversion and COL goes
+on climbing (at tt and 70 C from 0.99 V at the end of the read to 1.34 V at
+the end of the frame, while HOLD stays at 1.15 V). The VDDA current therefore
+falls roughly as C_bus n V_T / t. It is 2 nA from 20 to 50 us after PD rises
+and 0.14 nA at the end of the frame, and 2 pF times the slope of COL matches
+it within 15%. The power-down bench averages from 20 us after PD rises to the
+end of the frame, which leaves out the switching edges (spent within about 2
+us) and keeps this tail. The old bench held a column that never woke and read
+0.25 nA.
+
+**The phase check showed RST rising about 8 ns late.** adc_bridge sees the
+clock only at the simulator's time points, and at that clock edge the solver
+stepped from 46.500 to 46.510 us straight over the clock's 2 ns rise, so the
+sequencer saw the edge 10 ns late. With a 1 ns step limit every edge, RST's
+rise included, comes 3.8 to 4.0 ns after the clock. The channel benches show
+the same effect on whichever edge the solver happens to step over (REF's fall
+came 9 ns late in the frame bench at tt). It is harmless: the AZ, RST, REF
+order keeps 1 us between edges, and an integration edge late by 10 ns moves
+the swing by 0.0125%. The phase check now limits its step to 2 ns, and every
+edge, RST's rise included, reads 4 ns after its clock edge (1.5 minutes a run
+against 9 s).
+
+The figures in these notes come from schematic runs of ``signoff sim
+signoff/jalir.toml BENCH --corner CORNER``. The wake figures of the first grid
+with the frames apart were run on the tree between commits e34cbfb and
+56378bd. After 56378bd the wake bench prints 34.0 us at tt and ff_hot and
+40.0 us at ss_cold, where the 34 us frame is 1.07% off.
