@@ -177,6 +177,16 @@ the swing by 0.0125%. The phase check now limits its step to 2 ns, and every
 edge, RST's rise included, reads 4 ns after its clock edge (1.5 minutes a run
 against 9 s).
 
+**Real phase edges move the bias error.** Driven by the sequencer through the
+kit buffers instead of ideal sources through 1 kOhm, the bias bench reads
+-0.49 mV at tt against -0.11 mV, and |mean| + 3 sigma over 20 samples is 0.67
+mV against 0.31 mV in the last full run before the change. The old deck with
+only its phase sources swapped for the sequencer and buffers reads -0.49 mV
+too, with PD held low or taken from the sequencer, so the shift comes from the
+sharper AZ, RST and REF edges and not from the column's load or its start from
+power-down. It stays well inside the 2 mV stretch row, and make bias-corners
+records 0.41 mV at ss_cold and 0.94 mV at ff_hot.
+
 The figures in these notes come from schematic runs of ``signoff sim
 signoff/jalir.toml BENCH --corner CORNER``. The wake figures of the first grid
 with the frames apart were run on the tree between commits e34cbfb and
