@@ -198,6 +198,15 @@ def test_inl_reads_currents_from_column_names_at_the_end_of_the_read_phase(tmp_p
     assert result["inl_pct"] == pytest.approx(expected, rel=1e-6)
 
 
+def test_inl_refuses_a_run_that_ends_inside_the_read_phase(tmp_path):
+    t = time_axis(427)
+    columns = {"time": t, "pd": 1.8 - phase(t, 10, 430), "smp": phase(t, 415, 420)}
+    for current in (20, 200, 1600):
+        columns[f"col_{current}p"] = np.full_like(t, 0.3 + 0.2e-3 * current)
+    with pytest.raises(wf.WaveformError, match="read phase"):
+        figures(linearity, write(tmp_path / "linearity.dat", columns))
+
+
 def test_inl_unnamed_column_fails(tmp_path):
     t = time_axis(440)
     columns = {"time": t, "pd": 1.8 - phase(t, 10, 430), "smp": phase(t, 415, 420), "col_a": t, "col_20p": t, "col_60p": t, "col_99p": t}
