@@ -5,12 +5,16 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep plots layout layout-gds layout-plot crossings saturation
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation
 
-all: $(RTL_DIR)/jalir_sequencer.vvp layout
+all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
 $(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
 	$(IVERILOG) -g2012 -s $(COSIM_TOP) -o $@ $(SEQUENCER)
+
+# the wake-up bench's product and short frames in one Icarus run
+$(RTL_DIR)/jalir_wake.vvp: rtl/jalir_sequencer.sv bench/cosim/jalir_wake_cosim.sv | $(RTL_DIR)
+	$(IVERILOG) -g2012 -s jalir_wake_cosim -o $@ $^
 
 # another settle length, e.g. build/rtl/jalir_sequencer_settle100.vvp
 $(RTL_DIR)/jalir_sequencer_settle%.vvp: $(SEQUENCER) | $(RTL_DIR)
@@ -31,6 +35,10 @@ crossings: all
 # devices near the edge of saturation at every corner and crossing, recorded in doc/records
 saturation:
 	python3 tools/saturation_record.py
+
+# bias error with mismatch at ss_cold and ff_hot, recorded in doc/records
+bias-corners: all
+	python3 tools/bias_corners.py
 
 # the README's frame plot, from the frame run
 plots: frame
@@ -59,4 +67,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle build/layout build/extracted
+	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted

@@ -184,54 +184,6 @@ of the extracted netlist it reads 96.3% and 83.4% without the remaining G to
 OUT capacitor, and 96.3% and 83.9% with the first cut's 50 aF imbalance put
 back on the AZ complement, which lifts G when AZ opens.
 
-C_ff                          tt              ff_hot          kept
-============================  ==============  ==============  =========================
-5.4 fF (1.5 x 1.5 um)         88.4%, 97.2%    81.7%, 96.0%    the starting point
-none                          98.7%, 99.8%    100.5%, 102.4%  no, loop margin 46.8 deg
-2.6 fF (1 x 1 um)             93.7%, 98.5%    87.8%, 98.1%    yes
-============================  ==============  ==============  =========================
-
-At ss_cold the 2.6 fF capacitor moves the figures from 85.4% and 96.3% to
-91.1% and 97.7%. The injection loop's margin is 75.4, 79.8 and 71.4 degrees
-at tt, ss_cold and ff_hot. At tt the frame swing (0.325 V), active power
-(18.4 uW), bias error (0.29 mV, 20 samples), read noise (341 e at 70 C, from
-328 e) and the auto-zero loop margin (84.9 degrees) stay met. The 5 pA row
-is still missed at ff_hot, where the detector bias error is smaller, so R0
-feeds a dark column less standing current and its tail is closer to a pure
-1 / t.
-
-**The auto-zero loop is closed outside the input stage.** During auto-zero the
-amplifier is closed on itself through the AZ switch, with REF on and RST off.
-The input stage will be simulated from its extraction, where no probe can
-reach G, so the azloop bench holds the cell's own switch off and closes OUT to
-G through a replica switch (nfet w=0.84, l=0.15, gate at VDDA through 1 kOhm)
-in series with Tian's probe. The margin is 84.9, 83.4 and 90.6 degrees at tt,
-ss_cold and ff_hot (schematic), with unity loop gain near 25 MHz, and the row
-autozero_loop_stability holds it at 45 degrees or more.
-
-**Saturation margins.** The saturation bench reads Vds and Vdsat of every
-device meant to be saturated at the integration point (REF, AZ and RST off,
-VINT at 0.42 V, G from the auto-zero point, SMP on) at 20 pA and 1.6 nA. Only
-the top device of each series stack is read, because the lower ones run in
-triode by design. The kit's devices are subcircuits, so a device is read as
-``@m.xinput.xamp.xin.msky130_fd_pr__nfet_01v8[vdsat]``, and inside a
-``foreach`` the name must be spelled ``@m.{$device}[vdsat]``, because ngspice
-leaves ``@m.$device`` unsubstituted and then reads a default of 1 uV. `make
-saturation` records every corner and crossing in doc/records/saturation.csv.
-
-**Crossings.** Before the corners were taken as closed, each block's shortest
-bench ran once at four crossings that the specification's ranges allow: ss at
-0 C and 1.7 V with low resistance and capacitance, ff at 70 C and 1.7 V, sf at
-0 C and 1.7 V, and fs at 70 C and 1.9 V. `make crossings` adds them as corners
-to a copy of the configuration under build/ and records every figure in
-doc/records/crossings.csv, judged by the row that reads it or, for the
-follower levels, by the plan's levels. The bias bench runs there without
-mismatch, because signoff takes 0 or at least 2 samples. Every row and level
-held on the schematic. The tightest were SF1's headroom at ss, 0 C and low
-capacitance (HOLD at 1.43 V with VINT at 0.8 V, against 1.6 V), which kept
-the integration INL at 0.20%, and COL's floor at fs and 70 C (0.31 V against
-0.15 V). No crossing needed a row of its own.
-=======
 **A metal 3 rise took G to the AZ complement.** The first try at the rises
 used metal 3. Magic counts coupling up to 8 um sideways (``sidehalo 8`` in
 the kit's tech file), and a rise 2 um from the AZ complement's metal 3
@@ -344,4 +296,126 @@ pole would let C_ff go altogether.
 The attempts, from `signoff sim signoff/jalir.toml inject --corner C` on the
 schematic with only xcff in jalir_amp changed (efficiency at 5 pA and 20 pA):
 
-============================  ==============  ==============  ==================
+============================  ==============  ==============  =========================
+C_ff                          tt              ff_hot          kept
+============================  ==============  ==============  =========================
+5.4 fF (1.5 x 1.5 um)         88.4%, 97.2%    81.7%, 96.0%    the starting point
+none                          98.7%, 99.8%    100.5%, 102.4%  no, loop margin 46.8 deg
+2.6 fF (1 x 1 um)             93.7%, 98.5%    87.8%, 98.1%    yes
+============================  ==============  ==============  =========================
+
+At ss_cold the 2.6 fF capacitor moves the figures from 85.4% and 96.3% to
+91.1% and 97.7%. The injection loop's margin is 75.4, 79.8 and 71.4 degrees
+at tt, ss_cold and ff_hot. At tt the frame swing (0.325 V), active power
+(18.4 uW), bias error (0.29 mV, 20 samples), read noise (341 e at 70 C, from
+328 e) and the auto-zero loop margin (84.9 degrees) stay met. The 5 pA row
+is still missed at ff_hot, where the detector bias error is smaller, so R0
+feeds a dark column less standing current and its tail is closer to a pure
+1 / t.
+
+**The auto-zero loop is closed outside the input stage.** During auto-zero the
+amplifier is closed on itself through the AZ switch, with REF on and RST off.
+The input stage will be simulated from its extraction, where no probe can
+reach G, so the azloop bench holds the cell's own switch off and closes OUT to
+G through a replica switch (nfet w=0.84, l=0.15, gate at VDDA through 1 kOhm)
+in series with Tian's probe. The margin is 84.9, 83.4 and 90.6 degrees at tt,
+ss_cold and ff_hot (schematic), with unity loop gain near 25 MHz, and the row
+autozero_loop_stability holds it at 45 degrees or more.
+
+**Saturation margins.** The saturation bench reads Vds and Vdsat of every
+device meant to be saturated at the integration point (REF, AZ and RST off,
+VINT at 0.42 V, G from the auto-zero point, SMP on) at 20 pA and 1.6 nA. Only
+the top device of each series stack is read, because the lower ones run in
+triode by design. The kit's devices are subcircuits, so a device is read as
+``@m.xinput.xamp.xin.msky130_fd_pr__nfet_01v8[vdsat]``, and inside a
+``foreach`` the name must be spelled ``@m.{$device}[vdsat]``, because ngspice
+leaves ``@m.$device`` unsubstituted and then reads a default of 1 uV. `make
+saturation` records every corner and crossing in doc/records/saturation.csv.
+
+**Crossings.** Before the corners were taken as closed, each block's shortest
+bench ran once at four crossings that the specification's ranges allow: ss at
+0 C and 1.7 V with low resistance and capacitance, ff at 70 C and 1.7 V, sf at
+0 C and 1.7 V, and fs at 70 C and 1.9 V. `make crossings` adds them as corners
+to a copy of the configuration under build/ and records every figure in
+doc/records/crossings.csv, judged by the row that reads it or, for the
+follower levels, by the plan's levels. The bias bench runs there without
+mismatch, because signoff takes 0 or at least 2 samples. Every row and level
+held on the schematic. The tightest were SF1's headroom at ss, 0 C and low
+capacitance (HOLD at 1.43 V with VINT at 0.8 V, against 1.6 V), which kept
+the integration INL at 0.20%, and COL's floor at fs and 70 C (0.31 V against
+0.15 V). No crossing needed a row of its own.
+
+Wake, hold, power-down and bias benches
+---------------------------------------
+
+**The first wake bench timed the wake phase alone.** It measured from PD's fall
+to AZ's rise and then gave every column the full 298-cycle settle, so any slow
+start was hidden and it printed 1.0 us. The bench now runs short frames from
+one co-simulation wrapper of six sequencers (bench/cosim/jalir_wake_cosim.sv),
+because ngspice runs one Icarus simulation per process. Each short frame wakes
+for 4 cycles and settles for 2 to 30, and the figure runs from PD's fall to the
+RST fall that starts integration. Six sequencers of five phases make a 30-bit
+output vector, under the 32 bits past which d_cosim hangs at t = 0.
+
+**Shared bench references coupled the frames of the wake bench.** With one
+VDETCOM and one VRST source (1 kOhm each) for every frame, the product frame's
+auto-zero at 32.5 us kicked VDETCOM by up to 168 mV for a fraction of a
+microsecond, and the detector's 1 pF carried the step into IN of every column.
+The dark twins of the short frames that were integrating then collected about
+1.5 fC (at tt VINT rose 2.5 mV where it normally falls about 5 mV), and their
+swing read 2.5 to 5.7% short at the three corners until integration started
+after 32.5 us. It looked like a slow settle after the hand-over. Each frame of
+the wake bench now has its own VDETCOM and VRST sources, as an array running
+one frame would.
+
+**The dark twin's settle sets the wake-up time.** With the frames apart, the
+error falls smoothly with the settle. In the first grid of short frames at tt
+it was 2.8, 1.6, 1.2, 0.9 and 0.7% at 17, 22, 28, 36 and 48 us (3.1 to 0.7% at
+ss_cold). The 500 pA column settles within 4 us of REF opening, but its dark
+twin's GATE is still climbing from the trip point towards cut-off, as the
+dark-frame settling law predicts, and the injection device goes on leaking
+into VINT during integration. In the 28 us frame at tt the dark VINT rose 2.9
+mV during integration against 0.4 mV in the product frame, which accounts for
+nearly all of the 1.2%. The wake phase plays no part, because VBP, VBN and
+VCASN are within 1 mV of their final values about 5 us after PD falls, before
+the 4-cycle wake and the auto-zero are over. A shorter wake-up would need a
+faster dark settle in the input stage.
+
+**The bus keeps charging through SF2 in power-down.** Once VBN parks, the sink
+stops, but the native follower still conducts in weak inversion and COL goes
+on climbing (at tt and 70 C from 0.99 V at the end of the read to 1.34 V at
+the end of the frame, while HOLD stays at 1.15 V). The VDDA current therefore
+falls roughly as C_bus n V_T / t. It is 2 nA from 20 to 50 us after PD rises
+and 0.14 nA at the end of the frame, and 2 pF times the slope of COL matches
+it within 15%. The power-down bench averages from 20 us after PD rises to the
+end of the frame, which leaves out the switching edges (spent within about 2
+us) and keeps this tail. The old bench held a column that never woke and read
+0.25 nA.
+
+**The phase check showed RST rising about 8 ns late.** adc_bridge sees the
+clock only at the simulator's time points, and at that clock edge the solver
+stepped from 46.500 to 46.510 us straight over the clock's 2 ns rise, so the
+sequencer saw the edge 10 ns late. With a 1 ns step limit every edge, RST's
+rise included, comes 3.8 to 4.0 ns after the clock. The channel benches show
+the same effect on whichever edge the solver happens to step over (REF's fall
+came 9 ns late in the frame bench at tt). It is harmless: the AZ, RST, REF
+order keeps 1 us between edges, and an integration edge late by 10 ns moves
+the swing by 0.0125%. The phase check now limits its step to 2 ns, and every
+edge, RST's rise included, reads 4 ns after its clock edge (1.5 minutes a run
+against 9 s).
+
+**Real phase edges move the bias error.** Driven by the sequencer through the
+kit buffers instead of ideal sources through 1 kOhm, the bias bench reads
+-0.49 mV at tt against -0.11 mV, and the absolute mean plus 3 sigma over 20 samples is 0.67
+mV against 0.31 mV in the last full run before the change. The old deck with
+only its phase sources swapped for the sequencer and buffers reads -0.49 mV
+too, with PD held low or taken from the sequencer, so the shift comes from the
+sharper AZ, RST and REF edges and not from the column's load or its start from
+power-down. It stays well inside the 2 mV stretch row, and make bias-corners
+records 0.41 mV at ss_cold and 0.94 mV at ff_hot.
+
+The figures in these notes come from schematic runs of ``signoff sim
+signoff/jalir.toml BENCH --corner CORNER``. The wake figures of the first grid
+with the frames apart were run on the tree between commits e34cbfb and
+56378bd. After 56378bd the wake bench prints 34.0 us at tt and ff_hot and
+40.0 us at ss_cold, where the 34 us frame is 1.07% off.
