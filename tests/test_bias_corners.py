@@ -39,13 +39,3 @@ def test_sample_figures_read_each_log(tmp_path, monkeypatch):
     write_log(folder, "ff_hot", 3, "no figure: GATE left the range\n")
     write_log(folder, "ff_hot", 4, "error_mv = nan-ish\n")
     assert bias_corners.sample_figures(folder, "ff_hot") == [-0.5, 0.25, None, None]
-
-
-def test_netlist_source_follows_the_configuration(tmp_path):
-    plain = tmp_path / "plain.toml"
-    plain.write_text('[library]\ncells = ["jalir_input_stage"]\n')
-    assert bias_corners.netlist_source(str(plain)) == "schematic"
-    drawn = tmp_path / "drawn.toml"
-    drawn.write_text('[library]\ncells = ["jalir_input_stage", "jalir_bias"]\n'
-                     '[[cell]]\nname = "jalir_input_stage"\nlayout = "build/x.gds"\n')
-    assert bias_corners.netlist_source(str(drawn)) == "extracted layout of jalir_input_stage, schematic of the rest"

@@ -10,8 +10,9 @@ import re
 import statistics
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
+
+from provenance import revision, source_label
 
 CORNERS = ("ss_cold", "ff_hot")
 SAMPLES = 20
@@ -19,29 +20,6 @@ CONFIG = "signoff/jalir.toml"
 BUILD = "build/bias_corners"
 RECORD = "doc/records/bias_corners.csv"
 FIGURE = re.compile(r"^\s*error_mv\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-def netlist_source(path=CONFIG):
-    """Which cells run from a drawn layout, as the configuration says."""
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    library = config.get("library", {})
-    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
-    layouts.update({entry["name"]: entry.get("layout", library.get("layout", "")) for entry in config.get("cell", [])})
-    drawn = sorted(name for name, layout in layouts.items() if layout)
-    if not drawn:
-        return "schematic"
-    if len(drawn) == len(layouts):
-        return "extracted layout of every cell"
-    return f"extracted layout of {' '.join(drawn)}, schematic of the rest"
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                             capture_output=True, text=True, check=True)
-    dirty = [line for line in changed.stdout.splitlines() if not line.endswith(RECORD)]
-    return head.stdout.strip() + ("-dirty" if dirty else "")
 
 
 def sample_figures(folder, corner):
@@ -82,7 +60,7 @@ def run(corner):
 
 def main():
     os.makedirs(BUILD, exist_ok=True)
-    source, made_by = netlist_source(), commit()
+    source, made_by = source_label(CONFIG), revision(ignore=(RECORD,))
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         results = list(pool.map(run, CORNERS))
 

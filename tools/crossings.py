@@ -10,6 +10,8 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+from provenance import revision, source_label
+
 CONFIG = "signoff/jalir.toml"
 BUILD = "build/crossings"
 RECORD = "doc/records/crossings.csv"
@@ -89,23 +91,7 @@ def write_configuration(folder, crossings=CROSSINGS):
 
 def netlist_source(schematic=False):
     """Schematic or extracted, from the layout keys of the configuration."""
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    if schematic:
-        return "schematic"
-    library = config.get("library", {})
-    drawn = [cell for cell in library.get("cells", []) if library.get("layout")]
-    drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    if not drawn:
-        return "schematic"
-    return "extracted " + " ".join(sorted(set(drawn))) + ", schematic otherwise"
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                             capture_output=True, text=True, check=True)
-    return head.stdout.strip() + ("-modified" if changed.stdout.strip() else "")
+    return "schematic" if schematic else source_label(CONFIG)
 
 
 def logged_figures(folder):
@@ -222,7 +208,7 @@ def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else WORKERS
     config_path = write_configuration(BUILD)
     source = netlist_source()
-    revision = commit()
+    made_by = revision()
     jobs = [(crossing, block, bench, extra, config_path, source)
             for crossing in CROSSINGS for block, bench, extra in BENCHES]
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -239,7 +225,7 @@ def main():
                 name, block, bench, figure, value, judged_by, bound, status, reason = row
                 writer.writerow([name, crossing["process"], crossing["vdd"], crossing["temp"],
                                  crossing["rc"] or "typical", block, bench, figure, value, judged_by, bound,
-                                 status, reason, revision, job[5]])
+                                 status, reason, made_by, job[5]])
 
     failed = [row for rows in results for row in rows if row[7] in ("failed", "missed")]
     for row in failed:

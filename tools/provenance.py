@@ -71,16 +71,20 @@ def source_label(path, root="."):
     return f"extracted layout of {', '.join(drawn)}; schematic of {', '.join(schematic)}"
 
 
-def revision(root="."):
-    """The commit a record was made from, marked when the work tree differs from it."""
+def revision(root=".", ignore=()):
+    """The commit a record was made from, marked when the work tree differs from it.
+
+    Paths in ignore (a record that the run itself rewrites) do not count as changes.
+    """
     try:
         commit = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
                                 capture_output=True, text=True, check=True).stdout.strip()
         changes = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
+                                 capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise ConfigurationError(f"no commit to record: {error}") from None
-    return f"{commit} with uncommitted changes" if changes else commit
+    changed = [line[3:] for line in changes.splitlines() if line[3:] not in ignore]
+    return f"{commit} with uncommitted changes" if changed else commit
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import crossings
+from provenance import revision
 
 BUILD = "build/saturation"
 RECORD = "doc/records/saturation.csv"
@@ -47,7 +48,7 @@ def run(job):
 def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else crossings.WORKERS
     config_path = crossings.write_configuration(BUILD)
-    revision = crossings.commit()
+    made_by = revision()
     source = crossings.netlist_source(schematic=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         rows = list(pool.map(run, [(corner, config_path) for corner in CORNERS]))
@@ -59,7 +60,7 @@ def main():
         writer.writerow(["corner", "devices_near_edge", "least_margin_mv", "least_device", "near_edge", "status", "reason",
                          "commit", "source"])
         for row in rows:
-            writer.writerow(row + [revision, source])
+            writer.writerow(row + [made_by, source])
     for row in rows:
         print(f"{row[0]}: {row[1] or '-'} near the edge, least {row[2] or '-'} mV ({row[3]}) {row[4]} {row[5]} {row[6]}")
     return 0 if all(row[5] == "ran" for row in rows) else 1
