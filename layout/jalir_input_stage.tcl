@@ -29,6 +29,65 @@ proc mos {name type w l nf x} {
     return [expr {$x + 2 * $half + 0.5}]
 }
 
+# AZ switch halves and dummy in one diffusion, OUT | AZ | G | AZB | G | AZ | OUT,
+# so that G has two stripes instead of four. The generator draws the three
+# without rings or gate contacts; the shared stripes coincide, and the ring and
+# contacts are drawn here. The dummy's gate contact sits above the halves'
+# contacts, because at a 0.49 um pitch the poly pads of neighbours would clash.
+proc az_group {x} {
+    global device az_center
+    set half 1.28
+    set center [expr {$x + $half}]
+    set az_center $center
+    set middle 0.685
+    foreach {name offset l} {xaz1 -0.49 0.15 xazdummy 0 0.25 xaz2 0.49 0.15} {
+        set c [expr {$center + $offset}]
+        set left [expr {$c - 0.29 - $l / 2}]
+        box [um $left] [um [expr {$middle - 0.34}]] [um $left] [um [expr {$middle - 0.34}]]
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
+            w 0.42 l $l nf 1 guard 0 topc 0 botc 0 full_metal 1
+        set device($name) [list $c [expr {$l + 0.29}] 1 0.42 $l nfet]
+    }
+
+    # halves' gate pads, narrow across the row (poly enclosure 0.05 there)
+    foreach offset {-0.49 0.49} {
+        set c [expr {$center + $offset}]
+        rect poly [expr {$c - 0.075}] 0.9 [expr {$c + 0.075}] 1.005
+        rect poly [expr {$c - 0.135}] 1.005 [expr {$c + 0.135}] 1.335
+        rect polycont [expr {$c - 0.085}] 1.085 [expr {$c + 0.085}] 1.255
+        rect locali [expr {$c - 0.165}] 1.085 [expr {$c + 0.165}] 1.255
+        rect viali [expr {$c - 0.085}] 1.085 [expr {$c + 0.085}] 1.255
+    }
+
+    # dummy's gate pad
+    rect poly [expr {$center - 0.125}] 0.9 [expr {$center + 0.125}] 1.66
+    rect poly [expr {$center - 0.165}] 1.66 [expr {$center + 0.165}] 1.99
+    rect polycont [expr {$center - 0.085}] 1.74 [expr {$center + 0.085}] 1.91
+    rect locali [expr {$center - 0.165}] 1.74 [expr {$center + 0.165}] 1.91
+    rect viali [expr {$center - 0.085}] 1.74 [expr {$center + 0.085}] 1.91
+
+    # ring on VSSA, contacts inset from the corners as the generator draws them
+    set x1 [expr {$center - 1.365}]
+    set x2 [expr {$center + 1.365}]
+    set y1 -0.085
+    set y2 2.37
+    rect pwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
+        rect psubdiff $a $b $c $d
+        rect locali $a $b $c $d
+    }
+    foreach y [list $y1 [expr {$y2 - 0.17}]] {
+        rect psubdiffcont [expr {$x1 + 0.48}] $y [expr {$x2 - 0.48}] [expr {$y + 0.17}]
+    }
+    foreach x [list $x1 [expr {$x2 - 0.17}]] {
+        rect psubdiffcont $x [expr {$y1 + 0.48}] [expr {$x + 0.17}] [expr {$y2 - 0.48}]
+    }
+    rect viali [expr {$x1 + 0.17}] $y1 [expr {$x2 - 0.17}] [expr {$y1 + 0.17}]
+    rect metal1 [expr {$x1 + 0.11}] -0.115 [expr {$x2 - 0.11}] 0.115
+    return [expr {$center + $half + 0.5}]
+}
+
 # middle of the gap on a device's left
 proc left_of {name} {
     lassign $::device($name) center pitch nf
@@ -176,9 +235,9 @@ set x [mos xcas nfet 2 0.5 2 $x]
 # The AZ switch is drawn as two halves on either side of the dummy with their
 # G sides facing it. G then stays on metal 1 between the three, only OUT leaves
 # the switch on a stub, and AZ and its complement see the same wiring near G.
-set x [mos xaz1 nfet 0.42 0.15 1 $x]
-set x [mos xazdummy nfet 0.42 0.25 1 $x]
-set x [mos xaz2 nfet 0.42 0.15 1 $x]
+# The group is centred in the span that three ringed devices took, so that the
+# crossings and C_ff to its right stay where they were.
+set x [expr {[az_group [expr {$x + 1.64}]] + 1.64}]
 set x [mos xazinvn nfet 0.42 0.5 1 $x]
 set x [mos xpdinvn nfet 0.42 0.5 1 $x]
 set x [mos xrst nfet 0.42 0.5 1 $x]
@@ -223,9 +282,22 @@ drain xaz1 0 $a(OUT)
 drain xaz2 1 $a(OUT)
 gate xaz1 $b(AZ)
 gate xaz2 $b(AZ)
-gate xazdummy $b(AZB)
-link [stripe xaz1 1] [stripe xazdummy 0]
-link [stripe xazdummy 1] [stripe xaz2 0]
+link [stripe xaz1 1] [stripe xaz2 0]
+
+# The dummy's gate rises on metal 2 under G's rise for part of the way and
+# then steps aside on metal 1, past the AZ stub. The height of the step
+# balances AZ and AZB at G.
+set azb_step 3.65
+set azb_stub [expr {$az_center + 1.0}]
+via1 $az_center 1.84
+rect metal1 [expr {$az_center - 0.215}] 1.71 [expr {$az_center + 0.215}] 1.97
+vwire metal2 $az_center 1.68 [expr {$azb_step + 0.16}]
+via1 $az_center $azb_step
+rect metal1 [expr {$az_center - 0.215}] [expr {$azb_step - 0.13}] [expr {$azb_stub + 0.215}] [expr {$azb_step + 0.13}]
+via1 $azb_stub $azb_step
+vwire metal2 $azb_stub [expr {$azb_step - 0.16}] [expr {[track $b(AZB)] + 0.16}]
+via1 $azb_stub [track $b(AZB)]
+reach $b(AZB) $azb_stub
 foreach load {xload1 xload2 xload3} {
     strap $load 0
     drain $load 1 $a(OUT)
@@ -321,13 +393,8 @@ vwire metal3 $vssa_x 0 $strip_low 0.44
 # the dummy's two sides through C_az. Each link rises on metal 1 above the gate
 # contacts, away from the OUT stubs, and then on metal 4 straight to the plate,
 # because a metal 3 rise here would run beside the AZ complement's crossing.
-set rise_y [expr {[gate_bottom xazdummy] + 0.85}]
-foreach g_x [list [left_of xazdummy] [left_of xaz2]] {
-    vwire metal1 $g_x 0.685 $rise_y
-    rect metal1 [expr {$g_x - 0.19}] [expr {$rise_y - 0.19}] [expr {$g_x + 0.19}] [expr {$rise_y + 0.19}]
-    stack $g_x $rise_y metal4
-    vwire metal4 $g_x $rise_y [lindex $plate(xcaz) 1] 0.44
-}
+stack $az_center 0.6 metal4
+vwire metal4 $az_center 0.6 [lindex $plate(xcaz) 1] 0.44
 set gate_x [left_of xcas]
 cross $gate_x [list $b(G)] [top_plate xcaz $gate_x]
 
