@@ -126,8 +126,8 @@ generators in one row (amplifier and switch nfets, the injection pfet in its
 own well, then the VDDA pfets with the three loads between two dummies), with
 a metal 1 channel of source and drain tracks under the row, a channel of gate
 tracks over it, and the three MIM capacitors on a VSSA metal 2 plate north of
-the gate channel. The AZ switch is drawn as two halves on either side of its
-dummy. Couplings below come from `make layout` at commit 1a0c327
+the gate channel. The AZ switch's two halves and its dummy share one
+diffusion. Couplings below come from `make layout` at commit 1a0c327
 (tools/couplings.py on the extracted netlist), and the checks from
 `signoff run signoff/jalir_input_stage.toml`, which passes DRC in both decks,
 LVS, the loop row and the planted fault.
@@ -320,6 +320,107 @@ its default 20 mismatch samples, because the bench takes no single sample.
 
 The loop row of `signoff run signoff/jalir_input_stage.toml` on the extracted
 block reads 82.65 deg at worst (ff_hot) and 86.68 deg at best.
+
+G's junction when hot
+~~~~~~~~~~~~~~~~~~~~~
+
+At commit eddef17 the inject bench read 91.51% at 20 pA and 59.26% at 5 pA
+at ff_hot on the extraction, against 98.04% and 87.77% on the schematic, and
+97.27% and 87.53% at tt (98.54% and 93.68%). A copy of the bench that also
+saves IN, G, GATE and VINT of the dark, 5 pA and 20 pA columns shows two
+causes.
+
+When hot, IN of every column climbs through the integration window (0.09 mV
+in 70 us on the extraction, 0.04 mV on the schematic) while G stays within
+2 uV. This is G's junction leakage to VSSA. The loop holds G, so the leakage
+is drawn through C_az, IN rises at I / C_az, and a lit column pays the
+leakage about (C_det + C_az) / C_az, or three, times over. The dark column
+has almost no injection current to give up and its GATE climbs 19 mV instead,
+so the loss does not cancel in lit less dark. With the ports of the input stage
+held at their integration levels at ff_hot, 0.56 pA leaves G on the
+extraction, 0.29 pA with the dummy's source area set back to its own stripe,
+and 0.26 pA on the schematic. About four fifths of it is sidewall, because
+0.38 pA remain with every G area zeroed and 0.10 pA with every G perimeter
+zeroed.
+
+At every corner RST's falling edge also leaves a lit column's GATE 4.6 mV
+high on the extraction (0.9 mV on the schematic), which the lit column works
+off over tens of us and the dark column never does. The edge reaches G and
+IN through RST to G (2.2 aF), RST to IN (6.2 aF) and VINT to IN (0.97 fF),
+since VINT steps down by 5 to 7 mV with the edge. At tt, removing these three
+from a copy of the extraction gives 97.80% and 89.73%, while removing RST to
+OUT (107 aF) gives 96.36% and 85.85%, so that coupling helps.
+
+Edits of the extracted netlist at ff_hot, each on top of the one before,
+from the same command with a copy of signoff/jalir.toml that names the edited
+netlist as ``extracted`` (20 pA, 5 pA):
+
+====================================================  ==============
+Edit                                                  ff_hot
+====================================================  ==============
+none                                                  91.51%, 59.26%
+dummy's source area set back to its own stripe        94.76%, 76.19%
+RST to IN, VINT to IN and RST to G removed            95.80%, 79.19%
+IN to OUT removed (C_ff's extraction term and wires)  96.36%, 80.97%
+====================================================  ==============
+
+Removing G to IN, G to VSSA and IN to VSSA instead of IN to OUT gives 95.78%
+and 79.57%, so the extra capacitance on those nodes does not matter.
+
+**The extractor doubles the dummy's junction.** In Magic's .ext the dummy's
+source and drain are one terminal, listed twice, once with a stripe's area
+and once with none, and ext2spice gives the one with none the whole net's
+area and perimeter. This is how the extraction assigns areas to a device
+with both sides on one net, and no drawing of such a dummy avoids it. We
+record it as the extractor's doing.
+
+**The AZ halves and the dummy now share G's diffusion.** As three ringed
+devices they put four stripes on G. They are now one diffusion, OUT, AZ, G,
+AZB, G, AZ, OUT, drawn from the generator's devices without rings or gate
+contacts, with the ring and the contacts drawn by the script. G has two
+stripes (0.24 um2, 2.84 um), which the schematic now carries, split between
+each half and the dummy. The extraction puts 0.43 um2 and 4.97 um on G's
+terminals, from 0.85 um2 and 9.94 um, the dummy's double count included.
+Side by side the halves' and the dummy's poly pads would be 0.16 um apart, so
+the dummy's contact sits 0.65 um above the halves'. The group is centred in
+the span that the three devices took, so the crossings and C_ff to its right
+stay where they were. G rises on metal 4 from a stack over the dummy, and the
+dummy's gate stub runs under that rise up to y = 3.65 um before it steps
+aside on metal 1. That height balances AZ and AZB at G, 148.1 aF and 150.0 aF
+(AZ less its complement -1.9 aF). The extraction finds no RST to G coupling
+any more (2.2 aF before) and RST to IN stays 6.2 aF. G to OUT rose from
+232 aF to 293 aF, because each half's OUT stripe now faces G across its gate.
+`signoff run signoff/jalir_input_stage.toml` passes DRC, LVS and the planted
+fault, and its loop row reads 72.74 deg at worst (ff_hot) and 79.48 deg at
+best.
+
+Figures from `signoff sim signoff/jalir.toml BENCH --corner X` on the
+extraction, before (commit eddef17) and after (commit f186dd7):
+
+=================  ========  ==============  ==============
+Bench              Corner    Before          After
+=================  ========  ==============  ==============
+inject, 20 pA      tt        97.27%          97.36%
+inject, 5 pA       tt        87.53%          88.00%
+inject, 20 pA      ss_cold   96.74%          96.71%
+inject, 5 pA       ss_cold   85.24%          85.91%
+inject, 20 pA      ff_hot    91.51%          95.57%
+inject, 5 pA       ff_hot    59.26%          79.25%
+frame swing        tt        0.306 V         0.306 V
+active power       tt        18.39 uW        18.39 uW
+loop margin        tt        74.57 deg       75.82 deg
+=================  ========  ==============  ==============
+
+The figures before the change at ss_cold and for frame and loop come from a
+copy of signoff/jalir.toml that names the extraction of commit eddef17 as
+``extracted``, run with the same command. On the schematic, whose G now
+carries the two shared stripes, the inject bench reads 99.65% and 94.33% at
+ff_hot (98.04% and 87.77% with four stripes), 98.55% and 93.72% at tt (98.54%
+and 93.68%), and 97.75% and 91.11% at ss_cold.
+
+The change is kept. The 5 pA row is still missed on the extraction at every
+corner. What remains at ff_hot is mostly the RST edge's charge through VINT
+to IN and RST to IN, and C_ff's extraction term with the IN to OUT wiring.
 
 Corners, crossings and low-flux efficiency
 ------------------------------------------
