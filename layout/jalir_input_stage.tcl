@@ -389,9 +389,7 @@ stack $vssa_x 0
 vwire metal3 $vssa_x 0 $strip_low 0.44
 
 # crossings, each in a gap between rings where no stub runs
-# G leaves the switch in the gaps on both sides of the dummy, which also joins
-# the dummy's two sides through C_az. Each link rises on metal 1 above the gate
-# contacts, away from the OUT stubs, and then on metal 4 straight to the plate,
+# G rises from the link over the dummy on metal 4 straight to the plate,
 # because a metal 3 rise here would run beside the AZ complement's crossing.
 stack $az_center 0.6 metal4
 vwire metal4 $az_center 0.6 [lindex $plate(xcaz) 1] 0.44
