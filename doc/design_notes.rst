@@ -419,8 +419,11 @@ ff_hot (98.04% and 87.77% with four stripes), 98.55% and 93.72% at tt (98.54%
 and 93.68%), and 97.75% and 91.11% at ss_cold.
 
 The change is kept. The 5 pA row is still missed on the extraction at every
-corner. What remains at ff_hot is mostly the RST edge's charge through VINT
-to IN and RST to IN, and C_ff's extraction term with the IN to OUT wiring.
+corner. At ff_hot most of what remains is still the extractor's double count.
+On a copy of the new extraction with the dummy's source area set back to its
+share of the stripes (0.061 um2, 0.71 um) the bench reads 97.29% and 85.86%,
+and with RST to IN and VINT to IN also removed 97.79% and 87.28%. The rest is
+mostly C_ff's extraction term with the IN to OUT wiring.
 
 Corners, crossings and low-flux efficiency
 ------------------------------------------
