@@ -423,7 +423,12 @@ corner. At ff_hot most of what remains is still the extractor's double count.
 On a copy of the new extraction with the dummy's source area set back to its
 share of the stripes (0.061 um2, 0.71 um) the bench reads 97.29% and 85.86%,
 and with RST to IN and VINT to IN also removed 97.79% and 87.28%. The rest is
-mostly C_ff's extraction term with the IN to OUT wiring.
+mostly C_ff's extraction term with the IN to OUT wiring. Of the 0.97 fF from
+VINT to IN, a bare generator pfet of the injection device's size already
+extracts 0.23 fF from source to drain and 0.21 fF from its well to its drain,
+whatever its contact coverage or metal fill. Leaving out the VINT crossing
+takes 0.24 fF away and leaving out IN's metal 4 descent 0.15 fF, so no single
+wire of the drawing carries much of it.
 
 Corners, crossings and low-flux efficiency
 ------------------------------------------
