@@ -1,9 +1,12 @@
 Design notes
 ============
 
-These are the failures met while bringing the channel to its first cut, each
-with what caused it and what fixed it. Figures are from schematic runs at the
-typical corner unless a note says otherwise.
+These are the failures met while bringing the channel up, each with what
+caused it and what fixed it. The first five sections cover the first cut, with
+figures from schematic runs at the typical corner unless a note says
+otherwise. The later sections cover the drawn input stage, the corners and the
+reworked benches, and each figure there names its run and whether the input
+stage was simulated from its schematic or its extraction.
 
 Input stage
 -----------
