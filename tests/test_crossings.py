@@ -106,3 +106,25 @@ def test_mismatch_row_without_verdict_takes_bounds(value, status):
     rows = {"bias.error_mv": [{"name": "bias_error_2mv", "figure": "bias.error_mv", "min": -2, "max": 2,
                                "samples": 20}]}
     assert crossings.judge("bias", "error_mv", value, TYPICAL_RC, rows, {})[0][2] == status
+
+
+DRAWN = {"jalir_input_stage": True, "jalir_sample_hold": False, "jalir_bias": False}
+
+
+def test_netlists_follow_the_layout_keys():
+    stdout = ("frame tt: swing_v=0.3\n"
+              "Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, jalir_bias, jalir_sample_hold; runs in build/x\n")
+    crossings.check_netlists(stdout, DRAWN)
+
+
+def test_a_drawn_block_run_from_its_schematic_fails():
+    stdout = "Not a sign-off. Schematic of jalir_bias, jalir_input_stage; runs in build/x\n"
+    with pytest.raises(crossings.RecordError):
+        crossings.check_netlists(stdout, DRAWN)
+    with pytest.raises(crossings.RecordError):
+        crossings.check_netlists(stdout, {"jalir_bias": True, "jalir_input_stage": False})
+
+
+def test_no_word_on_netlists_fails():
+    with pytest.raises(crossings.RecordError):
+        crossings.check_netlists("frame tt: swing_v=0.3\n", DRAWN)

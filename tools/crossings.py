@@ -10,7 +10,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from provenance import revision, source_label
+from provenance import drawn_cells, revision, source_label
 
 CONFIG = "signoff/jalir.toml"
 BUILD = "build/crossings"
@@ -61,6 +61,7 @@ MORE = re.compile(r"^(.*) and (\d+) more$")
 LOGGED = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$",
                     re.MULTILINE)
 ROW = re.compile(r"^row (\w+), (met|missed|measured) on the (\w+)", re.MULTILINE)
+SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in ", re.MULTILINE)
 
 
 class RecordError(Exception):
@@ -139,6 +140,17 @@ def parse_figures(bench, corner, stdout, folder=None):
     return figures, rows
 
 
+def check_netlists(stdout, drawn):
+    """signoff's closing line names the blocks it simulated from their schematics; none may be a drawn one."""
+    found = SCHEMATICS.findall(stdout)
+    if len(found) != 1:
+        raise RecordError("signoff did not say which blocks ran from their schematics")
+    schematics = {name.strip() for name in found[0].split(",")}
+    wrong = sorted(name for name, has_layout in drawn.items() if has_layout and name in schematics)
+    if wrong:
+        raise RecordError(f"signoff ran the schematic of {', '.join(wrong)}, which the configuration draws")
+
+
 def readers(config_path):
     """Rows of the configuration and its includes, by the figure that they read."""
     found = {}
@@ -189,9 +201,7 @@ def run(job):
         figures, verdicts = parse_figures(bench, crossing["name"], result.stdout, folder)
         if not figures:
             raise RecordError("no figure printed")
-        for word, netlist in verdicts.values():
-            if not source.startswith(netlist):
-                raise RecordError(f"signoff ran the {netlist} while the configuration names {source}")
+        check_netlists(result.stdout, drawn_cells(CONFIG))
         rows = []
         for figure, value in figures.items():
             for judged_by, bound, status in judge(bench, figure, value, crossing, readers(config_path), verdicts):
