@@ -8,8 +8,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 import waveform as wf
+from provenance import drawn_cells
 
 SOURCE = "build/signoff/jalir.sim.frame/spec/frame/tt/frame_nodes.dat"
+CONFIGURATION = "signoff/jalir.toml"
 OUTPUT = "doc/frame.png"
 
 
@@ -23,7 +25,9 @@ def main():
         analog.plot(time, waves[name], label=label, linewidth=1)
     analog.set_ylabel("V")
     analog.legend(loc="upper left", ncol=5, fontsize=8)
-    analog.set_title("One frame at 1 nA, tt, 1.8 V, 27 C (schematic)")
+    drawn = [name for name, has_layout in drawn_cells(CONFIGURATION).items() if has_layout]
+    netlist = f"{', '.join(drawn)} extracted, other blocks schematic" if drawn else "schematic"
+    analog.set_title(f"One frame at 1 nA, tt, 1.8 V, 27 C ({netlist})")
     analog.grid(alpha=0.3)
 
     for offset, name in enumerate(("pd", "ref", "az", "rst", "smp")):
