@@ -7,7 +7,8 @@ a 200 fF MIM capacitor for 80 us, samples the result and drives it onto a
 2 pF column bus. An auto-zero phase stores the amplifier's trip point on C_az,
 so the detector bias does not depend on any threshold. Between 1 ms frames the
 column powers down. Every block is a hand-written SPICE subcircuit on the
-sky130 devices, and a SystemVerilog sequencer makes the phases.
+sky130 devices, the input stage is drawn in Magic from the kit's device
+generators, and a SystemVerilog sequencer makes the phases.
 
 ```
            VDETCOM                       VRST
@@ -24,61 +25,135 @@ The amplifier senses IN through C_az and drives the injection gate, which
 divides the input impedance by one plus the loop gain (Readout Electronics for
 Infrared Sensors, section 5.6.6). After auto-zero the loop settles for 300 us
 with RST held, so the residue of the hand-over is dumped into VRST rather than
-integrated.
+integrated. A 2.6 fF feedforward capacitor from OUT to IN holds the loop's
+phase margin at 1.6 nA.
 
 ## Results
 
-Every row is judged at three corners: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C)
-and ff_hot (1.9 V, 70 C), with the noise and power-down rows at 70 C. All
-figures come from the schematic, simulated with junction areas and estimated
-wire loads, in the run `signoff run signoff/jalir.toml` of the commit that
-carries this table. The typical column is the tt figure of that run, and the
-next column gives the other corners, or the worst of them.
+The channel is judged on transistors at three corners: tt (1.8 V, 27 C),
+ss_cold (1.7 V, 0 C, slow passives) and ff_hot (1.9 V, 70 C, fast passives),
+with the noise and power-down rows at 70 C. The input stage is simulated from
+its extracted layout (capacitance only, `parasitics = "c"`), and the
+sample-and-hold, column buffer and bias from their schematics, with junction
+areas and estimated wire loads. Every figure below comes from the run
+`signoff run signoff/jalir.toml` in `.ci/run` on a clean clone of commit
+42e085a, which ended SIGNOFF OPEN with only the pending list open. Only a last
+line of SIGNOFF PASS is signed off. The typical column is the tt figure of
+that run, and the next column gives the other corners or the worst of them.
 
-| Row | Limit | Plan budget | Typical | Other corners | Met |
+| Row | Limit | Plan budget | Typical (tt) | Other corners | Met |
 |---|---|---|---|---|---|
-| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.325 V | 0.287 V (ss_cold), 0.369 V (ff_hot) | yes |
-| Injection efficiency at 20 pA | at least 90% | 95% | 97.2% | 96.0% at worst (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch) | at least 90% | | 88.4% | 81.7% at worst (ff_hot) | no |
-| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 0.31 mV | tt only | yes |
-| Detector bias error (stretch) | at most 2 mV | 2.3 mV | 0.31 mV | tt only | yes |
-| Integration INL, 20 pA to 1.6 nA | at most 1% | 0.5% | 0.07% | 0.12% at worst (ff_hot) | yes |
-| Read noise at 20 pA and 70 C | at most 400 e rms | 285 e | 328 e | 335 e at worst (ss_cold) | yes |
-| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | 10 us | 1.0 us | 1.0 us | yes |
+| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.307 V | 0.273 V (ss_cold), 0.346 V (ff_hot) | yes |
+| Injection efficiency at 20 pA | at least 90% | 95% | 97.4% | 96.7% (ss_cold), 95.6% (ff_hot) | yes |
+| Injection efficiency at 5 pA (stretch) | at least 90% | | 88.0% | 85.9% (ss_cold), 79.2% (ff_hot) | no |
+| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 0.63 mV | tt only in CI; 0.35 mV (ss_cold) and 0.83 mV (ff_hot) in `make bias-corners` | yes |
+| Detector bias error (stretch) | at most 2 mV | 2.3 mV | 0.63 mV | as above | yes |
+| Integration INL, 20 pA to 1.6 nA | at most 1% | 0.5% | 0.07% | 0.12% (ss_cold), 0.13% (ff_hot) | yes |
+| Read noise at 20 pA and 70 C | at most 400 e rms | 285 e | 349 e | 356 e (ss_cold), 344 e (ff_hot) | yes |
+| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | under 47 us | 34.0 us | 34.0 us at both | yes |
 | Active power | at most 25 uW | 18.2 uW | 18.4 uW | tt only | yes |
-| Power-down supply current at 70 C | at most 200 nA | 11 nA | 0.25 nA | 0.27 nA at worst (ss_cold) | yes |
-| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 86.8 deg | 85.1 deg at worst (ff_hot) | yes |
+| Power-down supply current at 70 C, after a 1.6 nA frame | at most 200 nA | 11 nA | 0.39 nA | 0.42 nA (ss_cold), 0.36 nA (ff_hot) | yes |
+| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 75.8 deg | 79.5 deg (ss_cold), 72.7 deg (ff_hot) | yes |
+| Auto-zero loop phase margin (project row) | at least 45 deg | | 85.2 deg | 83.5 deg (ss_cold), 91.0 deg (ff_hot) | yes |
+| Hold droop on COL, read cycles 421 to 429 (project row) | at most 2 mV | | 0.01 uV | 0.01 uV (ss_cold), 0.18 uV (ff_hot) | yes |
 
-The plan budget of the bias error adds its finite-gain (1.5 mV), auto-zero
-charge (0.3 mV) and mismatch (0.5 mV, 3 sigma) terms. The read noise is over
-its budget because the budget left out the 1/f noise of the amplifier and the
-bias chain, and the thermal noise of the bus follower. The amplifier's
-unit-mirror load puts its gain near 1300 rather than the planned 200, and a
-5.4 fF feedforward capacitor from OUT to IN holds the phase margin (see the
-design notes).
+signoff's own table marks these rows "on the schematic" because the three
+blocks that are not drawn still run from their schematics. Its notes for the
+same run list the blocks simulated from SPICE, and jalir_input_stage is not
+among them. The wake-up figure moves in the steps of the short frames that
+the bench tries (18, 26, 34, 40 and 46 us from PD's fall), so 34.0 us at
+every corner means that the 26 us frame missed 1% and the 34 us frame met it.
+At tt the read noise is made of the integration window of the input stage
+(209 e, mostly 1/f noise of the amplifier input and of the bias chain), the
+reset kT/C of C_int (200 e), the sample-and-hold (128 e), the bus (129 e) and
+the auto-zero residue through R0 (72 e).
 
-The wake-up figure is the shortest wake phase that the bench tries (1 us), so
-the column may wake faster still. The read noise is an estimate from `.noise`
-plus sampled kT/C, because ngspice has no periodic noise analysis. At tt its
-terms are the integration window of the input stage (187 e, mostly 1/f noise
-of the amplifier input and of the bias chain), the reset kT/C of C_int
-(194 e), the sample-and-hold (121 e), the bus (121 e) and the auto-zero
-residue through R0 (75 e). The 5 pA efficiency is a stretch row and gates
-nothing. The residue of the hand-over still decays at 5 pA when the settle
-ends. `make settle-sweep` records how the efficiency moves with the settle
-length in doc/records/settle_sweep.csv: at tt the 5 pA figure is 72.8% after
-100 cycles, 88.4% after the default 298 and 91.8% after 400, and the 20 pA
-figure 91.5%, 97.2% and 98.0%.
+The hold droop and the auto-zero loop margin are the project's own rows. The
+plan budget of the bias error adds its finite-gain (1.5 mV), auto-zero charge
+(0.3 mV) and mismatch (0.5 mV, 3 sigma) terms. The read noise is over its
+budget because the budget left out the 1/f noise of the amplifier and the bias
+chain, and the thermal noise of the bus follower. It is an estimate from
+`.noise` plus sampled kT/C, because ngspice has no periodic noise analysis.
+The amplifier's unit-mirror load puts its gain near 1300 rather than the
+planned 200, and a 2.6 fF feedforward capacitor from OUT to IN holds the phase
+margin (see the design notes).
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its
-agreement row, the sequencer's self-checking bench and reset test, its
-OpenROAD flow (which also estimates the sequencer's power-down current on
-VDDD), the drawn input stage, and the four planted faults.
+The wake-up figure is the time from PD's fall to the start of integration in
+the shortest short frame whose 500 pA swing lies within 1% of the product
+frame's, with every longer short frame passing too. The dark column's slow
+settle after the hand-over sets it, not the bias start-up, which is done about
+5 us after PD falls. The power-down current is averaged over the power-down
+phase that follows a 1.6 nA frame, from 20 us after PD rises, and is mostly
+the bus charging through SF2 in weak inversion. The sequencer's own current on
+VDDD is not counted here and is not estimated yet.
+
+The 5 pA efficiency is a stretch row and gates nothing. Its loss came mostly
+from the feedforward capacitor, which the loop multiplies onto IN, so that a
+dark column's injection current decays only as n V_T C_ff / t after REF opens.
+C_ff went from 5.4 to 2.6 fF, the smallest MIM. On the extraction the rest is
+mostly junction leakage from G when hot, which Magic's extraction counts
+twice for the AZ dummy, whose source and drain are both G. `make settle-sweep`
+records the efficiency against the settle length in
+doc/records/settle_sweep.csv (tt, extracted input stage, commit 0ba8a37): the
+5 pA figure is 72.4% after 100 cycles, 88.0% after the default 298 and 91.2%
+after 400.
+
+## The drawn input stage
+
+![jalir_input_stage](doc/jalir_input_stage.png)
+
+layout/jalir_input_stage.tcl draws the amplifier, the injection device, the
+reset and reference switches and the three MIM capacitors from the kit's Magic
+device generators in one device row, with C_az, C_ff and C_int north of it on
+a VSSA plate. The AZ switch's two halves and its dummy share one diffusion, so
+G carries the least junction. `signoff run signoff/jalir_input_stage.toml`
+passes DRC in the kit's KLayout deck and in Magic's full rules, LVS, and the
+loop margin on the block alone (72.7 deg at worst, ff_hot), and catches the
+planted layout fault. The cell measures 2817.5 um2.
+
+`make layout` draws it, extracts it and prints its couplings from the
+extracted netlist (commit 42e085a):
+
+| Coupling | Extracted | Budget |
+|---|---|---|
+| RST to IN | 6.2 aF | at most 20 aF |
+| RST to G | 0.0 aF | at most 10 aF |
+| AZ to G, AZ complement to G | 148.1 aF, 150.0 aF | balanced |
+| G to OUT | 293 aF | none |
+
+Two effects of the extraction are the kit's and the tool's rather than the
+drawing's, and were left as they are. The kit's Magic tech file counts a
+metal 4 to metal 3 plate term across every MIM on top of the device model,
+which adds 9.2 fF to C_int. On an edited copy of the extracted netlist of
+commit 1a0c327 at tt, the frame swing read 0.320 V without that term, against
+0.306 V with it and 0.330 V on the schematic. ext2spice gives the AZ dummy,
+whose source and drain are one net, the whole net's junction as well as its
+own, which doubles G's leakage when hot.
+
+## Records
+
+Runs too long for CI are make targets whose results are committed in
+doc/records/ with the commit and the netlists that made them, failures too.
+
+| Target | Record | What it holds |
+|---|---|---|
+| `make crossings` | crossings.csv | each block's shortest bench at ss 0 C 1.7 V with low passives, ff 70 C 1.7 V, sf 0 C 1.7 V and fs 70 C 1.9 V; every row and plan level met |
+| `make saturation` | saturation.csv | devices within 50 mV of Vdsat at the integration point at 20 pA and 1.6 nA, at every corner and crossing (schematic, because it reads devices by name); none, least margin 84 mV (cascode at sf, 0 C) |
+| `make bias-corners` | bias_corners.csv | bias error with 20 mismatch samples at ss_cold (0.35 mV) and ff_hot (0.83 mV) |
+| `make settle-sweep` | settle_sweep.csv | efficiency at 5 and 20 pA against the settle length |
+
+## Not built yet
+
+The real-number model and its agreement row, the sequencer's self-checking
+bench and reset test, its OpenROAD flow (which also estimates the sequencer's
+power-down current on VDDD), the planted circuit fault that moves a figure of
+the model, and the planted logic fault. Each stands in `signoff/pending` with
+its reason.
 
 ![One frame at 1 nA](doc/frame.png)
 
-The plot is made by `make plots` (tools/plot_frame.py) from the frame bench at
-tt on the schematic.
+The frame plot is made by `make plots` (tools/plot_frame.py) from the frame
+bench at tt, with the input stage extracted.
 
 ## Running
 
@@ -95,8 +170,10 @@ The measurement tests:
 make test
 ```
 
-`.ci/run` builds everything from source, runs the tests and the whole
-`signoff run signoff/jalir.toml`, and prints `signoff/pending`.
+`.ci/run` builds everything from source (the sequencer for d_cosim and the
+drawn input stage with its extraction), runs the tests, runs `signoff run` on
+signoff/jalir_input_stage.toml and signoff/jalir.toml, and prints
+`signoff/pending`.
 
 ## Tools
 
@@ -104,17 +181,20 @@ The project needs `signoff`, the sign-off command that judges every row of the
 specification at every corner. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. It also
 needs ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim with
-`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, GNU make and
-Python 3 with numpy and pytest (matplotlib for the plot).
+`ivlng`), Icarus Verilog 13, Magic 8.3, Netgen and KLayout (for the drawn
+input stage), the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 or
+later with numpy and pytest (matplotlib for the frame plot, and KLayout's
+Python module for the layout picture).
 
 ## Contents
 
 | Folder | What it holds |
 |---|---|
 | ip/ | one subcircuit a block: jalir_amp, jalir_injector, jalir_input_stage, jalir_sample_hold, jalir_column_buffer, jalir_bias, and jalir_channel, which joins them |
+| layout/ | jalir_input_stage.tcl, the Magic script that draws the input stage |
 | rtl/ | jalir_sequencer.sv, the phase sequencer |
-| bench/ | the ngspice testbenches, one a figure, and their shared includes (reference, detector fixture, stimulus, phase source) |
-| tools/ | the measurements that turn each bench's waveforms or spectra into its figure |
-| tests/ | tests of those measurements, with their inputs in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review of the plan, design notes and recorded sweeps |
+| bench/ | the ngspice testbenches, one a figure, their shared includes (reference, detector fixture, stimulus, phase source) and the co-simulation wrappers |
+| tools/ | the measurements that turn each bench's waveforms or spectra into its figure, and the generators of the records and plots |
+| tests/ | tests of those measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| doc/ | the design review of the plan, design notes, plots and the records of long runs |
