@@ -45,5 +45,4 @@ xcff OUT IN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * power-down clamp, turns the injection device off
 xclamp OUT pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-
 .ends jalir_amp
