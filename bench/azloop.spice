@@ -32,7 +32,7 @@ xcdet in dcsrc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cshload vint 0 4f
 
 * stage in auto-zero, REF on, RST off, OUT joined to GATE as in the channel
-* Its own AZ switch is held off, because the cell will be simulated from its
+* Its own AZ switch is held off, because the cell is simulated from its
 * extraction, where no probe can reach G. The loop is closed outside instead.
 xdut vdda 0 in g vdetcom vrst vint out out low high low pd vbp vcasn jalir_input_stage
 

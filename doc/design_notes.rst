@@ -246,6 +246,14 @@ hot. This is how the extraction assigns areas, and the drawing is left as it
 is. These edited-netlist runs used the same command with a copy of
 signoff/jalir.toml that names the edited netlist as ``extracted``.
 
+**C_ff at 1 x 1 um left its top plate open.** When the feedforward capacitor
+went from 1.5 to 1 um a side, LVS found C_ff's top plate on a net of its own.
+The script placed the OUT wire by a plate centre that was right for the larger
+plates only, and the generator's metal 4 over a 1 um plate is a 0.61 um pad
+round its one via, which the wire missed. C_ff is now placed from the
+generator's own offsets (plate 0.2 um in from the cell's corner, bottom-plate
+strip 1.6 um beyond it), with its top plate centred on the OUT crossing.
+
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
@@ -427,7 +435,7 @@ feeds a dark column less standing current and its tail is closer to a pure
 
 **The auto-zero loop is closed outside the input stage.** During auto-zero the
 amplifier is closed on itself through the AZ switch, with REF on and RST off.
-The input stage will be simulated from its extraction, where no probe can
+The input stage is simulated from its extraction, where no probe can
 reach G, so the azloop bench holds the cell's own switch off and closes OUT to
 G through a replica switch (nfet w=0.84, l=0.15, gate at VDDA through 1 kOhm)
 in series with Tian's probe. The margin is 84.9, 83.4 and 90.6 degrees at tt,
@@ -456,6 +464,16 @@ held on the schematic. The tightest were SF1's headroom at ss, 0 C and low
 capacitance (HOLD at 1.43 V with VINT at 0.8 V, against 1.6 V), which kept
 the integration INL at 0.20%, and COL's floor at fs and 70 C (0.31 V against
 0.15 V). No crossing needed a row of its own.
+
+**The first crossings record of the extraction failed every run.** The record
+checked each run's netlist by the word that closes signoff's row verdicts, and
+`signoff sim` writes "on the schematic" there whenever any block runs from its
+schematic, so every run of the extracted input stage was refused. The record
+now reads signoff's closing list of blocks simulated from their schematics and
+fails a run only where a drawn block is among them. The record of commit
+514eb85, on the extracted input stage, met every row and level again: the
+least injection loop margin is 73.7 degrees (fs, 70 C), the INL at most 0.17%
+(fs, 70 C) and SF1's HOLD at most 1.43 V at ss, 0 C and low capacitance.
 
 Wake, hold, power-down and bias benches
 ---------------------------------------
