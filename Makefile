@@ -40,9 +40,11 @@ saturation:
 bias-corners: all
 	python3 tools/bias_corners.py
 
-# the README's frame plot, from the frame run
+# the datasheet's plots, from the frame and noise runs at tt
 plots: frame
+	signoff sim signoff/jalir.toml noise --corner tt
 	python3 tools/plot_frame.py
+	python3 tools/plot_noise.py
 
 # the drawn input stage, its extraction and its couplings against the layout budgets
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

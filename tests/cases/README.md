@@ -8,6 +8,7 @@
 | read_noise_garbled/ | typed in as text, with no generator: a spectrum with an unreadable line |
 | garbled_number.dat, short_row.dat | typed in as text, with no generator: waveform files with a non-number and a short row |
 | couplings_small.spice | typed in as text, with no generator: an extracted input stage cut down to a few couplings of known value, two pairs given in both orders |
+| noise_terms.log | typed in as text, with no generator: a noise bench log whose terms of 30 and 40 e add to 50 e |
 | saturation_margins.txt | typed in as text, with no generator: Vds and Vdsat of four devices at both currents, one near the edge at each current and one in triode |
 
 Regenerate the generated cases with `python3 tests/cases/phase_margin_cases.py` and `python3 tests/cases/read_noise_cases.py`.
