@@ -1,0 +1,366 @@
+// Self-checking testbench: the phase sequencer driving the column's real-number model.
+//
+// We run the sequencer over several frames with a different photocurrent in
+// each, drop run and assert rst_n in the middle of frames, and keep our own
+// frame counter beside it. Every cycle each output is compared with the frame
+// table below, and in every whole frame we check the hand-over order, the
+// valid window and the model's COL against the integration law worked out
+// here from the model's parameters.
+
+`timescale 1ns / 1ps
+
+module jalir_sequencer_tb;
+
+    localparam real CLOCK_PERIOD = 1000.0;   // ns, 1 MHz
+    localparam int  FRAME_CYCLES = 1000;
+    localparam int  MOST_MESSAGES = 200;
+
+    // COL tolerance. The model's law differs from ours by its 10 ns step and
+    // the hold's discrete tracking, under 0.1 mV at 1.6 nA, while a window one
+    // cycle short moves COL by 4.3 mV at 1 nA and 6.9 mV at 1.6 nA.
+    localparam real COL_TOLERANCE = 1.0e-3;  // V
+
+    // stimulus
+    logic clk = 1'b0;
+    logic rst_n;
+    logic run;
+    real  iph;
+
+    wire pd, ref_phase, az, rst, smp, valid;
+    real col;
+
+    jalir_sequencer sequencer (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .run      (run),
+        .pd       (pd),
+        .ref_phase(ref_phase),
+        .az       (az),
+        .rst      (rst),
+        .smp      (smp),
+        .valid    (valid)
+    );
+
+    jalir_model model (
+        .pd       (pd),
+        .ref_phase(ref_phase),
+        .az       (az),
+        .rst      (rst),
+        .smp      (smp),
+        .iph      (iph),
+        .col      (col)
+    );
+
+    // The clock is offset by 5 ns so that its edges never share a time with
+    // the model's 10 ns steps, which would leave the step order to the simulator.
+    initial begin
+        #5;
+        forever #(CLOCK_PERIOD / 2) clk = ~clk;
+    end
+
+    // frame table, {pd, ref, az, rst, smp, valid}; cycle -1 is power-down outside a frame
+    function automatic logic [5:0] table_phases(input int cycle);
+        if (cycle < 0)    return 6'b110100;  // run low or in reset
+        if (cycle <= 29)  return 6'b010100;  // wake-up
+        if (cycle <= 39)  return 6'b011000;  // auto-zero
+        if (cycle == 40)  return 6'b010000;  // AZ falls
+        if (cycle == 41)  return 6'b010100;  // RST rises
+        if (cycle <= 339) return 6'b000100;  // REF falls, settle
+        if (cycle <= 414) return 6'b000000;  // integrate
+        if (cycle <= 419) return 6'b000010;  // integrate, SMP high
+        if (cycle <= 429) return 6'b000001;  // read, COL valid
+        return 6'b110100;                    // power-down
+    endfunction
+
+    function automatic string output_name(input int index);
+        case (index)
+            5: return "pd";
+            4: return "ref";
+            3: return "az";
+            2: return "rst";
+            1: return "smp";
+            default: return "valid";
+        endcase
+    endfunction
+
+    // our own frame counter, -1 while powered down
+    int frame_cycle = -1;
+    int clocks = 0;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            frame_cycle = -1;
+        else begin
+            clocks = clocks + 1;
+            if (!run)
+                frame_cycle = -1;
+            else if (frame_cycle < 0 || frame_cycle == FRAME_CYCLES - 1)
+                frame_cycle = 0;
+            else
+                frame_cycle = frame_cycle + 1;
+        end
+    end
+
+    // bookkeeping
+    int errors = 0;
+    int checks = 0;
+    int whole_frames = 0;
+    int col_frames = 0;
+
+    task automatic check(input bit ok, input string message);
+        checks = checks + 1;
+        if (!ok) begin
+            errors = errors + 1;
+            if (errors <= MOST_MESSAGES)
+                $display("ERROR at %0.3f us, clock %0d, frame cycle %0d: %s",
+                         $realtime / 1000.0, clocks, frame_cycle, message);
+            if (errors == MOST_MESSAGES)
+                $display("ERROR further failures are counted but not printed");
+        end
+    endtask
+
+    // outputs move only on a clock edge or on the fall of rst_n
+    realtime last_clock_edge = 0.0;
+    realtime last_reset_fall = 0.0;
+
+    always @(posedge clk) last_clock_edge = $realtime;
+    always @(negedge rst_n) last_reset_fall = $realtime;
+
+    always @(pd, ref_phase, az, rst, smp, valid)
+        check($realtime == last_clock_edge || $realtime == last_reset_fall,
+              "an output moved between clock edges");
+
+    // power-down state straight after rst_n falls, before any clock edge
+    always @(negedge rst_n) begin
+        #1;
+        check({pd, ref_phase, az, rst, smp, valid} === table_phases(-1),
+              $sformatf("outputs %b 1 ns after rst_n fell, power-down is %b",
+                        {pd, ref_phase, az, rst, smp, valid}, table_phases(-1)));
+    end
+
+    // expected COL from the model's parameters
+    localparam int SETTLE_FIRST    = 42;   // REF falls
+    localparam int INTEGRATE_FIRST = 340;  // RST falls
+    localparam int INTEGRATE_END   = 420;  // SMP falls
+
+    // The loop's balance I_ph = i + v_in / R0 + I_leak with
+    // v_in = n V_T / (1 + A k) ln(i / I_start), solved by Newton on ln i.
+    function automatic real steady_current(input real photo);
+        real slope, log_i, current, balance, change;
+        slope = model.N_VT / (1.0 + model.LOOP_GAIN) / model.R0;
+        log_i = $ln(photo > 1e-15 ? photo : 1e-15);
+        repeat (100) begin
+            current = $exp(log_i);
+            balance = photo - current - slope * (log_i - $ln(model.I_START)) - model.I_LEAK;
+            change = balance / (current + slope);
+            if (change > 2.0) change = 2.0;
+            if (change < -2.0) change = -2.0;
+            log_i = log_i + change;
+            if (log_i < -80.0) log_i = -80.0;
+        end
+        return $exp(log_i);
+    endfunction
+
+    // Charge on C_int at the moment HOLD last followed VINT. Once REF opens the
+    // current falls as i_ss / (1 - exp(-t / tau)) with tau = C_settle n V_T / i_ss,
+    // so the window carries i_ss times its length plus the tail
+    // C_settle n V_T ln((1 - exp(-t2 / tau)) / (1 - exp(-t1 / tau))).
+    // HOLD lags a ramp by HOLD_TAU, which shortens the window by as much.
+    function automatic real integrated_charge(input real photo);
+        real current, settle_charge, tau, start, stop, tail;
+        current = steady_current(photo);
+        settle_charge = model.C_SETTLE * model.N_VT;
+        start = (INTEGRATE_FIRST - SETTLE_FIRST) * CLOCK_PERIOD * 1e-9;
+        stop  = (INTEGRATE_END - SETTLE_FIRST) * CLOCK_PERIOD * 1e-9 - model.HOLD_TAU;
+        tau = settle_charge / current;
+        if (start / tau < 1e-6)
+            tail = settle_charge * $ln(stop / start);
+        else
+            tail = settle_charge * $ln((1.0 - $exp(-stop / tau)) / (1.0 - $exp(-start / tau)));
+        return current * (stop - start) + tail;
+    endfunction
+
+    function automatic real expected_col(input real photo);
+        real v_int, hold;
+        v_int = model.V_RST + model.V_PEDESTAL + integrated_charge(photo) / model.C_INT;
+        hold = model.SF1_OFFSET + model.SF1_GAIN * v_int + model.HOLD_STEP;
+        return model.SF2_OFFSET + model.SF2_GAIN * hold;
+    endfunction
+
+    // per-frame checks, a quarter period after each clock edge
+    logic [5:0] last_seen = 6'b110100;
+    int  az_fall, rst_rise, ref_fall;
+    int  valid_first, valid_cycles;
+    real frame_photo, wanted_col, worst_col_error;
+
+    always @(posedge clk) begin
+        logic [5:0] seen, wanted;
+
+        #(CLOCK_PERIOD / 4);
+        seen = {pd, ref_phase, az, rst, smp, valid};
+        wanted = table_phases(frame_cycle);
+
+        // phase levels against the table
+        for (int index = 5; index >= 0; index--)
+            check(seen[index] === wanted[index],
+                  $sformatf("%s is %b, the table has %b", output_name(index),
+                            seen[index], wanted[index]));
+
+        // hand-over edges, as first seen after auto-zero starts
+        if (frame_cycle == 0) begin
+            az_fall = -1;
+            rst_rise = -1;
+            ref_fall = -1;
+            valid_first = -1;
+            valid_cycles = 0;
+        end
+
+        if (frame_cycle > 30 && frame_cycle < INTEGRATE_FIRST) begin
+            if (last_seen[3] === 1'b1 && seen[3] === 1'b0 && az_fall < 0) az_fall = frame_cycle;
+            if (last_seen[2] === 1'b0 && seen[2] === 1'b1 && rst_rise < 0) rst_rise = frame_cycle;
+            if (last_seen[4] === 1'b1 && seen[4] === 1'b0 && ref_fall < 0) ref_fall = frame_cycle;
+        end
+
+        if (frame_cycle == INTEGRATE_FIRST) begin
+            check(az_fall >= 0 && rst_rise >= 0 && ref_fall >= 0,
+                  $sformatf("hand-over edges missing: AZ fell at %0d, RST rose at %0d, REF fell at %0d",
+                            az_fall, rst_rise, ref_fall));
+            check(az_fall < rst_rise,
+                  $sformatf("RST rose at %0d, not after AZ fell at %0d", rst_rise, az_fall));
+            check(rst_rise < ref_fall,
+                  $sformatf("REF fell at %0d, not after RST rose at %0d", ref_fall, rst_rise));
+        end
+
+        // valid window
+        if (frame_cycle >= 0 && seen[0] === 1'b1) begin
+            valid_cycles = valid_cycles + 1;
+            if (valid_first < 0) valid_first = frame_cycle;
+        end
+
+        if (frame_cycle == INTEGRATE_END + 10) begin
+            check(valid_first == INTEGRATE_END && valid_cycles == 10,
+                  $sformatf("valid was high for %0d cycles from %0d, the table has 10 from 420",
+                            valid_cycles, valid_first));
+            whole_frames = whole_frames + 1;
+        end
+
+        // COL while valid
+        if (frame_cycle == SETTLE_FIRST) begin
+            frame_photo = iph;
+            wanted_col = expected_col(iph);
+            worst_col_error = 0.0;
+        end
+
+        if (frame_cycle >= INTEGRATE_END && frame_cycle < INTEGRATE_END + 10) begin
+            check(iph == frame_photo, "the photocurrent changed during the frame");
+            check(col - wanted_col <= COL_TOLERANCE && wanted_col - col <= COL_TOLERANCE,
+                  $sformatf("COL is %0.4f V at %0.3g A, the law gives %0.4f V",
+                            col, frame_photo, wanted_col));
+            if (col - wanted_col > worst_col_error) worst_col_error = col - wanted_col;
+            if (wanted_col - col > worst_col_error) worst_col_error = wanted_col - col;
+            if (frame_cycle == INTEGRATE_END + 9) begin
+                $display("frame at %0.3g A: COL %0.4f V, law %0.4f V, worst difference %0.3f mV",
+                         frame_photo, col, wanted_col, worst_col_error * 1e3);
+                col_frames = col_frames + 1;
+            end
+        end
+
+        last_seen = seen;
+    end
+
+    // stimulus, changed on the falling clock edge
+    task automatic wait_clocks(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic wait_for_cycle(input int cycle);
+        int waited;
+        waited = 0;
+        do begin
+            @(negedge clk);
+            waited = waited + 1;
+        end while (frame_cycle != cycle && waited < 2 * FRAME_CYCLES);
+        if (frame_cycle != cycle) begin
+            $display("ERROR stimulus never reached frame cycle %0d", cycle);
+            $fatal(1, "stimulus lost");
+        end
+    endtask
+
+    localparam int PHOTO_COUNT = 5;
+    real photo[PHOTO_COUNT];
+
+    initial begin
+        photo[0] = 0.0;
+        photo[1] = 20e-12;
+        photo[2] = 200e-12;
+        photo[3] = 1e-9;
+        photo[4] = 1.6e-9;
+
+        // reset, then idle with run low
+        rst_n = 1'b0;
+        run = 1'b0;
+        iph = photo[0];
+        wait_clocks(5);
+        rst_n = 1'b1;
+        wait_clocks(20);
+
+        // one frame at each photocurrent, back to back
+        run = 1'b1;
+        for (int index = 1; index < PHOTO_COUNT; index++) begin
+            wait_for_cycle(500);
+            iph = photo[index];
+        end
+        wait_for_cycle(500);
+        iph = 1e-9;
+
+        // run low mid-frame, then a fresh frame
+        wait_for_cycle(200);
+        run = 1'b0;
+        wait_clocks(37);
+        run = 1'b1;
+        wait_for_cycle(600);
+
+        // reset in the hand-over, run still high, then a fresh frame
+        iph = 200e-12;
+        wait_for_cycle(999);
+        wait_for_cycle(41);
+        rst_n = 1'b0;
+        wait_clocks(3);
+        rst_n = 1'b1;
+
+        // run low in the read phase
+        wait_for_cycle(425);
+        run = 1'b0;
+        wait_clocks(10);
+
+        // reset while run is low, then a one-cycle run pulse
+        rst_n = 1'b0;
+        wait_clocks(2);
+        rst_n = 1'b1;
+        wait_clocks(3);
+        iph = 1.6e-9;
+        run = 1'b1;
+        wait_clocks(1);
+        run = 1'b0;
+        wait_clocks(4);
+
+        // a whole frame from power-down, run dropped at its last cycle for one cycle
+        run = 1'b1;
+        wait_for_cycle(999);
+        run = 1'b0;
+        wait_clocks(1);
+        iph = 20e-12;
+        run = 1'b1;
+        wait_for_cycle(700);
+        run = 1'b0;
+        wait_clocks(5);
+
+        check(whole_frames == 8, $sformatf("%0d whole frames ran, the stimulus makes 8", whole_frames));
+        check(col_frames == 8, $sformatf("COL was checked in %0d frames, the stimulus makes 8", col_frames));
+
+        $display("logic.errors = %0d", errors);
+        $display("logic.checks = %0d", checks);
+        $finish;
+    end
+
+endmodule
