@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -59,6 +59,10 @@ layout: layout-gds
 layout-plot: layout-gds
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/jalir_input_stage.gds doc/jalir_input_stage.png
 
+# the sequencer's self-checking testbench and reset test in Icarus
+logic:
+	python3 tools/logic_bench.py build/logic
+
 # measurement tests
 test:
 	python3 -m pytest -q tests
@@ -67,4 +71,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted
+	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted build/logic

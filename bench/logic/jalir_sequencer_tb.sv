@@ -254,13 +254,13 @@ module jalir_sequencer_tb;
         if (frame_cycle >= INTEGRATE_END && frame_cycle < INTEGRATE_END + 10) begin
             check(iph == frame_photo, "the photocurrent changed during the frame");
             check(col - wanted_col <= COL_TOLERANCE && wanted_col - col <= COL_TOLERANCE,
-                  $sformatf("COL is %0.4f V at %0.3g A, the law gives %0.4f V",
-                            col, frame_photo, wanted_col));
+                  $sformatf("COL is %0.4f V at %0.0f pA, the law gives %0.4f V",
+                            col, frame_photo * 1e12, wanted_col));
             if (col - wanted_col > worst_col_error) worst_col_error = col - wanted_col;
             if (wanted_col - col > worst_col_error) worst_col_error = wanted_col - col;
             if (frame_cycle == INTEGRATE_END + 9) begin
-                $display("frame at %0.3g A: COL %0.4f V, law %0.4f V, worst difference %0.3f mV",
-                         frame_photo, col, wanted_col, worst_col_error * 1e3);
+                $display("frame at %0.0f pA: COL %0.4f V, law %0.4f V, worst difference %0.3f mV",
+                         frame_photo * 1e12, col, wanted_col, worst_col_error * 1e3);
                 col_frames = col_frames + 1;
             end
         end
