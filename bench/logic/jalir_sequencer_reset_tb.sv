@@ -52,7 +52,7 @@ module jalir_sequencer_reset_tb;
             if ($isunknown(outputs[index])) begin
                 unknown_outputs = unknown_outputs + 1;
                 if (unknown_outputs <= 50)
-                    $display("ERROR at %0.3f us, %s: %s is %b",
+                    $display("UNKNOWN at %0.3f us, %s: %s is %b",
                              $realtime / 1000.0, when, output_name(index), outputs[index]);
             end
         end

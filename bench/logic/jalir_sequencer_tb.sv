@@ -112,10 +112,10 @@ module jalir_sequencer_tb;
         if (!ok) begin
             errors = errors + 1;
             if (errors <= MOST_MESSAGES)
-                $display("ERROR at %0.3f us, clock %0d, frame cycle %0d: %s",
+                $display("FAIL at %0.3f us, clock %0d, frame cycle %0d: %s",
                          $realtime / 1000.0, clocks, frame_cycle, message);
             if (errors == MOST_MESSAGES)
-                $display("ERROR further failures are counted but not printed");
+                $display("further failures are counted but not printed");
         end
     endtask
 
@@ -281,7 +281,7 @@ module jalir_sequencer_tb;
             waited = waited + 1;
         end while (frame_cycle != cycle && waited < 2 * FRAME_CYCLES);
         if (frame_cycle != cycle) begin
-            $display("ERROR stimulus never reached frame cycle %0d", cycle);
+            $display("stimulus never reached frame cycle %0d", cycle);
             $fatal(1, "stimulus lost");
         end
     endtask
