@@ -10,13 +10,14 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# the short reset test first, so that a broken one stops the bench early
 BENCHES = [
-    ("jalir_sequencer_tb",
-     ["rtl/jalir_sequencer.sv", "rtl/jalir_model.sv", "bench/logic/jalir_sequencer_tb.sv"],
-     ["logic.errors", "logic.checks"]),
     ("jalir_sequencer_reset_tb",
      ["rtl/jalir_sequencer.sv", "bench/logic/jalir_sequencer_reset_tb.sv"],
      ["logic.unknown_outputs"]),
+    ("jalir_sequencer_tb",
+     ["rtl/jalir_sequencer.sv", "rtl/jalir_model.sv", "bench/logic/jalir_sequencer_tb.sv"],
+     ["logic.errors", "logic.checks"]),
 ]
 
 BENCH_PREFIX = "logic."

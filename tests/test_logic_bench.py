@@ -1,0 +1,163 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from logic_bench import BenchError, read_figures, without_figures
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+ALL_NAMES = ["logic.errors", "logic.checks", "logic.unknown_outputs"]
+FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*\S+", re.M)
+
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as case:
+        return case.read()
+
+
+# figure lines
+
+def test_known_figures():
+    assert read_figures(case_text("logic_figures.log"), ALL_NAMES) == {
+        "logic.errors": 3, "logic.checks": 51063, "logic.unknown_outputs": 7}
+
+
+def test_only_the_names_asked_for():
+    assert read_figures(case_text("logic_figures.log"), ["logic.unknown_outputs"]) == {
+        "logic.unknown_outputs": 7}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("logic_missing_figure.log", "no figure line for logic.checks"),
+    ("logic_garbled_figure.log", "logic.checks is not a count"),
+    ("logic_repeated_figure.log", "logic.errors is printed twice"),
+])
+def test_bad_figure_lines(case, words):
+    with pytest.raises(BenchError, match=re.escape(words)):
+        read_figures(case_text(case), ALL_NAMES)
+
+
+@pytest.mark.parametrize("line", ["logic.errors: 0", "logic.errors = -1", "logic.errors = 0 cycles", "logic.errors ="])
+def test_unreadable_line(line):
+    with pytest.raises(BenchError):
+        read_figures(line + "\nlogic.checks = 60\nlogic.unknown_outputs = 0\n", ALL_NAMES)
+
+
+def test_empty_output():
+    with pytest.raises(BenchError, match="no figure line"):
+        read_figures("", ALL_NAMES)
+
+
+def test_figures_taken_out():
+    text = without_figures(case_text("logic_figures.log"))
+    assert not FIGURE_LINE.search(text)
+    assert "FAIL at 66.755 us" in text
+    assert "reset test: 10542 output samples" in text
+
+
+# whole runs on a copy of the sequencer and its testbenches
+
+def project_copy(folder, patch=None, edit=None):
+    """Copy what the bench compiles, then apply a patch file or edit one file with (path, old, new)."""
+    for part in ["rtl", os.path.join("bench", "logic"), os.path.join("tests", "faults")]:
+        shutil.copytree(os.path.join(ROOT, part), folder / part)
+    (folder / "tools").mkdir()
+    shutil.copy(os.path.join(ROOT, "tools", "logic_bench.py"), folder / "tools")
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", patch], cwd=folder, check=True, capture_output=True)
+    if edit:
+        path, old, new = edit
+        text = (folder / path).read_text()
+        assert text.count(old) == 1
+        (folder / path).write_text(text.replace(old, new))
+    return folder
+
+
+def run_bench(folder, *arguments):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "tools/logic_bench.py", *arguments], cwd=folder,
+                            capture_output=True, text=True, env=environment)
+    return result.returncode, result.stdout
+
+
+def figures(stdout):
+    found = dict(re.findall(r"(?m)^(\w+) = (\d+)$", stdout))
+    return {name: int(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def clean_run(tmp_path_factory):
+    folder = project_copy(tmp_path_factory.mktemp("clean"))
+    return run_bench(folder, "out")
+
+
+def test_clean_sequencer(clean_run):
+    code, stdout = clean_run
+    assert code == 0
+    assert "FAIL" not in stdout and "UNKNOWN" not in stdout
+    found = figures(stdout)
+    assert found["errors"] == 0
+    assert found["checks"] >= 50
+    assert found["unknown_outputs"] == 0
+    assert stdout.count("frame at ") == 8
+
+
+def test_planted_fault(tmp_path):
+    folder = project_copy(tmp_path, patch=os.path.join(ROOT, "tests", "faults", "ref_with_rst.patch"))
+    code, stdout = run_bench(folder, "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert "frame cycle 41: ref is 0, the table has 1" in stdout
+    assert "REF fell at 41, not after RST rose at 41" in stdout
+
+
+def test_integration_window_one_cycle_short(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv",
+            "cycle_next < 10'(INTEGRATE_START)),",
+            "cycle_next < 10'(INTEGRATE_START + 1)),")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert "COL is 0.7106 V at 1000 pA, the law gives 0.7148 V" in stdout
+    assert "COL is 0.9142 V at 1600 pA, the law gives 0.9210 V" in stdout
+    assert not re.search(r"COL is .* at (0|20|200) pA", stdout)
+
+
+def test_outputs_without_reset(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv",
+            "        if (!rst_n)\n            {pd, ref_phase, az, rst, smp, valid} <= POWERDOWN_PHASES;\n        else\n",
+            "")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["unknown_outputs"] > 0
+
+
+def assert_failed_quietly(code, stdout):
+    assert code != 0
+    assert not FIGURE_LINE.search(stdout)
+
+
+def test_compile_failure(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv", "endmodule", "endmodul")
+    assert_failed_quietly(*run_bench(project_copy(tmp_path, edit=edit), "out"))
+
+
+def test_stopped_run(tmp_path):
+    edit = ("bench/logic/jalir_sequencer_reset_tb.sv", "        $finish;", "        $fatal(1, \"stopped\");")
+    assert_failed_quietly(*run_bench(project_copy(tmp_path, edit=edit), "out"))
+
+
+def test_missing_figure_in_a_run(tmp_path):
+    edit = ("bench/logic/jalir_sequencer_reset_tb.sv",
+            "        $display(\"logic.unknown_outputs = %0d\", unknown_outputs);\n", "")
+    assert_failed_quietly(*run_bench(project_copy(tmp_path, edit=edit), "out"))
+
+
+def test_no_run_folder(tmp_path):
+    code, stdout = run_bench(project_copy(tmp_path))
+    assert code == 2
+    assert stdout == ""

@@ -9,5 +9,6 @@
 | garbled_number.dat, short_row.dat | typed in as text, with no generator: waveform files with a non-number and a short row |
 | couplings_small.spice | typed in as text, with no generator: an extracted input stage cut down to a few couplings of known value, two pairs given in both orders |
 | saturation_margins.txt | typed in as text, with no generator: Vds and Vdsat of four devices at both currents, one near the edge at each current and one in triode |
+| logic_figures.log, logic_missing_figure.log, logic_garbled_figure.log, logic_repeated_figure.log | typed in as text, with no generator: sequencer testbench output with its three figures, one missing, one not a number and one printed twice |
 
 Regenerate the generated cases with `python3 tests/cases/phase_margin_cases.py` and `python3 tests/cases/read_noise_cases.py`.
