@@ -549,3 +549,80 @@ signoff/jalir.toml BENCH --corner CORNER``. The wake figures of the first grid
 with the frames apart were run on the tree between commits e34cbfb and
 56378bd. After 56378bd the wake bench prints 34.0 us at tt and ff_hot and
 40.0 us at ss_cold, where the 34 us frame is 1.07% off.
+
+Sequencer testbench
+-------------------
+
+The sequencer's testbench runs it around the column's real-number model in
+Icarus and keeps its own frame counter, which restarts at cycle 0 on the first
+clock edge that finds run high after power-down or reset. Every cycle, a
+quarter period after the clock edge, each of the six outputs is compared with
+the frame table, written out in the testbench as a list of cycle ranges. In
+every whole frame it also checks that AZ falls, RST rises and REF falls on
+three successive edges, that valid is high for exactly cycles 420 to 429, and
+that COL matches the integration law while valid is high. Any output that
+moves away from a clock edge or the fall of rst_n is a failure, and so is
+any output that is not in the power-down state 1 ns after rst_n falls. The
+stimulus runs eight whole frames at 0, 20, 200, 1000 and 1600 pA, drops run
+in the settle and the read phases, asserts rst_n during the hand-over and
+while run is low, and gives run a one-cycle pulse.
+
+The law is worked out in the testbench from the model's parameters, read
+through the hierarchy. The steady injection current comes from the loop's
+balance I_ph = i + v_in / R0 + I_leak, solved by Newton on ln i. To it we add
+the settling tail that the current leaves after REF opens, C_settle n V_T
+ln((1 - exp(-t2 / tau)) / (1 - exp(-t1 / tau))) with tau = C_settle n V_T / i,
+which is 0.06 mV of VINT in the dark frame with the first-cut parameters,
+beside 0.15 mV from the 0.39 pA that the balance leaves standing there. The
+window is shortened by HOLD_TAU, because HOLD follows the VINT ramp that far
+behind (1.4 mV of COL at 1.6 nA otherwise). COL must lie within 1 mV of the
+law. A window one cycle short moves COL by 4.3 mV at 1 nA and 6.9 mV at 1.6
+nA, so those frames catch it, and the model stays within 0.04 mV of the law
+at every photocurrent.
+
+The reset test drives clk and run between x, 0 and 1 while rst_n is low, in
+a first reset and in a second one taken from the middle of a frame. After
+each release it runs the sequencer with both inputs known, for 1210 cycles
+after the first and 505 after the second. It samples all six outputs after
+every input change and every rising clock edge, and any x or z is counted.
+
+The bench ``logic`` compiles both testbenches with ``iverilog -g2012`` into
+its own run folder and runs them, so a fault's patched copy is compiled from
+its own sources. It prints its figures only after both runs ended normally
+and each figure line was read exactly once (``make logic`` runs the same into
+build/logic, and ``make test`` includes the script's tests).
+
+**A failure line voided the run.** The testbench first printed its failures
+as lines starting with ERROR, and signoff takes such a line as a broken
+simulation. The planted fault then left the rows unmeasured instead of
+failing them. Failures now start with FAIL, and unknown outputs with UNKNOWN.
+
+**The figures were not read under their dotted names.** The testbenches print
+``logic.errors``, ``logic.checks`` and ``logic.unknown_outputs``, but signoff
+forms a figure as BENCH.NAME from a line ``NAME = number``. The bench's
+script therefore prints them again as ``errors``, ``checks`` and
+``unknown_outputs``, and leaves the testbenches' own lines out.
+
+The sequencer itself needed no change. With the planted fault, which makes
+REF fall at cycle 41 on RST's edge, the bench reports 20 failures (11 of REF's
+level at cycle 41 and 9 of the hand-over order), so the logic bench row fails.
+An integration window one cycle short (RST falling at 341) gives 40 COL
+failures, every valid cycle of the four frames at 1 and 1.6 nA, and an output register without reset gives 40 unknown outputs.
+
+============  ========  ========  ================
+Photocurrent  COL       Law       Worst difference
+============  ========  ========  ================
+0             0.3713 V  0.3713 V  0.004 mV
+20 pA         0.3781 V  0.3781 V  0.000 mV
+200 pA        0.4399 V  0.4399 V  0.004 mV
+1 nA          0.7149 V  0.7148 V  0.021 mV
+1.6 nA        0.9211 V  0.9210 V  0.034 mV
+============  ========  ========  ================
+
+These figures come from the first-cut model (rtl/jalir_model.sv with its
+default parameters) and the run ``signoff sim signoff/jalir.toml logic
+--corner tt`` on commit a3c2b20, which printed errors = 0, checks = 51073
+and unknown_outputs = 0. The fault's figures come from the same command on a
+copy of that commit with the patch applied. With no_corners, ``signoff sim``
+runs the bench once and labels it tt when no corner is given, and under the
+name of whatever corner ``--corner`` names.
