@@ -15,9 +15,9 @@ module jalir_sequencer_tb;
     localparam int  FRAME_CYCLES = 1000;
     localparam int  MOST_MESSAGES = 200;
 
-    // COL tolerance. The model's law differs from ours by its 10 ns step and
-    // the hold's discrete tracking, under 0.1 mV at 1.6 nA, while a window one
-    // cycle short moves COL by 4.3 mV at 1 nA and 6.9 mV at 1.6 nA.
+    // COL tolerance. The first-cut model lands within 0.04 mV of our law, and
+    // a window one cycle short moves COL by 4.3 mV at 1 nA and 6.9 mV at 1.6 nA.
+    // 1 mV catches that and leaves room for the model's step and its refits.
     localparam real COL_TOLERANCE = 1.0e-3;  // V
 
     // stimulus
