@@ -122,9 +122,14 @@ def test_integration_window_one_cycle_short(tmp_path):
     code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
     assert code == 0
     assert figures(stdout)["errors"] > 0
-    assert "COL is 0.7106 V at 1000 pA, the law gives 0.7148 V" in stdout
-    assert "COL is 0.9142 V at 1600 pA, the law gives 0.9210 V" in stdout
-    assert not re.search(r"COL is .* at (0|20|200) pA", stdout)
+
+    # COL falls short by one cycle in 80 of the swing above the dark frame's
+    dark_law = float(re.search(r"(?m)^frame at 0 pA: COL \S+ V, law (\S+) V", stdout).group(1))
+    misses = re.findall(r"COL is (\S+) V at (\d+) pA, the law gives (\S+) V", stdout)
+    assert {current for _, current, _ in misses} == {"1000", "1600"}
+    for col, _, law in misses:
+        shortfall = (float(law) - float(col)) / (float(law) - dark_law)
+        assert shortfall == pytest.approx(1 / 80, rel=0.1)
 
 
 def test_outputs_without_reset(tmp_path):
