@@ -10,5 +10,6 @@
 | couplings_small.spice | typed in as text, with no generator: an extracted input stage cut down to a few couplings of known value, two pairs given in both orders |
 | noise_terms.log | typed in as text, with no generator: a noise bench log whose terms of 30 and 40 e add to 50 e |
 | saturation_margins.txt | typed in as text, with no generator: Vds and Vdsat of four devices at both currents, one near the edge at each current and one in triode |
+| logic_figures.log, logic_missing_figure.log, logic_garbled_figure.log, logic_repeated_figure.log | typed in as text, with no generator: sequencer testbench output with its three figures, one missing, one not a number and one printed twice |
 
 Regenerate the generated cases with `python3 tests/cases/phase_margin_cases.py` and `python3 tests/cases/read_noise_cases.py`.
