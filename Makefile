@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation flow flow-plot
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -58,6 +58,14 @@ layout: layout-gds
 # the README's picture of the drawn input stage
 layout-plot: layout-gds
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/jalir_input_stage.gds doc/jalir_input_stage.png
+
+# the sequencer through the stock OpenROAD flow, its slack and its power-down current
+flow:
+	python3 tools/flow.py build/flow
+
+# the datasheet's picture of the routed sequencer
+flow-plot: flow
+	$(PYTHON_EXE) tools/plot_flow_layout.py build/flow/work/results/sky130hd/jalir_sequencer/base/6_final.gds doc/jalir_sequencer.png
 
 # measurement tests
 test:

@@ -1,0 +1,7 @@
+# port delays against the built tree, then the repair that cts.tcl skipped
+set ::clock_tree_built 1
+source $::env(JALIR_SDC_FILE)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
