@@ -11,3 +11,8 @@
 | saturation_margins.txt | typed in as text, with no generator: Vds and Vdsat of four devices at both currents, one near the edge at each current and one in triode |
 
 Regenerate the generated cases with `python3 tests/cases/phase_margin_cases.py` and `python3 tests/cases/read_noise_cases.py`.
+| flow_route_drc.rpt, flow_route.json | typed in as text, with no generator: a detailed-route DRC report with two violations and the route metrics that count them |
+| flow_route_drc_garbled.rpt | typed in as text, with no generator: the same report with one violation's lines out of order |
+| flow_sta_slow.log, flow_sta_fast.log, flow_sta_unclocked.log | typed in as text, with no generator: the flow's slack lines at each corner, and a run whose check_setup finds an unclocked register |
+| flow_power.json, flow_power_no_total.json | typed in as text, with no generator: report_power's JSON with a known total and leakage, and one with no Total group |
+| flow_window.vcd, flow_window_unknown.vcd | typed in as text, with no generator: a two-signal power window, and a copy whose first value of pd is x |
