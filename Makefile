@@ -63,9 +63,14 @@ layout-plot: layout-gds
 flow:
 	python3 tools/flow.py build/flow
 
-# the datasheet's picture of the routed sequencer
-flow-plot: flow
-	$(PYTHON_EXE) tools/plot_flow_layout.py build/flow/work/results/sky130hd/jalir_sequencer/base/6_final.gds doc/jalir_sequencer.png
+# the datasheet's picture of the routed sequencer, from the last flow run
+FLOW_GDS := build/flow/work/results/sky130hd/jalir_sequencer/base/6_final.gds
+
+$(FLOW_GDS): rtl/jalir_sequencer.sv $(wildcard flow/*) tools/flow.py
+	python3 tools/flow.py build/flow
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) tools/plot_layout.py --width 700 --height 700 $(FLOW_GDS) doc/jalir_sequencer.png
 
 # measurement tests
 test:

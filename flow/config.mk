@@ -25,3 +25,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # Timing repair waits until the port delays can follow the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# The tree serves 17 registers at 1 MHz, so it needs no drive; the default
+# clkbuf_16 tree drew a third of the power-down current.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2

@@ -16,6 +16,7 @@ DESIGN = "jalir_sequencer"
 
 SLOW_LIBERTY = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 FAST_LIBERTY = "sky130_fd_sc_hd__ff_100C_1v95.lib"
+TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # The flow takes about three minutes on two cores, the rest seconds.
 FLOW_TIMEOUT = 900
@@ -200,7 +201,8 @@ def main(argv):
     flow_home = Path(require_env("FLOW_HOME"))
     liberty_dir = Path(require_env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd"
     liberty = {"slow": liberty_dir / "lib" / SLOW_LIBERTY, "fast": liberty_dir / "lib" / FAST_LIBERTY}
-    for path in liberty.values():
+    typical = liberty_dir / "lib" / TYPICAL_LIBERTY
+    for path in (*liberty.values(), typical):
         if not path.is_file():
             raise FlowError(f"no Liberty at {path}")
 
@@ -257,16 +259,20 @@ def main(argv):
             raise FlowError(f"the power simulation did not finish its window (log {log})")
         check_vcd(vcd)
 
-        report = out / f"power_{label}.json"
-        if report.exists():
-            report.unlink()
-        run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_SOURCES / "power.tcl")],
-            out / f"power_{label}.log", STEP_TIMEOUT,
-            dict(env, JALIR_LIBERTY=str(liberty["fast"]), JALIR_VCD=str(vcd), JALIR_POWER_JSON=str(report)))
-        currents[label] = [power / nominal_voltage(liberty["fast"]) for power in total_power(report)]
-    figures += [("powerdown_current_na", currents["run_high"][0] * 1e9),
-                ("powerdown_leakage_na", currents["run_high"][1] * 1e9),
-                ("powerdown_run_low_current_na", currents["run_low"][0] * 1e9)]
+        # the fast Liberty for the figure, the typical one beside it for the run with run high
+        corners = [("fast", liberty["fast"])] + ([("typical", typical)] if run_level else [])
+        for corner, path in corners:
+            report = out / f"power_{label}_{corner}.json"
+            if report.exists():
+                report.unlink()
+            run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_SOURCES / "power.tcl")],
+                out / f"power_{label}_{corner}.log", STEP_TIMEOUT,
+                dict(env, JALIR_LIBERTY=str(path), JALIR_VCD=str(vcd), JALIR_POWER_JSON=str(report)))
+            currents[label, corner] = [power / nominal_voltage(path) for power in total_power(report)]
+    figures += [("powerdown_current_na", currents["run_high", "fast"][0] * 1e9),
+                ("powerdown_leakage_na", currents["run_high", "fast"][1] * 1e9),
+                ("powerdown_run_low_current_na", currents["run_low", "fast"][0] * 1e9),
+                ("powerdown_typical_current_na", currents["run_high", "typical"][0] * 1e9)]
 
     final = logs / "6_report.json"
     figures += [("cells", read_metric(final, "finish__design__instance__count")),
