@@ -70,7 +70,7 @@ $(FLOW_GDS): rtl/jalir_sequencer.sv $(wildcard flow/*) tools/flow.py
 	python3 tools/flow.py build/flow
 
 flow-plot: $(FLOW_GDS)
-	$(PYTHON_EXE) tools/plot_layout.py --width 700 --height 700 $(FLOW_GDS) doc/jalir_sequencer.png
+	$(PYTHON_EXE) tools/plot_layout.py --width 560 --height 560 $(FLOW_GDS) doc/jalir_sequencer.png
 
 # measurement tests
 test:
