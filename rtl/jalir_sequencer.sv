@@ -6,10 +6,7 @@
 // the power-down state. The wake and settle lengths are parameters, so the
 // wake-up bench can run short frames; the product frame keeps 30 and 298. Every
 // output comes straight from a flop, decoded from the cycle that the flop is
-// about to enter, so the phases carry no glitches. To save power the three low
-// bits of the count act as a prescaler: they and the clock gates see every
-// clock edge, while the upper bits, the run flop and the phase outputs are
-// clocked only on the cycles where they change.
+// about to enter, so the phases carry no glitches.
 
 `timescale 1ns / 1ps
 
@@ -48,9 +45,6 @@ module jalir_sequencer #(
     logic [9:0] cycle;
     logic       running;
     logic [9:0] cycle_next;
-    logic       high_enable, control_enable;
-    logic       high_enable_held, control_enable_held;
-    logic       high_clk, control_clk;
 
     // cycle counter
     always_comb begin
@@ -60,25 +54,14 @@ module jalir_sequencer #(
             cycle_next = cycle + 10'd1;
     end
 
-    logic [9:0] count_load;
-    logic [2:0] cycle_low;
-    logic [6:0] cycle_high;
-
-    assign count_load = run ? cycle_next : '0;
-    assign cycle = {cycle_high, cycle_low};
-
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            cycle_low <= '0;
-        else
-            cycle_low <= count_load[2:0];
-    end
-
-    always_ff @(posedge high_clk or negedge rst_n) begin
-        if (!rst_n)
-            cycle_high <= '0;
-        else
-            cycle_high <= count_load[9:3];
+        if (!rst_n) begin
+            running <= 1'b0;
+            cycle   <= '0;
+        end else begin
+            running <= run;
+            cycle   <= run ? cycle_next : '0;
+        end
     end
 
     // phase outputs, packed as {pd, ref_phase, az, rst, smp, valid}
@@ -101,30 +84,11 @@ module jalir_sequencer #(
             };
     end
 
-    always_ff @(posedge control_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            running <= 1'b0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
             {pd, ref_phase, az, rst, smp, valid} <= POWERDOWN_PHASES;
-        end else begin
-            running <= run;
+        else
             {pd, ref_phase, az, rst, smp, valid} <= phases_next;
-        end
     end
-
-    // clock gates
-    assign high_enable = count_load[9:3] != cycle_high;
-    assign control_enable = {run, phases_next} != {running, pd, ref_phase, az, rst, smp, valid};
-
-    // Each enable passes while clk is low and holds while it is high, so a
-    // gated clock never carries a glitch or a shortened pulse.
-    always_latch begin
-        if (!clk) begin
-            high_enable_held = high_enable;
-            control_enable_held = control_enable;
-        end
-    end
-
-    assign high_clk = clk & high_enable_held;
-    assign control_clk = clk & control_enable_held;
 
 endmodule
