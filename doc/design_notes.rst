@@ -549,3 +549,64 @@ signoff/jalir.toml BENCH --corner CORNER``. The wake figures of the first grid
 with the frames apart were run on the tree between commits e34cbfb and
 56378bd. After 56378bd the wake bench prints 34.0 us at tt and ff_hot and
 40.0 us at ss_cold, where the 34 us frame is 1.07% off.
+
+Sequencer flow
+--------------
+
+``make flow`` (or the flow bench, ``signoff sim signoff/jalir.toml flow``)
+takes the sequencer through the stock OpenROAD flow on sky130hd and repairs it
+at the ss_n40C_1v60 and ff_100C_1v95 Liberty. The SDC carries the 5% derates,
+and the port delays count from the mean clock arrival, so timing repair runs
+after the tree is built. We then time the routed design once per Liberty in a
+session of its own, and simulate its netlist on the kit's cell models in
+Icarus over the power-down cycles of a product frame (run high, the counter
+counting from cycle 431 to 999). The VCD of that window sets the activity for
+report_power at ff_100C_1v95. The current is the total power over the
+Liberty's 1.95 V.
+
+**The stock clock tree drew a fifth of the power-down current.** The flow built
+the tree for 17 registers from three clkbuf_16, which drew about 340 nA of the
+1806 nA at the fast Liberty (commit 89862c7). Nothing at 1 MHz needs that
+drive, so the tree is now built from clkbuf_2 with no dummy load.
+
+**The sequencer's power-down current is far over 200 nA, and no logic change
+brings it there.** At the fast Liberty the leakage alone is 699 nA, from the
+17 registers (about 35 nW each) and 106 other cells, and the clock pins of the
+registers take most of the rest. Stopping the counter (run low) saves only
+219 nA. We tried the planned prescaler in the form of clock gating
+(commit 9597f28). The three low bits of the count kept the full clock, and two
+latch-based gates clocked the upper bits, the run flop and the phase outputs
+only on the cycles where they change, so the frame stayed exact. Icarus showed
+the same outputs as the plain design at every cycle over 17,500 cycles with
+run toggled at random, and the phases check bench read every edge 4 ns after
+its clock edge, as before. The
+gates cut the registers' clock power by two thirds, but the flow balanced the
+gated clocks with 15 clkbuf_2, and the extra cells added 199 nA of leakage. At
+the fast Liberty the trial read 1480 nA against 1442 nA for the plain design,
+so the plain design was kept. We chose gates over a ripple chain because they
+keep one clock for timing and leave the frame logic as it was. Below 200 nA the
+sequencer needs its clock stopped in power-down (for example by the array's
+controller) or cells with less leakage.
+
+The figures of the routed sequencer come from ``python3 tools/flow.py
+build/flow`` at commit 36e048c (the trial column from commit 9597f28). Slack is
+the worse of the two Liberty corners, with the worse corner in parentheses.
+
+==================================  ====================  ====================
+Figure                              Plain counter         Clock-gating trial
+==================================  ====================  ====================
+route violations                    0                     0
+setup slack                         797.58 ns (slow)      296.55 ns (slow)
+hold slack                          0.135 ns (fast)       0.122 ns (fast)
+cells (46 of them taps)             169                   217
+cell area                           1201 um2              1544 um2
+die area                            3835 um2              4777 um2
+power-down current, ff_100C_1v95    1442 nA               1480 nA
+of which leakage                    699 nA                898 nA
+same with run low                   1223 nA               1189 nA
+power-down current, tt_025C_1v80    660 nA                522 nA
+==================================  ====================  ====================
+
+The trial's setup slack is smaller because the gates' latches open on the
+falling edge, so a path into a gate is timed to half a cycle. The flow takes
+about three minutes on two cores.
