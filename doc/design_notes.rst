@@ -598,7 +598,7 @@ Figure                              Plain counter         Clock-gating trial
 route violations                    0                     0
 setup slack                         797.58 ns (slow)      296.55 ns (slow)
 hold slack                          0.135 ns (fast)       0.122 ns (fast)
-cells (46 of them taps)             169                   217
+cells, taps included                169 (46 taps)         217 (52 taps)
 cell area                           1201 um2              1544 um2
 die area                            3835 um2              4777 um2
 power-down current, ff_100C_1v95    1442 nA               1480 nA
