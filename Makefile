@@ -80,4 +80,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted
+	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted build/flow
