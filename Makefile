@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -65,6 +65,19 @@ layout-plot: layout-gds
 logic:
 	python3 tools/logic_bench.py build/logic
 
+# the sequencer through the stock OpenROAD flow, its slack and its power-down current
+flow:
+	python3 tools/flow.py build/flow
+
+# the datasheet's picture of the routed sequencer, from the last flow run
+FLOW_GDS := build/flow/work/results/sky130hd/jalir_sequencer/base/6_final.gds
+
+$(FLOW_GDS): rtl/jalir_sequencer.sv $(wildcard flow/*) tools/flow.py
+	python3 tools/flow.py build/flow
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) tools/plot_layout.py --width 560 --height 560 $(FLOW_GDS) doc/jalir_sequencer.png
+
 # measurement tests
 test:
 	python3 -m pytest -q tests
@@ -73,4 +86,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted build/logic
+	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted build/logic build/flow
