@@ -1,0 +1,44 @@
+* JALIR model fit: columns at 0, 5, 20, 1000 and 1600 pA through one product frame
+.include header.spice
+.include cells.spice
+.include ip/jalir_channel.spice
+.include bench/include/jalir_reference.spice
+.include bench/include/jalir_fixture.spice
+.include bench/include/jalir_phases.spice
+.include bench/include/jalir_stimulus.spice
+.param run_at = 2.2u
+
+xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
+
+vdda vdda 0 {vdd}
+x0p vdda vrefsup 0 detcom vrst_0p pd az ref rst smp col_0p jalir_fixture iph=0
+x5p vdda vrefsup 0 detcom vrst pd az ref rst smp col_5p jalir_fixture iph=5p
+x20p vdda vrefsup 0 detcom vrst pd az ref rst smp col_20p jalir_fixture iph=20p
+x1000p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1000p jalir_fixture iph=1n
+x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
+
+* The dark column's reset current is read through vsense. During the settle RST
+* carries its injection current into VRST, which shows the loop's settling law.
+vsense vrst vrst_0p 0
+
+.control
+save v(pd) v(ref) v(rst) v(smp) v(detcom)
+save v(x0p.xchannel.vint) v(x5p.xchannel.vint) v(x20p.xchannel.vint) v(x1000p.xchannel.vint) v(x1600p.xchannel.vint)
+save v(col_0p) v(col_1000p) v(x20p.in) v(x1600p.in) v(x20p.xchannel.gate) v(x1600p.xchannel.gate)
+save i(vsense)
+tran 20n 440u 0 50n
+let vint_0p = v(x0p.xchannel.vint)
+let vint_5p = v(x5p.xchannel.vint)
+let vint_20p = v(x20p.xchannel.vint)
+let vint_1000p = v(x1000p.xchannel.vint)
+let vint_1600p = v(x1600p.xchannel.vint)
+let in_20p = v(x20p.in) - v(detcom)
+let in_1600p = v(x1600p.in) - v(detcom)
+let gate_20p = v(x20p.xchannel.gate)
+let gate_1600p = v(x1600p.xchannel.gate)
+let reset_0p = i(vsense)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat v(pd) v(ref) v(rst) v(smp) vint_0p vint_5p vint_20p vint_1000p vint_1600p v(col_0p) v(col_1000p) in_20p in_1600p gate_20p gate_1600p reset_0p
+.endc
+.end

@@ -1,0 +1,125 @@
+// JALIR model bench: the sequencer drives a row of model columns, each with its own photocurrent.
+//
+// The photocurrents come from a schedule file with one line per frame and one
+// current (A) per column. A new line is read each time PD rises, so a column's
+// current changes in power-down, as a bench source would between frames. The
+// clock, reset and run edges are those of the channel benches. Every SAMPLE_NS
+// the phases and each column's VINT and COL are written as a wrdata table.
+
+`timescale 1ns / 1ps
+
+module jalir_model_tb #(
+    parameter int COLUMNS   = 5,
+    parameter int FRAMES    = 1,
+    parameter real STOP_US  = 440.0,
+    parameter real SAMPLE_NS = 50.0,
+
+    parameter real C_INT      = 200e-15,
+    parameter real C_SETTLE   = 3e-15,
+    parameter real N_VT       = 34e-3,
+    parameter real LOOP_GAIN  = 1100.0,
+    parameter real R0         = 1e9,
+    parameter real I_START    = 1e-7,
+    parameter real I_LEAK     = 0.0,
+    parameter real V_RST      = 0.1,
+    parameter real V_PEDESTAL = 0.0,
+    parameter real SF1_GAIN   = 0.99,
+    parameter real SF1_OFFSET = 0.5,
+    parameter real HOLD_TAU   = 0.2e-6,
+    parameter real HOLD_STEP  = 0.0,
+    parameter real SF2_GAIN   = 0.87,
+    parameter real SF2_OFFSET = -0.15
+);
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic run = 1'b0;
+    logic pd, ref_phase, az, rst, smp, valid;
+
+    real currents [0:COLUMNS-1];
+    real col [0:COLUMNS-1];
+    real vint [0:COLUMNS-1];
+
+    string schedule_name, table_name;
+    int schedule, table_file, frame;
+
+    // clock and controls, as in the channel benches
+    initial begin
+        #500;
+        forever begin
+            clk = 1'b1;
+            #500 clk = 1'b0;
+            #500;
+        end
+    end
+    initial #1200 rst_n = 1'b1;
+    initial #2200 run = 1'b1;
+
+    jalir_sequencer sequencer (
+        .clk(clk), .rst_n(rst_n), .run(run),
+        .pd(pd), .ref_phase(ref_phase), .az(az), .rst(rst), .smp(smp), .valid(valid)
+    );
+
+    for (genvar column = 0; column < COLUMNS; column++) begin : columns
+        jalir_model #(
+            .C_INT(C_INT), .C_SETTLE(C_SETTLE), .N_VT(N_VT), .LOOP_GAIN(LOOP_GAIN), .R0(R0),
+            .I_START(I_START), .I_LEAK(I_LEAK), .V_RST(V_RST), .V_PEDESTAL(V_PEDESTAL),
+            .SF1_GAIN(SF1_GAIN), .SF1_OFFSET(SF1_OFFSET), .HOLD_TAU(HOLD_TAU), .HOLD_STEP(HOLD_STEP),
+            .SF2_GAIN(SF2_GAIN), .SF2_OFFSET(SF2_OFFSET)
+        ) model (
+            .pd(pd), .ref_phase(ref_phase), .az(az), .rst(rst), .smp(smp),
+            .iph(currents[column]), .col(col[column])
+        );
+        always @* vint[column] = model.v_int;
+    end
+
+    // one line of the schedule per frame
+    task automatic read_frame();
+        real current;
+        for (int column = 0; column < COLUMNS; column++) begin
+            if ($fscanf(schedule, "%f", current) != 1) begin
+                $display("error: %s ends before frame %0d, column %0d", schedule_name, frame, column);
+                $finish(1);
+            end
+            currents[column] = current;
+        end
+    endtask
+
+    initial begin
+        if (!$value$plusargs("schedule=%s", schedule_name) || !$value$plusargs("table=%s", table_name)) begin
+            $display("error: give +schedule=FILE and +table=FILE");
+            $finish(1);
+        end
+        schedule = $fopen(schedule_name, "r");
+        table_file = $fopen(table_name, "w");
+        if (schedule == 0 || table_file == 0) begin
+            $display("error: cannot open %s or %s", schedule_name, table_name);
+            $finish(1);
+        end
+        frame = 0;
+        read_frame();
+    end
+
+    always @(posedge pd) if (run && frame < FRAMES - 1) begin
+        frame++;
+        read_frame();
+    end
+
+    // wrdata-style table
+    initial begin
+        #1000;
+        $fwrite(table_file, "time pd ref rst smp");
+        for (int column = 0; column < COLUMNS; column++) $fwrite(table_file, " vint_%0d col_%0d", column, column);
+        $fwrite(table_file, "\n");
+        while ($realtime < STOP_US * 1e3) begin
+            $fwrite(table_file, "%.9e %0d %0d %0d %0d", $realtime * 1e-9, pd, ref_phase, rst, smp);
+            for (int column = 0; column < COLUMNS; column++)
+                $fwrite(table_file, " %.9e %.9e", vint[column], col[column]);
+            $fwrite(table_file, "\n");
+            #(SAMPLE_NS);
+        end
+        $fclose(table_file);
+        $finish;
+    end
+
+endmodule
