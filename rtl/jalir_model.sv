@@ -9,6 +9,9 @@
 // integrates on C_int from VRST, SMP samples SF1's line onto HOLD with the
 // sample-and-hold's own time constant, and COL is SF2's line of HOLD. What
 // C_sh keeps from the last sample is the charge one frame leaves to the next.
+// RST's falling edge also pulls charge out of IN and G, which leaves the
+// injection gate GATE_KICK high, so ln i steps down by GATE_KICK / n V_T and a
+// lit column works the step off at its own pace while a dark one never does.
 
 `timescale 1ns / 1ps
 
@@ -23,6 +26,8 @@ module jalir_model #(
     parameter real I_LEAK       = 0.0,      // leakage out of IN, A
     parameter real V_RST        = 0.1,      // reset level, V
     parameter real V_PEDESTAL   = 0.0,      // VINT step at RST's fall, V
+    parameter real GATE_KICK    = 0.0,      // injection gate step at RST's fall, V
+    parameter real LOOP_DELAY   = 0.0,      // amplifier's own delay, added to the law's time constant, s
 
     // sample-and-hold and column buffer lines
     parameter real SF1_GAIN     = 0.99,
@@ -66,7 +71,7 @@ module jalir_model #(
         left = dt;
         while (left > 0.0) begin
             current = $exp(log_i);
-            rate = (photo - current - input_offset(log_i) / R0 - I_LEAK) / (C_SETTLE * N_VT);
+            rate = (photo - current - input_offset(log_i) / R0 - I_LEAK) / (C_SETTLE * N_VT + LOOP_DELAY * current);
             h = left;
             if (rate * h > MOST_PER_STEP) h = MOST_PER_STEP / rate;
             if (rate * h < -MOST_PER_STEP) h = -MOST_PER_STEP / rate;
@@ -105,7 +110,10 @@ module jalir_model #(
             v_int = V_RST;
             charge_in = 0.0;
         end else begin
-            if (rst_was) v_int = v_int + V_PEDESTAL;
+            if (rst_was) begin
+                v_int = v_int + V_PEDESTAL;
+                if (settling) log_current = log_current - GATE_KICK / N_VT;
+            end
             if (settling) begin
                 v_int = v_int + $exp(log_current) * STEP / C_INT;
                 charge_in = charge_in + $exp(log_current) * STEP;

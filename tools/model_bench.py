@@ -105,6 +105,7 @@ def ngspice(run_folder, deck, output):
 
 def model_run(run_folder, name, parameters, schedule, stop_us, sample_ns=50.0):
     """Run the model columns under the sequencer in Icarus; schedule holds one list of currents per frame."""
+    run_folder = os.path.abspath(run_folder)
     columns = len(schedule[0])
     if any(len(frame) != columns for frame in schedule):
         raise BenchError("every frame of the schedule needs a current for each column")
@@ -240,6 +241,8 @@ def shown(parameters, residuals):
         "i_leak_pa": parameters["I_LEAK"] * 1e12,
         "v_rst_v": parameters["V_RST"],
         "pedestal_mv": parameters["V_PEDESTAL"] * 1e3,
+        "gate_kick_mv": parameters["GATE_KICK"] * 1e3,
+        "loop_delay_ns": parameters["LOOP_DELAY"] * 1e9,
         "sf1_gain": parameters["SF1_GAIN"],
         "sf1_offset_v": parameters["SF1_OFFSET"],
         "hold_tau_ns": parameters["HOLD_TAU"] * 1e9,

@@ -6,7 +6,8 @@ import numpy as np
 
 import waveform as wf
 
-PARAMETERS = ("C_INT", "C_SETTLE", "N_VT", "LOOP_GAIN", "I_START", "I_LEAK", "V_RST", "V_PEDESTAL",
+PARAMETERS = ("C_INT", "C_SETTLE", "N_VT", "LOOP_GAIN", "I_START", "I_LEAK", "V_RST", "V_PEDESTAL", "GATE_KICK",
+              "LOOP_DELAY",
               "SF1_GAIN", "SF1_OFFSET", "HOLD_TAU", "HOLD_STEP", "SF2_GAIN", "SF2_OFFSET")
 READOUT_COLUMNS = ("smp", "vint", "hold", "col")
 CHANNEL_COLUMNS = ("pd", "ref", "rst", "smp", "vint_0p", "vint_1600p", "in_20p", "in_1600p",
@@ -29,11 +30,16 @@ DETECTOR_RESISTANCE = 1e9
 PEDESTAL_DELAY = 1e-6
 BEFORE_RESET = 200e-9
 
+# the gate's step at RST's fall is read once the edge's own coupling has passed
+KICK_WINDOW = (0.1e-6, 1e-6)
+
 # the settling law is fitted from this long after REF opens to this long before RST falls
 SETTLE_FROM = 5e-6
 SETTLE_MARGIN = 2e-6
 SETTLE_GRID = 1e-6
-HANDOVER_WINDOW = (0.6e-6, 0.1e-6)
+
+# I_start is read after VINT has been pulled down from IN by RST's rise at cycle 41
+HANDOVER_WINDOW = (0.3e-6, 0.05e-6)
 
 
 class FitError(wf.WaveformError):
@@ -128,6 +134,8 @@ def settling_law(time, current, n_vt, loop_gain, i_start, resistance=DETECTOR_RE
         raise FitError("too few samples of the dark settle")
     if np.any(current <= 0):
         raise FitError("the dark column's injection current is not positive through the settle")
+    if current[-1] >= current[0]:
+        raise FitError("the dark column's injection current does not fall through the settle")
     inverse = 1 / current
     slope = np.gradient(inverse, time)
     v_in = n_vt / (1 + loop_gain) * np.log(current / i_start)
@@ -138,8 +146,24 @@ def settling_law(time, current, n_vt, loop_gain, i_start, resistance=DETECTOR_RE
     return 1 / (rate * n_vt), rate_leak / rate
 
 
+def kick_delay(c_int, v_rst, pedestal, ramp_start, kick, settle_charge, current=SCALE_CURRENT):
+    """The amplifier's delay that, added to the law's time constant, gives the charge the scale ramp loses to RST's kick.
+
+    A step of kick in ln i that relaxes with time constant tau costs I kick tau.
+    The scale ramp's shortfall one microsecond after RST's fall against a clean
+    ramp from the dark column's pedestal is that charge. Where the law alone
+    already loses as much, the delay is zero.
+    """
+    if kick <= 0:
+        return 0.0
+    shortfall = c_int * (v_rst + pedestal + current * PEDESTAL_DELAY / c_int - ramp_start)
+    if shortfall <= 0:
+        return 0.0
+    return max(shortfall / (current * kick) - settle_charge / current, 0.0)
+
+
 def input_stage(waves):
-    """C_int, VRST, the pedestal, n V_T, A k, I_start, C_settle and the leakage out of IN."""
+    """C_int, VRST, the pedestal, the gate's kick and the loop's delay, n V_T, A k, I_start, C_settle and the leakage out of IN."""
     time = waves["time"]
     opened, start, end, _ = frame_times(waves)
 
@@ -163,6 +187,13 @@ def input_stage(waves):
         raise FitError("IN does not rise with the photocurrent, so the loop gain cannot be read")
     loop_gain = n_vt * decades / rise - 1
 
+    # RST's edge first couples GATE down, then the charge it took from IN leaves GATE high
+    before = at("gate_20p", start - BEFORE_RESET)
+    window = (time > start + KICK_WINDOW[0]) & (time < start + KICK_WINDOW[1])
+    if np.count_nonzero(window) < 2:
+        raise FitError("too few samples after RST's fall")
+    gate_kick = float(np.max(waves["gate_20p"][window])) - before
+
     # RST carries the dark column's current into VRST; ngspice counts it negative
     reset = -waves["reset_0p"]
     window = (time > opened - HANDOVER_WINDOW[0]) & (time < opened - HANDOVER_WINDOW[1])
@@ -175,5 +206,8 @@ def input_stage(waves):
     grid = np.arange(opened + SETTLE_FROM, start - SETTLE_MARGIN, SETTLE_GRID)
     c_settle, i_leak = settling_law(grid, np.interp(grid, time, reset), n_vt, loop_gain, i_start)
 
+    loop_delay = kick_delay(c_int, v_rst, pedestal, at("vint_1600p", start + PEDESTAL_DELAY),
+                            gate_kick / n_vt, c_settle * n_vt)
+
     return {"C_INT": c_int, "V_RST": v_rst, "V_PEDESTAL": pedestal, "N_VT": n_vt,
-            "LOOP_GAIN": loop_gain, "I_START": i_start, "C_SETTLE": c_settle, "I_LEAK": i_leak}
+            "LOOP_GAIN": loop_gain, "I_START": i_start, "GATE_KICK": gate_kick, "LOOP_DELAY": loop_delay, "C_SETTLE": c_settle, "I_LEAK": i_leak}

@@ -23,6 +23,8 @@ module jalir_model_tb #(
     parameter real I_LEAK     = 0.0,
     parameter real V_RST      = 0.1,
     parameter real V_PEDESTAL = 0.0,
+    parameter real GATE_KICK  = 0.0,
+    parameter real LOOP_DELAY = 0.0,
     parameter real SF1_GAIN   = 0.99,
     parameter real SF1_OFFSET = 0.5,
     parameter real HOLD_TAU   = 0.2e-6,
@@ -63,7 +65,7 @@ module jalir_model_tb #(
     for (genvar column = 0; column < COLUMNS; column++) begin : columns
         jalir_model #(
             .C_INT(C_INT), .C_SETTLE(C_SETTLE), .N_VT(N_VT), .LOOP_GAIN(LOOP_GAIN), .R0(R0),
-            .I_START(I_START), .I_LEAK(I_LEAK), .V_RST(V_RST), .V_PEDESTAL(V_PEDESTAL),
+            .I_START(I_START), .I_LEAK(I_LEAK), .V_RST(V_RST), .V_PEDESTAL(V_PEDESTAL), .GATE_KICK(GATE_KICK), .LOOP_DELAY(LOOP_DELAY),
             .SF1_GAIN(SF1_GAIN), .SF1_OFFSET(SF1_OFFSET), .HOLD_TAU(HOLD_TAU), .HOLD_STEP(HOLD_STEP),
             .SF2_GAIN(SF2_GAIN), .SF2_OFFSET(SF2_OFFSET)
         ) model (

@@ -1,0 +1,137 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+import model_bench
+import model_fit
+import waveform as wf
+from wavefiles import US, phase, time_axis, write
+
+CURRENTS = model_bench.CURRENTS_PA
+TEXTBOOK = {
+    "C_INT": 200e-15, "C_SETTLE": 1e-17, "N_VT": 0.034, "LOOP_GAIN": 1100.0, "I_START": 1e-7,
+    "I_LEAK": 0.0, "V_RST": 0.1, "V_PEDESTAL": 0.0, "GATE_KICK": 0.0, "LOOP_DELAY": 0.0,
+    "SF1_GAIN": 1.0, "SF1_OFFSET": 0.5, "HOLD_TAU": 0.1e-6, "HOLD_STEP": 0.0, "SF2_GAIN": 0.85,
+    "SF2_OFFSET": 0.0,
+}
+
+
+def frame_table(col_1000p=0.8, increments_mv=(0.3, 1.9, 7.4, 0.0, 586.0)):
+    """One product frame: VINT of each column ramps by its increment through integration."""
+    time = time_axis(440, 0.05)
+    waves = {"time": time, "pd": 1.8 - phase(time, 2.5, 432.5), "ref": phase(time, 0, 44.5),
+             "rst": phase(time, 0, 32.5, 43.5, 342.5), "smp": phase(time, 417.5, 422.5)}
+    share = np.clip((time - 342.5 * US) / (80 * US), 0, 1)
+    for current, increment in zip(CURRENTS, increments_mv):
+        waves[f"vint_{current}p"] = 0.095 + increment * 1e-3 * share
+    waves["col_1000p"] = np.where(time > 422.5 * US, col_1000p, 0.4)
+    return waves
+
+
+def test_eoi_error_is_absolute_in_both_orders():
+    low, high = frame_table(col_1000p=0.800), frame_table(col_1000p=0.805)
+    assert model_bench.compare(low, high)["eoi_error_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert model_bench.compare(high, low)["eoi_error_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_eoi_reads_the_end_of_the_read_phase():
+    waves = frame_table()
+    waves["col_1000p"] = np.where(waves["time"] > 431.0 * US, 0.9, 0.8)
+    assert model_bench.end_of_read(waves, "col_1000p") == pytest.approx(0.9)
+
+
+def test_efficiency_errors_in_both_orders(tmp_path):
+    # 586 mV for 1.6 nA over 80 us makes C = 218.4 fF; 20 pA then needs 7.33 mV above dark
+    lower = frame_table(increments_mv=(0.3, 1.9, 7.4, 0.0, 586.0))
+    higher = frame_table(increments_mv=(0.3, 2.1, 7.6, 0.0, 586.0))
+    ahead = model_bench.efficiency_figures(str(tmp_path), lower, higher)
+    behind = model_bench.efficiency_figures(str(tmp_path), higher, lower)
+    scale = 1.6e-9 * 80e-6 / 0.586 / (20e-12 * 80e-6) * 100
+    assert ahead["efficiency_20pa_transistor_pct"] == pytest.approx(7.1e-3 * scale, rel=1e-3)
+    assert ahead["efficiency_20pa_error_pts"] == pytest.approx(0.2e-3 * scale, rel=1e-3)
+    assert behind["efficiency_20pa_error_pts"] == pytest.approx(ahead["efficiency_20pa_error_pts"])
+    assert ahead["efficiency_5pa_error_pts"] == pytest.approx(0.2e-3 * scale * 4, rel=1e-3)
+    assert behind["efficiency_5pa_error_pts"] == pytest.approx(ahead["efficiency_5pa_error_pts"])
+
+
+def test_efficiency_fails_when_a_lit_column_is_dark(tmp_path):
+    dark = frame_table(increments_mv=(0.3, 0.2, 7.4, 0.0, 586.0))
+    with pytest.raises(wf.WaveformError):
+        model_bench.efficiency_figures(str(tmp_path), dark, frame_table())
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text(model_bench.parameter_text(TEXTBOOK))
+    assert model_bench.read_parameters(str(path)) == pytest.approx(TEXTBOOK, rel=1e-8)
+
+
+def test_parameters_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text(model_bench.parameter_text(TEXTBOOK).replace("C_INT = ", "C_INT = x"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_parameters(str(path))
+    text = "".join(line for line in model_bench.parameter_text(TEXTBOOK).splitlines(True)
+                   if not line.startswith("N_VT"))
+    path.write_text(text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_parameters(str(path))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_parameters(str(tmp_path / "none.txt"))
+
+
+def test_model_table_needs_every_column(tmp_path):
+    waves = frame_table()
+    table = {"time": waves["time"], "pd": waves["pd"], "ref": waves["ref"], "rst": waves["rst"],
+             "smp": waves["smp"], "vint_0": waves["vint_0p"], "col_0": waves["col_1000p"]}
+    path = write(tmp_path / "model.dat", table)
+    assert "vint_0p" in model_bench.model_table(path, (0,))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_table(path, (0, 5))
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+
+
+@pytest.fixture(scope="module")
+def textbook_run(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the model's own tests")
+    folder = tmp_path_factory.mktemp("model")
+    currents = (0, 20, 21, 1000)
+    loose = dict(TEXTBOOK, LOOP_GAIN=10.0, I_START=20.5e-12)
+    tight = model_bench.model_run(str(folder), "tight", TEXTBOOK, [[c * 1e-12 for c in currents]], 440.0)
+    loose = model_bench.model_run(str(folder), "loose", loose, [[c * 1e-12 for c in currents]], 440.0)
+    return model_bench.model_table(tight, currents), model_bench.model_table(loose, currents)
+
+
+def integrated(waves, column):
+    _, start, end, _ = model_fit.frame_times(waves)
+    time = waves["time"]
+    return wf.value_at(time, waves[column], end) - wf.value_at(time, waves[column], start + 0.1 * US)
+
+
+def test_model_integrates_one_nanoamp_on_c_int(textbook_run):
+    tight, _ = textbook_run
+    swing = integrated(tight, "vint_1000p")
+    assert swing == pytest.approx(1e-9 * 79.9e-6 / 200e-15, rel=0.01)
+
+
+def test_model_follows_the_textbook_injection_efficiency(textbook_run):
+    # small-signal efficiency between 20 and 21 pA is g'R0 / (1 + g'R0), g' = (I / n V_T)(1 + A k)
+    for waves, gain in zip(textbook_run, (1100.0, 10.0)):
+        step = integrated(waves, "vint_21p") - integrated(waves, "vint_20p")
+        efficiency = step * 200e-15 / (1e-12 * 79.9e-6)
+        g_r0 = 20.5e-12 / 0.034 * (1 + gain) * 1e9
+        assert efficiency == pytest.approx(g_r0 / (1 + g_r0), abs=0.01)
+
+
+def test_model_sequencer_sets_the_read_level(textbook_run):
+    # COL is SF2 of HOLD, which holds SF1 of VINT at SMP's fall: 0.85 (0.5 + 0.1 + swing)
+    tight, _ = textbook_run
+    read = model_fit.frame_times(tight)[3]
+    _, _, end, _ = model_fit.frame_times(tight)
+    vint = wf.value_at(tight["time"], tight["vint_1000p"], end)
+    assert wf.value_at(tight["time"], tight["col_1000p"], read) == pytest.approx(0.85 * (0.5 + vint), abs=1e-3)
