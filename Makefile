@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation lag model-fit model-sweep model-lag
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -39,6 +39,23 @@ saturation:
 # bias error with mismatch at ss_cold and ff_hot, recorded in doc/records
 bias-corners: all
 	python3 tools/bias_corners.py
+
+# a dark frame after a 1.6 nA frame on transistors and on the model fitted in the same run, recorded in doc/records
+lag: all
+	signoff sim signoff/jalir.toml model_lag --corner tt --out build/lag
+
+# the model bench at tt, whose fitted parameters the long model runs read
+MODEL_FIT := build/model_fit
+model-fit: all
+	rm -rf $(MODEL_FIT)
+	-signoff sim signoff/jalir.toml model --corner tt --out $(MODEL_FIT)
+
+# long model runs at tt, recorded in doc/records
+model-sweep: model-fit
+	python3 tools/model_records.py sweep $(MODEL_FIT)/spec/model/tt
+
+model-lag: model-fit
+	python3 tools/model_records.py lag $(MODEL_FIT)/spec/model/tt
 
 # the README's frame plot, from the frame run
 plots: frame
