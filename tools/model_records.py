@@ -32,12 +32,21 @@ def sweep_currents():
 
 
 def efficiency(time, dark, lit, ramp, current, start, end):
-    """The inject bench's rule for any photocurrent: charge over the dark frame, scaled by the 1.6 nA ramp."""
+    """The inject bench's rule for any photocurrent: charge over the dark frame, scaled by the 1.6 nA ramp.
+
+    Near full scale the rule's band runs past the top of the 1.6 nA ramp, so
+    there the whole ramp's slope gives the scale. The second value says which.
+    """
     dark_end, lit_end = wf.value_at(time, dark, end), wf.value_at(time, lit, end)
     if lit_end <= dark_end:
         raise wf.WaveformError(f"the {current * 1e12:g} pA column ends at or below the dark frame")
-    scale = inject.capacitance(time, ramp, start, end, dark_end, lit_end)
-    return 100 * (lit_end - dark_end) * scale / (current * (end - start))
+    try:
+        scale, source = inject.capacitance(time, ramp, start, end, dark_end, lit_end), "band"
+    except wf.WaveformError as error:
+        if "ends below the lit level" not in str(error):
+            raise
+        scale, source = model_fit.capacitance(time, ramp, start, end), "whole ramp"
+    return 100 * (lit_end - dark_end) * scale / (current * (end - start)), source
 
 
 def sweep_rows(waves, currents):
@@ -52,11 +61,11 @@ def sweep_rows(waves, currents):
     for index, current in enumerate(currents, start=1):
         col = wf.value_at(time, waves[f"col_{index}"], read)
         try:
-            share = efficiency(time, waves["vint_0"], waves[f"vint_{index}"], ramp, current, start, end)
+            share, source = efficiency(time, waves["vint_0"], waves[f"vint_{index}"], ramp, current, start, end)
             status = "ran"
         except wf.WaveformError as error:
-            share, status = None, str(error)
-        rows.append((current, col, col - dark_col, share, status))
+            share, source, status = None, "", str(error)
+        rows.append((current, col, col - dark_col, share, status, source))
     return rows
 
 
@@ -94,10 +103,10 @@ def sweep(run_folder):
     with open(SWEEP_RECORD, "w") as handle:
         handle.write(header("model-sweep", run_folder, (SWEEP_RECORD,)))
         handle.write(f"# INL over 20 pA to 1.6 nA, as the linearity bench defines it: {inl:.3f}% of full scale\n")
-        handle.write("photocurrent_pa,col_v,lit_less_dark_v,efficiency_pct,status\n")
-        for current, col, swing, share, status in rows:
+        handle.write("photocurrent_pa,col_v,lit_less_dark_v,efficiency_pct,capacitance_from,status\n")
+        for current, col, swing, share, status, source in rows:
             cell = "" if share is None else f"{share:.2f}"
-            handle.write(f"{current * 1e12:.4g},{col:.6f},{swing:.6f},{cell},\"{status}\"\n")
+            handle.write(f"{current * 1e12:.4g},{col:.6f},{swing:.6f},{cell},{source},\"{status}\"\n")
     print(f"inl_pct = {inl:.4g}")
     return 0 if all(row[4] == "ran" for row in rows) else 1
 
