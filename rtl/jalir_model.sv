@@ -9,9 +9,13 @@
 // integrates on C_int from VRST, SMP samples SF1's line onto HOLD with the
 // sample-and-hold's own time constant, and COL is SF2's line of HOLD. What
 // C_sh keeps from the last sample is the charge one frame leaves to the next.
-// RST's falling edge also pulls charge out of IN and G, which leaves the
-// injection gate GATE_KICK high, so ln i steps down by GATE_KICK / n V_T and a
-// lit column works the step off at its own pace while a dark one never does.
+//
+// Two effects come from the transistor runs rather than the plan's equations.
+// RST's falling edge pulls charge out of IN and G and leaves the injection gate
+// GATE_KICK high, so ln i steps down by GATE_KICK / n V_T, which a lit column
+// works off at its own pace and a dark one never does. Near full scale the law's
+// own time constant C_settle n V_T / i is shorter than the amplifier can follow,
+// so LOOP_DELAY is added to it.
 
 `timescale 1ns / 1ps
 
