@@ -10,12 +10,12 @@
 // sample-and-hold's own time constant, and COL is SF2's line of HOLD. What
 // C_sh keeps from the last sample is the charge one frame leaves to the next.
 //
-// Two effects come from the transistor runs rather than the plan's equations.
-// RST's falling edge pulls charge out of IN and G and leaves the injection gate
+// RST's falling edge adds two effects that the transistor runs show. It couples
+// the injection gate GATE_EDGE down, which the amplifier takes back with its own
+// time constant AMP_TAU, so the current first rises and the loop later repays
+// that charge. It also pulls charge out of IN and G, which leaves the gate
 // GATE_KICK high, so ln i steps down by GATE_KICK / n V_T, which a lit column
-// works off at its own pace and a dark one never does. Near full scale the law's
-// own time constant C_settle n V_T / i is shorter than the amplifier can follow,
-// so LOOP_DELAY is added to it.
+// works off at its own pace and a dark one never does.
 
 `timescale 1ns / 1ps
 
@@ -31,7 +31,8 @@ module jalir_model #(
     parameter real V_RST        = 0.1,      // reset level, V
     parameter real V_PEDESTAL   = 0.0,      // VINT step at RST's fall, V
     parameter real GATE_KICK    = 0.0,      // injection gate step at RST's fall, V
-    parameter real LOOP_DELAY   = 0.0,      // amplifier's own delay, added to the law's time constant, s
+    parameter real GATE_EDGE    = 0.0,      // injection gate pulled down by RST's fall, V
+    parameter real AMP_TAU      = 0.1e-6,   // amplifier's recovery of the gate from that edge, s
 
     // sample-and-hold and column buffer lines
     parameter real SF1_GAIN     = 0.99,
@@ -55,7 +56,8 @@ module jalir_model #(
     localparam real LN_MIN = -80.0;      // ln of 1e-35 A, the floor of the current
     localparam real MOST_PER_STEP = 0.05; // largest change of ln i in one sub-step
 
-    real log_current;  // ln of the injection current
+    real log_current;  // ln of the injection current that the loop sets
+    real gate_offset;         // gate displacement by RST's edge that the amplifier has not yet removed, V
     real v_in;         // IN less VDETCOM
     real v_int;
     real hold;
@@ -69,25 +71,31 @@ module jalir_model #(
         return N_VT / (1.0 + LOOP_GAIN) * (log_i - $ln(I_START));
     endfunction
 
-    // one sub-step of the loop's law, never moving ln i by more than MOST_PER_STEP
-    function automatic real loop_step(input real log_i, input real photo, input real dt);
+    // the device's current, with the edge's part that the loop has not yet seen
+    function automatic real injected(input real log_i, input real gate_edge);
+        return $exp(log_i + gate_edge / N_VT);
+    endfunction
+
+    // the loop's law over dt, in sub-steps that never move ln i by more than MOST_PER_STEP
+    task automatic loop_step(inout real log_i, inout real gate_edge, input real photo, input real dt);
         real current, rate, left, h;
         left = dt;
         while (left > 0.0) begin
-            current = $exp(log_i);
-            rate = (photo - current - input_offset(log_i) / R0 - I_LEAK) / (C_SETTLE * N_VT + LOOP_DELAY * current);
+            current = injected(log_i, gate_edge);
+            rate = (photo - current - input_offset(log_i) / R0 - I_LEAK) / (C_SETTLE * N_VT);
             h = left;
             if (rate * h > MOST_PER_STEP) h = MOST_PER_STEP / rate;
             if (rate * h < -MOST_PER_STEP) h = -MOST_PER_STEP / rate;
             log_i = log_i + rate * h;
             if (log_i < LN_MIN) log_i = LN_MIN;
+            gate_edge = gate_edge * $exp(-h / AMP_TAU);
             left = left - h;
         end
-        return log_i;
-    endfunction
+    endtask
 
     initial begin
         log_current = $ln(I_START);
+        gate_offset = 0.0;
         v_in = 0.0;
         v_int = V_RST;
         hold = SF1_OFFSET + SF1_GAIN * V_RST;
@@ -102,10 +110,11 @@ module jalir_model #(
         // input node: held by REF, or settling on the loop
         if (pd || ref_phase) begin
             log_current = $ln(I_START);
+            gate_offset = 0.0;
             settling = 1'b0;
         end else begin
             settling = 1'b1;
-            log_current = loop_step(log_current, iph, STEP);
+            loop_step(log_current, gate_offset, iph, STEP);
         end
         v_in = settling ? input_offset(log_current) : 0.0;
 
@@ -116,11 +125,14 @@ module jalir_model #(
         end else begin
             if (rst_was) begin
                 v_int = v_int + V_PEDESTAL;
-                if (settling) log_current = log_current - GATE_KICK / N_VT;
+                if (settling) begin
+                    log_current = log_current - GATE_KICK / N_VT;
+                    gate_offset = GATE_EDGE + GATE_KICK;
+                end
             end
             if (settling) begin
-                v_int = v_int + $exp(log_current) * STEP / C_INT;
-                charge_in = charge_in + $exp(log_current) * STEP;
+                v_int = v_int + injected(log_current, gate_offset) * STEP / C_INT;
+                charge_in = charge_in + injected(log_current, gate_offset) * STEP;
             end
         end
         rst_was = pd || rst || az;

@@ -12,7 +12,8 @@ from wavefiles import US, phase, time_axis, write
 CURRENTS = model_bench.CURRENTS_PA
 TEXTBOOK = {
     "C_INT": 200e-15, "C_SETTLE": 1e-17, "N_VT": 0.034, "LOOP_GAIN": 1100.0, "I_START": 1e-7,
-    "I_LEAK": 0.0, "V_RST": 0.1, "V_PEDESTAL": 0.0, "GATE_KICK": 0.0, "LOOP_DELAY": 0.0,
+    "I_LEAK": 0.0, "V_RST": 0.1, "V_PEDESTAL": 0.0, "GATE_KICK": 0.0, "GATE_EDGE": 0.0,
+    "AMP_TAU": 0.1e-6,
     "SF1_GAIN": 1.0, "SF1_OFFSET": 0.5, "HOLD_TAU": 0.1e-6, "HOLD_STEP": 0.0, "SF2_GAIN": 0.85,
     "SF2_OFFSET": 0.0,
 }

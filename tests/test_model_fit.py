@@ -139,13 +139,32 @@ def test_capacitance_of_a_known_ramp():
         model_fit.capacitance(time, 0.7 - (ramp - 0.1), 10 * US, 90 * US)
 
 
-def test_kick_delay_from_the_ramp_shortfall():
-    # a 0.08 kick relaxing in 0.3 us costs 1.6 nA x 0.08 x 0.3 us; the law gives 0.1 us of it
-    shortfall = 1.6e-9 * 0.08 * 0.3e-6
-    ramp_start = 0.1 - 5e-3 + 1.6e-9 * 1e-6 / 200e-15 - shortfall / 200e-15
-    delay = model_fit.kick_delay(200e-15, 0.1, -5e-3, ramp_start, 0.08, 1.6e-9 * 0.1e-6)
-    assert delay == pytest.approx(0.2e-6, rel=1e-6)
-    assert model_fit.kick_delay(200e-15, 0.1, -5e-3, ramp_start, 0.0, 1.6e-9 * 0.1e-6) == 0.0
+def disturbance(after, edge, kick, tau, kick_decay=1.0):
+    """RST's edge on the gate: down by edge for 20 ns, then back towards the kick with tau."""
+    delay = 20e-9
+    recovering = np.clip(after - delay, 0, None)
+    return np.where(after > 0, kick * np.exp(-after / kick_decay) - (edge + kick) * np.exp(-recovering / tau), 0.0)
+
+
+def gate_waves(edge=5e-3, kick=3e-3, tau=0.1e-6):
+    time = time_axis(20, 0.005)
+    start = 10 * US
+    return time, 0.6 + disturbance(time - start, edge, kick, tau), start
+
+
+def test_gate_edge_and_amplifier_time_constant():
+    time, gate, start = gate_waves()
+    edge, tau = model_fit.gate_edge(time, gate, start, 3e-3)
+    assert edge == pytest.approx(5e-3, rel=0.01)
+    assert tau == pytest.approx(0.1e-6, rel=0.05)
+    _, slower = model_fit.gate_edge(*gate_waves(tau=0.2e-6), 3e-3)
+    assert slower == pytest.approx(0.2e-6, rel=0.05)
+
+
+def test_gate_edge_refuses_a_gate_that_rises_with_rst():
+    time, gate, start = gate_waves(edge=-5e-3, kick=8e-3)
+    with pytest.raises(model_fit.FitError):
+        model_fit.gate_edge(time, gate, start, 8e-3)
 
 
 # channel case: the product frame's phases with known levels
@@ -153,7 +172,8 @@ FRAME = {"opened": 44.5, "start": 342.5, "end": 422.5}
 
 
 def channel_waves(c_settle=6e-15, leak=0.0, n_vt=0.04, loop_gain=800.0, kick=3e-3):
-    time = time_axis(440, 0.05)
+    # 5 ns steps through RST's fall, as ngspice takes them at an edge
+    time = np.union1d(time_axis(440, 0.05), (FRAME["start"] + np.arange(0.001, 2, 0.005)) * US)
     pd = 1.8 - phase(time, 2.5, 432.5)
     ref = phase(time, 0, FRAME["opened"])
     rst = phase(time, 0, 32.5, 43.5, FRAME["start"])
@@ -168,8 +188,9 @@ def channel_waves(c_settle=6e-15, leak=0.0, n_vt=0.04, loop_gain=800.0, kick=3e-
     sg_1600p = sg_20p + n_vt * math.log(80)
     in_20p = np.full_like(time, -0.3e-3)
     in_1600p = in_20p + n_vt * math.log(80) / (1 + loop_gain)
-    after = time - (FRAME["start"] + 0.3) * US
-    gate_20p = 1.0 + in_20p - sg_20p + np.where(after > 0, kick * np.exp(-np.clip(after, 0, None) / (10 * US)), 0.0)
+    # RST's edge pulls the gate 5 mV down, the amplifier takes it back in 0.1 us towards the kick,
+    # and the kick decays at the 20 pA column's pace
+    gate_20p = 1.0 + in_20p - sg_20p + disturbance(time - FRAME["start"] * US, 5e-3, kick, 0.1 * US, 10 * US)
     gate_1600p = 1.0 + in_1600p - sg_1600p
 
     i_start = 3e-9
@@ -191,10 +212,11 @@ def test_input_stage_parameters():
     assert parameters["N_VT"] == pytest.approx(0.04, rel=1e-3)
     assert parameters["LOOP_GAIN"] == pytest.approx(800, rel=0.01)
     assert parameters["I_START"] == pytest.approx(3e-9, rel=1e-3)
-    assert parameters["GATE_KICK"] == pytest.approx(3e-3, rel=0.01)
+    assert parameters["GATE_KICK"] == pytest.approx(3e-3, rel=0.1)
     assert parameters["C_SETTLE"] == pytest.approx(6e-15, rel=0.02)
     assert parameters["I_LEAK"] == pytest.approx(0.0, abs=0.02e-12)
-    assert parameters["LOOP_DELAY"] == 0.0
+    assert parameters["GATE_EDGE"] == pytest.approx(5e-3, rel=0.05)
+    assert parameters["AMP_TAU"] == pytest.approx(0.1e-6, rel=0.25)
 
 
 def test_input_stage_reads_a_slower_slope_and_a_larger_charge():

@@ -7,7 +7,7 @@ import numpy as np
 import waveform as wf
 
 PARAMETERS = ("C_INT", "C_SETTLE", "N_VT", "LOOP_GAIN", "I_START", "I_LEAK", "V_RST", "V_PEDESTAL", "GATE_KICK",
-              "LOOP_DELAY",
+              "GATE_EDGE", "AMP_TAU",
               "SF1_GAIN", "SF1_OFFSET", "HOLD_TAU", "HOLD_STEP", "SF2_GAIN", "SF2_OFFSET")
 READOUT_COLUMNS = ("smp", "vint", "hold", "col")
 CHANNEL_COLUMNS = ("pd", "ref", "rst", "smp", "vint_0p", "vint_1600p", "in_20p", "in_1600p",
@@ -31,6 +31,9 @@ PEDESTAL_DELAY = 1e-6
 BEFORE_RESET = 200e-9
 
 # the gate's step at RST's fall is read once the edge's own coupling has passed
+# The edge is read from 10 ns after RST's fall, because during the 2 ns edge itself
+# the gate dips further for a few ns.
+EDGE_WINDOW = (10e-9, 0.1e-6)
 KICK_WINDOW = (0.1e-6, 1e-6)
 
 # the settling law is fitted from this long after REF opens to this long before RST falls
@@ -146,24 +149,31 @@ def settling_law(time, current, n_vt, loop_gain, i_start, resistance=DETECTOR_RE
     return 1 / (rate * n_vt), rate_leak / rate
 
 
-def kick_delay(c_int, v_rst, pedestal, ramp_start, kick, settle_charge, current=SCALE_CURRENT):
-    """The amplifier's delay that, added to the law's time constant, gives the charge the scale ramp loses to RST's kick.
+def gate_edge(time, gate, start, kick):
+    """How far RST's edge pulls the gate down, and the time constant with which the amplifier takes it back.
 
-    A step of kick in ln i that relaxes with time constant tau costs I kick tau.
-    The scale ramp's shortfall one microsecond after RST's fall against a clean
-    ramp from the dark column's pedestal is that charge. Where the law alone
-    already loses as much, the delay is zero.
+    The gate falls by the edge with RST, stays there for a few ns and then
+    rises towards the kick as kick - (edge + kick) exp(-t / tau), counted from
+    its lowest point, so it is halfway tau ln 2 later.
     """
-    if kick <= 0:
-        return 0.0
-    shortfall = c_int * (v_rst + pedestal + current * PEDESTAL_DELAY / c_int - ramp_start)
-    if shortfall <= 0:
-        return 0.0
-    return max(shortfall / (current * kick) - settle_charge / current, 0.0)
+    before = wf.value_at(time, gate, start - BEFORE_RESET)
+    window = (time >= start + EDGE_WINDOW[0]) & (time <= start + EDGE_WINDOW[1])
+    if np.count_nonzero(window) < 2:
+        raise FitError("too few samples at RST's fall")
+    edge = before - float(np.min(gate[window]))
+    if edge <= 0:
+        raise FitError("RST's fall does not pull the injection gate down")
+    levels = gate[window]
+    lowest = time[window][len(levels) - 1 - int(np.argmin(levels[::-1]))]
+    later = time >= lowest
+    halfway = wf.crossings(time[later], gate[later], before + (kick - edge) / 2, "rise")
+    if len(halfway) == 0 or halfway[0] > start + KICK_WINDOW[1]:
+        raise FitError("the injection gate does not recover from RST's fall")
+    return edge, (halfway[0] - lowest) / math.log(2)
 
 
 def input_stage(waves):
-    """C_int, VRST, the pedestal, the gate's kick and the loop's delay, n V_T, A k, I_start, C_settle and the leakage out of IN."""
+    """C_int, VRST, the pedestal, the gate's edge and kick, the amplifier's time constant, n V_T, A k, I_start, C_settle and the leakage out of IN."""
     time = waves["time"]
     opened, start, end, _ = frame_times(waves)
 
@@ -206,8 +216,8 @@ def input_stage(waves):
     grid = np.arange(opened + SETTLE_FROM, start - SETTLE_MARGIN, SETTLE_GRID)
     c_settle, i_leak = settling_law(grid, np.interp(grid, time, reset), n_vt, loop_gain, i_start)
 
-    loop_delay = kick_delay(c_int, v_rst, pedestal, at("vint_1600p", start + PEDESTAL_DELAY),
-                            gate_kick / n_vt, c_settle * n_vt)
+    edge, amp_tau = gate_edge(time, waves["gate_20p"], start, gate_kick)
 
     return {"C_INT": c_int, "V_RST": v_rst, "V_PEDESTAL": pedestal, "N_VT": n_vt,
-            "LOOP_GAIN": loop_gain, "I_START": i_start, "GATE_KICK": gate_kick, "LOOP_DELAY": loop_delay, "C_SETTLE": c_settle, "I_LEAK": i_leak}
+            "LOOP_GAIN": loop_gain, "I_START": i_start, "GATE_KICK": gate_kick,
+            "GATE_EDGE": edge, "AMP_TAU": amp_tau, "C_SETTLE": c_settle, "I_LEAK": i_leak}

@@ -24,7 +24,8 @@ module jalir_model_tb #(
     parameter real V_RST      = 0.1,
     parameter real V_PEDESTAL = 0.0,
     parameter real GATE_KICK  = 0.0,
-    parameter real LOOP_DELAY = 0.0,
+    parameter real GATE_EDGE  = 0.0,
+    parameter real AMP_TAU    = 0.1e-6,
     parameter real SF1_GAIN   = 0.99,
     parameter real SF1_OFFSET = 0.5,
     parameter real HOLD_TAU   = 0.2e-6,
@@ -65,7 +66,7 @@ module jalir_model_tb #(
     for (genvar column = 0; column < COLUMNS; column++) begin : columns
         jalir_model #(
             .C_INT(C_INT), .C_SETTLE(C_SETTLE), .N_VT(N_VT), .LOOP_GAIN(LOOP_GAIN), .R0(R0),
-            .I_START(I_START), .I_LEAK(I_LEAK), .V_RST(V_RST), .V_PEDESTAL(V_PEDESTAL), .GATE_KICK(GATE_KICK), .LOOP_DELAY(LOOP_DELAY),
+            .I_START(I_START), .I_LEAK(I_LEAK), .V_RST(V_RST), .V_PEDESTAL(V_PEDESTAL), .GATE_KICK(GATE_KICK), .GATE_EDGE(GATE_EDGE), .AMP_TAU(AMP_TAU),
             .SF1_GAIN(SF1_GAIN), .SF1_OFFSET(SF1_OFFSET), .HOLD_TAU(HOLD_TAU), .HOLD_STEP(HOLD_STEP),
             .SF2_GAIN(SF2_GAIN), .SF2_OFFSET(SF2_OFFSET)
         ) model (
@@ -108,16 +109,35 @@ module jalir_model_tb #(
     end
 
     // wrdata-style table
+    task automatic write_row(input realtime at, input logic [3:0] phases);
+        $fwrite(table_file, "%.12e %0d %0d %0d %0d", at * 1e-9, phases[3], phases[2], phases[1], phases[0]);
+        for (int column = 0; column < COLUMNS; column++)
+            $fwrite(table_file, " %.9e %.9e", vint[column], col[column]);
+        $fwrite(table_file, "\n");
+    endtask
+
+    // Each phase edge gets a row 1 ps before it with the old levels and one at it,
+    // so an edge read from the table is exact rather than rounded to the sample
+    // step. The regular rows sit half a nanosecond off the clock's grid to keep
+    // the times increasing.
+    logic [3:0] phases_was;
+    logic writing = 1'b0;
+
+    always @(pd, ref_phase, rst, smp) if (writing && {pd, ref_phase, rst, smp} !== phases_was) begin
+        write_row($realtime - 0.001, phases_was);
+        write_row($realtime, {pd, ref_phase, rst, smp});
+        phases_was = {pd, ref_phase, rst, smp};
+    end
+
     initial begin
-        #1000;
+        #1000.5;
         $fwrite(table_file, "time pd ref rst smp");
         for (int column = 0; column < COLUMNS; column++) $fwrite(table_file, " vint_%0d col_%0d", column, column);
         $fwrite(table_file, "\n");
+        phases_was = {pd, ref_phase, rst, smp};
+        writing = 1'b1;
         while ($realtime < STOP_US * 1e3) begin
-            $fwrite(table_file, "%.9e %0d %0d %0d %0d", $realtime * 1e-9, pd, ref_phase, rst, smp);
-            for (int column = 0; column < COLUMNS; column++)
-                $fwrite(table_file, " %.9e %.9e", vint[column], col[column]);
-            $fwrite(table_file, "\n");
+            write_row($realtime, {pd, ref_phase, rst, smp});
             #(SAMPLE_NS);
         end
         $fclose(table_file);
