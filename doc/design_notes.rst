@@ -549,3 +549,117 @@ signoff/jalir.toml BENCH --corner CORNER``. The wake figures of the first grid
 with the frames apart were run on the tree between commits e34cbfb and
 56378bd. After 56378bd the wake bench prints 34.0 us at tt and ff_hot and
 40.0 us at ss_cold, where the 34 us frame is 1.07% off.
+
+Real-number model
+-----------------
+
+rtl/jalir_model.sv carries one column through the sequencer's phases with a
+10 ns step. The model bench (`signoff sim signoff/jalir.toml model --corner C`)
+fits its parameters at each corner from two transistor runs in its own run
+folder and then runs the model in Icarus beside the transistors. The
+sample-and-hold and column buffer run alone on the 2 pF bus with VINT at six
+static levels and on two 8 mV/us ramps, which give SF1's and SF2's lines,
+HOLD's step at SMP's fall and HOLD's time constant (the lag of a tracked ramp
+over its slope). The channel runs one product frame at 0, 5, 20, 1000 and
+1600 pA with the dark column's reset current read through its own VRST
+source. That run gives C_int (the 1.6 nA ramp), VRST and the pedestal (the
+dark column across RST's fall), n V_T (the injection device's Vsg at 20 pA
+and 1.6 nA), A k (IN at the same two currents), I_start (the reset current
+just before REF opens), C_settle and the leakage out of IN (the dark column's
+reset current through the settle, where 1/i grows linearly in time at the
+rate 1 / (C_settle n V_T)), and RST's disturbance of the gate (GATE of the
+20 pA column). The model bench then compares COL at the end of the read phase
+at 1 nA and both efficiencies by the inject bench's rule on the same kind of
+table.
+
+**The dark tail follows the law closely.** At tt the dark column's reset
+current times the time since REF opened stays at 0.27 to 0.33 fC from 1 us to
+290 us (2.8 nA at the hand-over, 27 pA after 10 us, 1.1 pA after 290 us), so
+C_settle comes out at 6.7 fF. That is the 2.6 fF feedforward capacitor and
+the injection device's gate capacitance, both carried onto IN by the loop,
+plus C_in / (1 + A k). The IN offset that the fitted n V_T / (1 + A k) and
+I_start give at 20 pA is -0.32 mV, and the transistors read -0.36 mV.
+
+**The first fit failed at ss_cold and ff_hot.** I_start was read over 0.6 to
+0.1 us before REF opens, which takes in the end of RST's rise at cycle 41,
+while VINT is still being pulled down from IN. At ss_cold the reset current
+there is negative and the fit stopped. It is now read over the last 0.3 us
+before REF opens.
+
+**RST's falling edge disturbs the loop, and the 5 pA figure sees it.** With
+the plan's equations alone the model integrated charges close to the
+transistors', but the inject rule takes its charge scale from the first 5 mV
+of the 1.6 nA ramp, the first 0.7 us after RST falls. There the transistors'
+ramp first runs 0.04 mV ahead of a clean ramp and then falls 0.12 mV behind,
+because the edge couples GATE about 5.9 mV down for a few tens of ns and the
+charge it pulls out of IN and G then leaves GATE 2.9 mV high (tt). The scale
+the rule reads at 5 pA is therefore 224.5 fF on transistors against 215.8 fF
+from the whole ramp. The model now steps ln i down by the kick over n V_T at
+RST's fall and adds the edge as a gate offset that the amplifier removes with
+its own time constant (77 ns at tt, from the halfway point of GATE's
+recovery). The charge that the edge adds early is repaid through the law.
+
+The attempts at the 5 pA figure are below (error at 20 pA, error at 5 pA, in
+points). The second tried a delay added to the law's time constant, fitted so
+that the 1.6 nA ramp loses the transistors' charge 1 us after RST falls. The
+first two rows come from refitting the channel tables of the kept runs with a
+copy of the fit and the model at each stage, not from the bench itself.
+
+==================================  ===========  ===========  ===========
+Model                               tt           ss_cold      ff_hot
+==================================  ===========  ===========  ===========
+law, leakage and lines only         1.24, 2.13   1.42, 2.18   1.16, 0.30
+with the kick and a loop delay      1.23, 3.51   1.45, 3.53   1.19, 1.40
+with the kick and the edge (kept)   0.71, 2.72   1.04, 3.01   0.46, 0.42
+==================================  ===========  ===========  ===========
+
+The kept model is the closest at 20 pA and on the 1.6 nA ramp, but it still
+misses the 5 pA row by 0.7 and 1.0 points at tt and ss_cold. About half of
+what is left is the rule's scale (221.0 fF against 224.5 fF at tt), and the
+rest is the lit less dark charge, 1.5% low at tt. The dark column loses more
+current across RST's fall than the kick on a lit gate says (ln i falls by
+0.12 at tt and 0.11 at ss_cold, against 0.074 and 0.061 from the kick), so a
+single kick cannot serve both. Note also that on transistors the same rule
+reads the 5 pA efficiency about 3.5 points higher than the whole ramp's scale
+would (88.6% against 85.2% at tt), because of the same edge.
+
+**The model's phase edges were rounded to its sample step.** The model table
+was written every 50 ns, so the fall of RST and SMP read from it could be
+25 ns off. Each phase edge now writes a row 1 ps before it and one at it.
+
+**A model that agrees to 0.05 mV looked unprinted.** At ss_cold
+eoi_error_mv read 0.053 against the 10 mV row and signoff took it for a figure
+without its prefix, so the bench lists its three errors in ``as_printed``.
+
+Figures of commit 8a73007, from `signoff sim signoff/jalir.toml model
+--corner C` with the input stage extracted and the other blocks from their
+schematics:
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+COL at 1 nA, transistors            0.8103 V    0.8404 V    0.7752 V
+COL at 1 nA, model                  0.8110 V    0.8404 V    0.7759 V
+eoi_error_mv                        0.68        0.05        0.65
+efficiency at 20 pA, transistors    97.39%      96.73%      95.34%
+efficiency at 20 pA, model          96.68%      95.69%      94.88%
+efficiency at 5 pA, transistors     88.59%      85.94%      78.53%
+efficiency at 5 pA, model           85.87%      82.93%      78.11%
+C_int                               215.8 fF    243.2 fF    190.5 fF
+C_settle                            6.66 fF     7.04 fF     6.45 fF
+n V_T                               39.6 mV     38.2 mV     44.1 mV
+A k                                 604         426         684
+leakage out of IN                   0.09 pA     0.25 pA     0.86 pA
+GATE kick                           2.9 mV      2.3 mV      3.6 mV
+GATE edge                           5.9 mV      5.1 mV      7.0 mV
+amplifier time constant             77 ns       69 ns       86 ns
+SF1 gain                            0.985       0.984       0.984
+SF2 gain                            0.845       0.846       0.842
+HOLD time constant                  101 ns      194 ns      92 ns
+bench run time                      2.2 min     1.5 min     1.5 min
+==================================  ==========  ==========  ==========
+
+The transistors' efficiencies here come from the model bench's own channel
+run (five columns, 440 us), so they differ from the inject bench's by up to
+0.6 points at 5 pA. At ff_hot the fitted leakage out of IN carries the loss
+from G's junction, and the model follows the 5 pA figure within half a point.
