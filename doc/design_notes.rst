@@ -663,3 +663,26 @@ The transistors' efficiencies here come from the model bench's own channel
 run (five columns, 440 us), so they differ from the inject bench's by up to
 0.6 points at 5 pA. At ff_hot the fitted leakage out of IN carries the loss
 from G's junction, and the model follows the 5 pA figure within half a point.
+
+**Lag and long runs.** `make lag` (commit bcb7960, tt, extracted input
+stage) runs a dark frame after a 1.6 nA frame beside a column dark in both
+frames. On transistors the dark frame after the lit one reads 0.503765 V
+against 0.503769 V after a dark one, so the carried-over part is 0.004 mV,
+and the model carries none, because the 300 us settle, the reset and the 5 us
+sample clear every state that a frame leaves. The model reads the lit frame
+0.23 mV high and the dark frames 0.38 mV low. `make model-sweep` and `make
+model-lag` run the model alone with the parameters of a model bench run at tt.
+The sweep gives 88.0% at 5.9 pA, 90.8% at 7.7 pA and 96.8% at 21 pA, and an
+INL of 0.005%, far under the transistors' 0.07%, because the followers are
+straight lines in the model and their curvature is what the transistors' INL
+shows.
+
+**The planted circuit fault.** tests/faults/sf2_sink_unstacked.patch gives the
+top device of each SF2 sink stack its source on VSSA, so each stack mirrors
+VBN as one 3/4 device and the sink draws about three times its 4 uA. On a
+patched copy of commit 8a73007 at tt, `signoff sim signoff/jalir.toml frame`
+reads 35.5 uW of active power against the 25 uW row (18.4 uW clean), with the
+swing still 0.304 V, and the model bench fits SF2's offset at -73.8 mV
+against -7.6 mV and its gain at 0.838 against 0.845, with COL at 1 nA at
+0.737 V against 0.810 V. The model still agrees within 0.78 mV, because it
+takes its lines from the faulty block.

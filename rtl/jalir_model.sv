@@ -13,9 +13,9 @@
 // RST's falling edge adds two effects that the transistor runs show. It couples
 // the injection gate GATE_EDGE down, which the amplifier takes back with its own
 // time constant AMP_TAU, so the current first rises and the loop later repays
-// that charge. It also pulls charge out of IN and G, which leaves the gate
-// GATE_KICK high, so ln i steps down by GATE_KICK / n V_T, which a lit column
-// works off at its own pace and a dark one never does.
+// that charge. It also pulls charge out of IN and G and leaves the gate
+// GATE_KICK high, so ln i steps down by GATE_KICK / n V_T. A lit column works
+// that step off at its own pace, and a dark one never does.
 
 `timescale 1ns / 1ps
 
@@ -57,7 +57,7 @@ module jalir_model #(
     localparam real MOST_PER_STEP = 0.05; // largest change of ln i in one sub-step
 
     real log_current;  // ln of the injection current that the loop sets
-    real gate_offset;         // gate displacement by RST's edge that the amplifier has not yet removed, V
+    real gate_offset;  // how far RST's edge still holds the gate below the loop's level, V
     real v_in;         // IN less VDETCOM
     real v_int;
     real hold;
