@@ -149,17 +149,25 @@ def scale_ramp(start_level, ringing=0.0, step_us=0.01):
 
 def test_inject_scale_ramp_fit():
     t, ramp = scale_ramp(0.097)
-    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.098, 0.106) == pytest.approx(200e-15, rel=1e-3)
-    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.092, 0.100) == pytest.approx(200e-15, rel=1e-3)
+    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.098, 0.106) == pytest.approx(200e-15, rel=1e-3, abs=0)
+    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.092, 0.100) == pytest.approx(200e-15, rel=1e-3, abs=0)
     t, ramp = scale_ramp(0.097, ringing=50e-6)
-    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.097, 0.0987) == pytest.approx(200e-15, rel=0.02)
+    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.097, 0.0987) == pytest.approx(200e-15, rel=0.02, abs=0)
     with pytest.raises(wf.WaveformError):
         inject.capacitance(t, ramp, 340 * US, 420 * US, 0.100, 0.9)
 
 
+def test_inject_scale_skips_the_loops_recovery_from_the_reset_edge():
+    # the current runs 5% low over the first 0.7 us, as the loop works off RST's kick
+    t, ramp = scale_ramp(0.097)
+    elapsed = np.clip(t - 340 * US, 0, None)
+    ramp = ramp - 0.05 * 1.6e-9 * np.minimum(elapsed, 0.7 * US) / 200e-15
+    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.098, 0.103) == pytest.approx(200e-15, rel=1e-3, abs=0)
+
+
 def test_inject_narrow_band_on_the_bench_step():
     t, ramp = scale_ramp(0.097, step_us=0.05)
-    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.0975, 0.0992) == pytest.approx(200e-15, rel=1e-3)
+    assert inject.capacitance(t, ramp, 340 * US, 420 * US, 0.0975, 0.0992) == pytest.approx(200e-15, rel=1e-3, abs=0)
 
 
 def test_inject_charge_scale_follows_the_capacitance(tmp_path):

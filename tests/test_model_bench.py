@@ -66,7 +66,7 @@ def test_efficiency_fails_when_a_lit_column_is_dark(tmp_path):
 def test_parameters_round_trip(tmp_path):
     path = tmp_path / "parameters.txt"
     path.write_text(model_bench.parameter_text(TEXTBOOK))
-    assert model_bench.read_parameters(str(path)) == pytest.approx(TEXTBOOK, rel=1e-8)
+    assert model_bench.read_parameters(str(path)) == pytest.approx(TEXTBOOK, rel=1e-8, abs=0)
 
 
 def test_parameters_garbled_or_missing_fail(tmp_path):

@@ -119,7 +119,7 @@ def test_settling_law_recovers_charge_and_leak(c_settle, leak):
     grid = np.arange(5e-6, 296e-6, 1e-6)
     current = dark_current(grid, c_settle, 0.04, 3e-9, leak)
     fitted_c, fitted_leak = model_fit.settling_law(grid, current, 0.04, 1000.0, 3e-9)
-    assert fitted_c == pytest.approx(c_settle, rel=0.01)
+    assert fitted_c == pytest.approx(c_settle, rel=0.01, abs=0)
     assert fitted_leak == pytest.approx(leak, abs=0.01e-12)
 
 
@@ -134,7 +134,7 @@ def test_settling_law_refuses_a_rising_or_negative_current():
 def test_capacitance_of_a_known_ramp():
     time = time_axis(100)
     ramp = 0.1 + 1.6e-9 / 200e-15 * np.clip(time - 10 * US, 0, None)
-    assert model_fit.capacitance(time, ramp, 10 * US, 90 * US) == pytest.approx(200e-15, rel=1e-4)
+    assert model_fit.capacitance(time, ramp, 10 * US, 90 * US) == pytest.approx(200e-15, rel=1e-4, abs=0)
     with pytest.raises(model_fit.FitError):
         model_fit.capacitance(time, 0.7 - (ramp - 0.1), 10 * US, 90 * US)
 
@@ -206,14 +206,14 @@ def channel_waves(c_settle=6e-15, leak=0.0, n_vt=0.04, loop_gain=800.0, kick=3e-
 
 def test_input_stage_parameters():
     parameters = model_fit.input_stage(channel_waves())
-    assert parameters["C_INT"] == pytest.approx(210e-15, rel=1e-3)
+    assert parameters["C_INT"] == pytest.approx(210e-15, rel=1e-3, abs=0)
     assert parameters["V_RST"] == pytest.approx(0.1, abs=1e-6)
     assert parameters["V_PEDESTAL"] == pytest.approx(-5e-3, abs=1e-6)
     assert parameters["N_VT"] == pytest.approx(0.04, rel=1e-3)
     assert parameters["LOOP_GAIN"] == pytest.approx(800, rel=0.01)
-    assert parameters["I_START"] == pytest.approx(3e-9, rel=1e-3)
+    assert parameters["I_START"] == pytest.approx(3e-9, rel=1e-3, abs=0)
     assert parameters["GATE_KICK"] == pytest.approx(3e-3, rel=0.1)
-    assert parameters["C_SETTLE"] == pytest.approx(6e-15, rel=0.02)
+    assert parameters["C_SETTLE"] == pytest.approx(6e-15, rel=0.02, abs=0)
     assert parameters["I_LEAK"] == pytest.approx(0.0, abs=0.02e-12)
     assert parameters["GATE_EDGE"] == pytest.approx(5e-3, rel=0.05)
     assert parameters["AMP_TAU"] == pytest.approx(0.1e-6, rel=0.25)
@@ -222,7 +222,7 @@ def test_input_stage_parameters():
 def test_input_stage_reads_a_slower_slope_and_a_larger_charge():
     parameters = model_fit.input_stage(channel_waves(c_settle=12e-15, n_vt=0.05))
     assert parameters["N_VT"] == pytest.approx(0.05, rel=1e-3)
-    assert parameters["C_SETTLE"] == pytest.approx(12e-15, rel=0.02)
+    assert parameters["C_SETTLE"] == pytest.approx(12e-15, rel=0.02, abs=0)
 
 
 def test_input_stage_refuses_an_input_node_that_falls_with_current():

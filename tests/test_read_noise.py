@@ -45,7 +45,7 @@ def test_white_current_through_window_is_s_t_over_2():
     frequency = np.logspace(0, 10, 501)
     density = 1e-30
     variance = rn.window_variance(frequency, np.full_like(frequency, density), PERIOD)
-    assert variance == pytest.approx(density * PERIOD / 2, rel=2e-3)
+    assert variance == pytest.approx(density * PERIOD / 2, rel=2e-3, abs=0)
 
 
 def test_window_scales_with_period():
@@ -61,14 +61,14 @@ def test_window_passes_low_frequency_whole():
     frequency = np.logspace(0, 4, 401)
     psd = np.where(frequency < 100, 1e-28, 1e-40)
     expected = 1e-28 * (100 - 1) * PERIOD ** 2
-    assert rn.window_variance(frequency, psd, PERIOD) == pytest.approx(expected, rel=0.03)
+    assert rn.window_variance(frequency, psd, PERIOD) == pytest.approx(expected, rel=0.03, abs=0)
 
 
 def test_band_variance_of_lorentzian():
     frequency = np.logspace(0, 10, 501)
     corner = 1e6
     psd = 1e-14 / (1 + (frequency / corner) ** 2)
-    assert rn.band_variance(frequency, psd) == pytest.approx(1e-14 * corner * math.pi / 2, rel=2e-3)
+    assert rn.band_variance(frequency, psd) == pytest.approx(1e-14 * corner * math.pi / 2, rel=2e-3, abs=0)
 
 
 def test_band_variance_refuses_a_spectrum_that_has_not_rolled_off():
@@ -90,7 +90,7 @@ def test_reference_case_terms_and_total():
         "auto-zero offset through R0": 1e-8 * (PERIOD / 1e9) ** 2,
     }
     for name, variance in expected.items():
-        assert parts[name] == pytest.approx(variance, rel=5e-3), name
+        assert parts[name] == pytest.approx(variance, rel=5e-3, abs=0), name
     assert total == pytest.approx(math.sqrt(sum(expected.values())) / rn.ELECTRON, rel=5e-3)
 
 
@@ -99,8 +99,8 @@ def test_follower_gains_refer_each_term_through_its_own_path(tmp_path):
     set_term(folder, "buffer_gain", 0.5)
     parts, _ = rn.measure(folder)
     reference, _ = rn.measure(REFERENCE)
-    assert parts["sample-and-hold"] == pytest.approx(reference["sample-and-hold"], rel=1e-9)
-    assert parts["buffer and bus"] == pytest.approx(reference["buffer and bus"] * (0.84 / 0.5) ** 2, rel=1e-9)
+    assert parts["sample-and-hold"] == pytest.approx(reference["sample-and-hold"], rel=1e-9, abs=0)
+    assert parts["buffer and bus"] == pytest.approx(reference["buffer and bus"] * (0.84 / 0.5) ** 2, rel=1e-9, abs=0)
 
 
 def test_reference_case_prints_one_figure():

@@ -3,7 +3,8 @@
 The charge that a photocurrent adds over the dark frame is its final VINT less
 the dark frame's, times the integration capacitance that the 1.6 nA frame shows
 over the same voltage range (1.6 nA times the time its ramp takes per volt
-there). Dividing by I_ph times the integration time gives the efficiency.
+there), or just above it where the 1.6 nA ramp is still recovering from the
+reset edge. Dividing by I_ph times the integration time gives the efficiency.
 """
 
 import sys
@@ -13,7 +14,11 @@ import numpy as np
 import waveform as wf
 
 SCALE_CURRENT = 1.6e-9
-RINGING = 50e-9
+
+# RST's fall kicks the injection gate, and the loop takes about 1 us at 1.6 nA
+# to work the kick off, so the ramp runs off its slope there (224 fF in its
+# first 0.7 us at tt against 216 fF after 1 us). The slope is read from 2 us on.
+RECOVERY = 2e-6
 
 # The 5 pA increment is under 2 mV, which the 1.6 nA ramp crosses in about four
 # of the bench's 50 ns steps, so the band is never narrower than 5 mV. The
@@ -25,17 +30,16 @@ COLUMNS = ("rst", "smp", "vint_0p", "vint_5p", "vint_20p", "vint_1600p")
 def capacitance(time, ramp, start, end, low, high):
     """Capacitance that the scale ramp shows between levels low and high.
 
-    The slope is a least-squares fit over the band, which averages out the
-    ringing that the reset switch's edge leaves on the first tens of ns. Where
-    the ramp is already inside the band when that ringing has passed, the band
-    keeps its width and moves up.
+    The slope is a least-squares fit over the band, read only once the loop
+    has recovered from the reset switch's edge. Where the ramp is already
+    inside the band by then, the band keeps its width and moves up.
     """
     inside = (time >= start) & (time <= end)
     t, v = time[inside], ramp[inside]
     bottom = int(np.argmin(v))
-    settled = t >= t[bottom] + RINGING
+    settled = t >= t[bottom] + RECOVERY
     if not np.any(settled):
-        raise wf.WaveformError("the 1.6 nA ramp has no samples after the reset edge")
+        raise wf.WaveformError("the 1.6 nA ramp has no samples after the loop's recovery from the reset edge")
     t, v = t[settled], v[settled]
 
     band_low = max(low, v[0])
