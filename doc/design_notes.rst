@@ -824,3 +824,29 @@ swing still 0.304 V, and the model bench fits SF2's offset at -73.8 mV
 against -7.6 mV and its gain at 0.838 against 0.845, with COL at 1 nA at
 0.737 V against 0.810 V. The model still agrees within 0.78 mV, because it
 takes its lines from the faulty block.
+
+Charge scale of the efficiency rule
+-----------------------------------
+
+**The inject rule read its charge scale while the loop was still recovering
+from RST's edge.** The rule turns the charge of a 5 or 20 pA frame into
+efficiency with the capacitance that the 1.6 nA ramp shows over the same
+voltage range, and skipped only the first 50 ns after RST falls. A 5 pA
+increment is under 2 mV, so its 5 mV band lay in the first 0.7 us of the
+ramp, where RST's kick on the injection gate is still being worked off. There
+the ramp's local slope gives 218 to 233 fF, and from 1 us to 40 us it gives
+216.1 to 216.2 fF (inject bench, tt, extracted input stage). The rule
+therefore overstated both efficiencies. It now reads the slope from 2 us after
+RST falls, ten of the loop's time constants at 1.6 nA, where the band is about
+15 mV above the dark level and the capacitance is flat. On the same run the
+figures went from 97.36% to 95.90% at 20 pA and from 88.00% to 84.71% at
+5 pA. The model bench compares the model with the transistors by the same
+rule, and with the clean scale its 5 pA error at tt went from 2.72 to 1.47
+points (``signoff sim signoff/jalir.toml model --corner tt``).
+
+**Every femtofarad comparison in the tests passed whatever the value.**
+``pytest.approx`` adds an absolute tolerance of 1e-12 by default, which is
+larger than any capacitance or noise variance these tests compare, so a test
+of 200 fF also passed at 210 fF. This is how the recovery case above first
+passed against the old rule. Every comparison of a quantity under 1e-8 now
+sets ``abs=0``, and all of them still pass.
