@@ -106,7 +106,7 @@ def sweep(run_folder):
         handle.write("photocurrent_pa,col_v,lit_less_dark_v,efficiency_pct,capacitance_from,status\n")
         for current, col, swing, share, status, source in rows:
             cell = "" if share is None else f"{share:.2f}"
-            handle.write(f"{current * 1e12:.4g},{col:.6f},{swing:.6f},{cell},{source},\"{status}\"\n")
+            handle.write(f"{current * 1e12:.6g},{col:.6f},{swing:.6f},{cell},{source},\"{status}\"\n")
     print(f"inl_pct = {inl:.4g}")
     return 0 if all(row[4] == "ran" for row in rows) else 1
 
