@@ -57,11 +57,12 @@ model-sweep: model-fit
 model-lag: model-fit
 	python3 tools/model_records.py lag $(MODEL_FIT)/spec/model/tt
 
-# the datasheet's plots, from the frame and noise runs at tt
-plots: frame
+# the datasheet's plots: the frame and noise runs and the model bench at tt, the model sweep record and both layouts
+plots: frame model-fit layout-plot flow-plot
 	signoff sim signoff/jalir.toml noise --corner tt
 	python3 tools/plot_frame.py
 	python3 tools/plot_noise.py
+	python3 tools/plot_model.py
 
 # the drawn input stage, its extraction and its couplings against the layout budgets
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -8,6 +8,7 @@
 | read_noise_garbled/ | typed in as text, with no generator: a spectrum with an unreadable line |
 | garbled_number.dat, short_row.dat | typed in as text, with no generator: waveform files with a non-number and a short row |
 | couplings_small.spice | typed in as text, with no generator: an extracted input stage cut down to a few couplings of known value, two pairs given in both orders |
+| model_sweep_small.csv | typed in as text, with no generator: three points of a model sweep on a straight line |
 | noise_terms.log | typed in as text, with no generator: a noise bench log whose terms of 30 and 40 e add to 50 e |
 | saturation_margins.txt | typed in as text, with no generator: Vds and Vdsat of four devices at both currents, one near the edge at each current and one in triode |
 | logic_figures.log, logic_missing_figure.log, logic_garbled_figure.log, logic_repeated_figure.log | typed in as text, with no generator: sequencer testbench output with its three figures, one missing, one not a number and one printed twice |
