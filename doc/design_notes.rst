@@ -850,3 +850,29 @@ larger than any capacitance or noise variance these tests compare, so a test
 of 200 fF also passed at 210 fF. This is how the recovery case above first
 passed against the old rule. Every comparison of a quantity under 1e-8 now
 sets ``abs=0``, and all of them still pass.
+
+**The model's 5 pA row still misses at ss_cold, by 0.2 points.** With the clean
+charge scale the model bench reads 1.47 points at tt, 2.20 at ss_cold and
+0.96 at ff_hot (``signoff sim signoff/jalir.toml model --corner C``, commit
+c256085). At ss_cold the model's dark column carries 2.2 aC more than the
+transistors' over the integration, and its 5 pA column 6.0 aC less, most of it
+late in the integration. We refitted the saved channel runs of those three
+runs with copies of the fit and reran only the model:
+
+=============================  ==============  ==============  ==============
+Fit (error at 20 pA, 5 pA)     tt              ss_cold         ff_hot
+=============================  ==============  ==============  ==============
+kept, settle law from 5 us     -0.81, -1.47    -1.01, -2.20    -0.85, +0.96
+settle law from 20 us          -0.79, -1.40    -0.99, -2.12    -0.88, +0.87
+settle law from 100 us         -0.77, -1.33    -1.00, -2.17    -1.03, +0.37
+leakage out of IN set to 0     -0.61, -0.72    -0.44, -0.03    +1.30, +9.02
+=============================  ==============  ==============  ==============
+
+The fitted leakage (0.09, 0.25 and 0.86 pA) hardly moves with the window, so
+the dark settle really does fall faster than 1/t. When hot, that is G's
+junction leakage, and the model needs it. When cold it cannot be junction
+leakage, which should be some fifty times below the ff_hot figure at 0 C, and
+a lit column shows no such loss. The dark settle alone cannot tell the two
+apart, so the row stays open at ss_cold. A direct run of the input stage's
+leakage at each corner would give the model its leakage from physics rather
+than from the settle's shape, and has not been built.
