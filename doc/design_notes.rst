@@ -871,7 +871,7 @@ leakage out of IN set to 0     -0.61, -0.72    -0.44, -0.03    +1.30, +9.02
 The fitted leakage (0.09, 0.25 and 0.86 pA) hardly moves with the window, so
 the dark settle really does fall faster than 1/t. When hot, that is G's
 junction leakage, and the model needs it. When cold it cannot be junction
-leakage, which should be some fifty times below the ff_hot figure at 0 C, and
+leakage, which at 0 C is a small fraction of the ff_hot figure, and
 a lit column shows no such loss. The dark settle alone cannot tell the two
 apart, so the row stays open at ss_cold. A direct run of the input stage's
 leakage at each corner would give the model its leakage from physics rather
