@@ -873,6 +873,11 @@ the dark settle really does fall faster than 1/t. When hot, that is G's
 junction leakage, and the model needs it. When cold it cannot be junction
 leakage, which at 0 C is a small fraction of the ff_hot figure, and
 a lit column shows no such loss. The dark settle alone cannot tell the two
-apart, so the row stays open at ss_cold. A direct run of the input stage's
-leakage at each corner would give the model its leakage from physics rather
-than from the settle's shape, and has not been built.
+apart. We then tried to read the leakage directly, with the dark column's
+detector current brought out through a 0 V source in a copy of the model
+bench's channel deck (tt, ss_cold and ff_hot, on commit 44ff92a). Late in the
+settle the detector supplies only 0.3 to 0.6 pA of the 1.2 to 1.4 pA that RST
+carries away, because the rest comes through C_ff and the injection device's
+gate capacitance as the amplifier's output moves, so a current balance at IN
+cannot separate a leak from the loop's own charge. The copy was not kept, and
+the row stays open at ss_cold.

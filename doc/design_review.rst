@@ -10,7 +10,8 @@ circuit to read as well, and seven faults were shown. A further reading of the
 plan and the specification gave three cases about what the wake, hold and
 model figures measure, and a reading of the first landing's benches found that
 the power-down figure was taken from a column that had never woken. Nothing was
-simulated in any of these reviews. Each fix is tied below to the run that keeps
+simulated in any of these reviews. The last two cases came later, from the
+model bench's runs and the tests. Each fix is tied below to the run that keeps
 it covered. The severities of the first two reviews are their own. The later
 cases came without one, and the severity given for them is the project's.
 
@@ -65,8 +66,10 @@ First review
        outside the column's power-down row. Their power-down current is to be
        estimated from the routed netlist, with a ripple prescaler as the
        planned improvement if it exceeds 200 nA.
-     - The flow bench's estimate of the sequencer's power-down current. The
-       flow is not built yet and stands on the pending list.
+     - The flow bench's estimate from the routed netlist, 1442 nA at the fast
+       Liberty (699 nA of it leakage) and 660 nA at the typical one. The
+       prescaler, tried as clock gating, read 1480 nA and was not kept, so
+       the figure stands on the pending list beside the power-down row.
    * - The bias error budget was thin. At ff_hot the finite-gain term grows to
        about 3.7 mV with the first levels.
      - moderate
@@ -137,7 +140,10 @@ Second review
      - Project rows compare the model's efficiency at 20 and 5 pA with the
        transistors' at the same corner, and its lag with a transistor run of
        a dark frame after a 1.6 nA frame.
-     - Not built yet. The model and these rows stand on the pending list.
+     - Rows model_efficiency_20pa and model_efficiency_5pa (model bench, at
+       most 2 points, every corner) and ``make lag`` (doc/records/lag.csv).
+       The 5 pA row is still missed at ss_cold and stands on the pending
+       list.
    * - A healthy hold droop reads as a unit error, because signoff takes a
        figure of a few microvolts against a 2 mV limit as one printed without
        its prefix.
@@ -196,10 +202,29 @@ Later cases
      - serious
      - model.eoi_error_mv is the absolute difference of COL at the end of
        the read phase.
-     - Not built yet. The rule is in the model's entry on the pending list.
+     - Row model_agreement (model bench, every corner), with the bench's
+       tests of the difference taken in both orders.
    * - The power-down figure came from a column that had never woken, so it
        could not see a bias line or a node that fails to park after a frame.
      - moderate
      - The powerdown bench runs a 1.6 nA frame and averages the VDDA current
        over the power-down phase that follows, at 70 C.
      - Row powerdown_current (powerdown bench) at every corner.
+   * - The efficiency rule read its charge scale from the first 0.7 us of the
+       1.6 nA ramp, where the loop is still working off RST's kick on the
+       injection gate, so the ramp showed 224 fF against the 216 fF it shows
+       afterwards. Every efficiency figure was overstated, by 1.5 points at
+       20 pA and 3.3 points at 5 pA at tt. The model bench found it, because
+       a model fitted to the clean ramp could not follow the 5 pA figure.
+     - serious
+     - The scale is read from 2 us after RST falls, ten of the loop's time
+       constants at 1.6 nA.
+     - Row injection_efficiency (inject bench) at every corner, the inject
+       measurement's test of a ramp whose first 0.7 us runs 5% slow, and the
+       model bench, which uses the same rule.
+   * - Every femtofarad comparison in the tests passed whatever the value,
+       because pytest.approx adds an absolute tolerance of 1e-12 by default.
+     - moderate
+     - Every comparison of a quantity under 1e-8 sets ``abs=0``.
+     - The same tests, which all pass with the tolerance removed.
+

@@ -37,15 +37,16 @@ its extracted layout (capacitance only, `parasitics = "c"`), and the
 sample-and-hold, column buffer and bias from their schematics, with junction
 areas and estimated wire loads. Every figure below comes from the run
 `signoff run signoff/jalir.toml` in `.ci/run` on a clean clone of commit
-42e085a, which ended SIGNOFF OPEN with only the pending list open. Only a last
-line of SIGNOFF PASS is signed off. The typical column is the tt figure of
-that run, and the next column gives the other corners or the worst of them.
+CI_COMMIT, which ended SIGNOFF OPEN with only the pending list open. Only a
+last line of SIGNOFF PASS is signed off. The typical column is the tt figure
+of that run, and the next column gives the other corners or the worst of
+them. doc/datasheet.rst gives the same figures as min, typ and max.
 
 | Row | Limit | Plan budget | Typical (tt) | Other corners | Met |
 |---|---|---|---|---|---|
 | Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.307 V | 0.273 V (ss_cold), 0.346 V (ff_hot) | yes |
-| Injection efficiency at 20 pA | at least 90% | 95% | 97.4% | 96.7% (ss_cold), 95.6% (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch) | at least 90% | | 88.0% | 85.9% (ss_cold), 79.2% (ff_hot) | no |
+| Injection efficiency at 20 pA | at least 90% | 95% | 95.9% | 95.5% (ss_cold), 94.0% (ff_hot) | yes |
+| Injection efficiency at 5 pA (stretch) | at least 90% | | 84.7% | 83.7% (ss_cold), 75.4% (ff_hot) | no |
 | Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 0.63 mV | tt only in CI; 0.35 mV (ss_cold) and 0.83 mV (ff_hot) in `make bias-corners` | yes |
 | Detector bias error (stretch) | at most 2 mV | 2.3 mV | 0.63 mV | as above | yes |
 | Integration INL, 20 pA to 1.6 nA | at most 1% | 0.5% | 0.07% | 0.12% (ss_cold), 0.13% (ff_hot) | yes |
@@ -54,29 +55,35 @@ that run, and the next column gives the other corners or the worst of them.
 | Active power | at most 25 uW | 18.2 uW | 18.4 uW | tt only | yes |
 | Power-down supply current at 70 C, after a 1.6 nA frame | at most 200 nA | 11 nA | 0.39 nA | 0.42 nA (ss_cold), 0.36 nA (ff_hot) | yes |
 | Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 75.8 deg | 79.5 deg (ss_cold), 72.7 deg (ff_hot) | yes |
+| Model against transistors, COL at the end of the read at 1 nA | at most 10 mV | | MODEL_EOI | | yes |
+| Sequencer bench failures, and comparisons made | 0, at least 50 | | 0 of 51073 | RTL, no corner | yes |
+| Sequencer outputs unknown after reset | 0 | | 0 | RTL, no corner | yes |
+| Sequencer routed, DRC violations | 0 | | 0 | | yes |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | | 797.6 ns (ss_n40C_1v60), 0.135 ns (ff_100C_1v95) | worse corner given | yes |
 | Auto-zero loop phase margin (project row) | at least 45 deg | | 85.2 deg | 83.5 deg (ss_cold), 91.0 deg (ff_hot) | yes |
 | Hold droop on COL, read cycles 421 to 429 (project row) | at most 2 mV | | 0.01 uV | 0.01 uV (ss_cold), 0.18 uV (ff_hot) | yes |
+MODEL_ROWS
 
-signoff's own table marks these rows "on the schematic" because the three
-blocks that are not drawn still run from their schematics. Its notes for the
-same run list the blocks simulated from SPICE, and jalir_input_stage is not
-among them. The wake-up figure moves in the steps of the short frames that
-the bench tries (18, 26, 34, 40 and 46 us from PD's fall), so 34.0 us at
+signoff's own table marks the transistor rows "on the schematic" because the
+three blocks that are not drawn still run from their schematics. Its notes
+for the same run list the blocks simulated from SPICE, and jalir_input_stage
+is not among them. The wake-up figure moves in the steps of the short frames
+that the bench tries (18, 26, 34, 40 and 46 us from PD's fall), so 34.0 us at
 every corner means that the 26 us frame missed 1% and the 34 us frame met it.
 At tt the read noise is made of the integration window of the input stage
 (209 e, mostly 1/f noise of the amplifier input and of the bias chain), the
 reset kT/C of C_int (200 e), the sample-and-hold (128 e), the bus (129 e) and
 the auto-zero residue through R0 (72 e).
 
-The hold droop and the auto-zero loop margin are the project's own rows. The
-plan budget of the bias error adds its finite-gain (1.5 mV), auto-zero charge
-(0.3 mV) and mismatch (0.5 mV, 3 sigma) terms. The read noise is over its
-budget because the budget left out the 1/f noise of the amplifier and the bias
-chain, and the thermal noise of the bus follower. It is an estimate from
-`.noise` plus sampled kT/C, because ngspice has no periodic noise analysis.
-The amplifier's unit-mirror load puts its gain near 1300 rather than the
-planned 200, and a 2.6 fF feedforward capacitor from OUT to IN holds the phase
-margin (see the design notes).
+The hold droop, the auto-zero loop margin and the model's efficiency rows are
+the project's own rows. The plan budget of the bias error adds its
+finite-gain (1.5 mV), auto-zero charge (0.3 mV) and mismatch (0.5 mV,
+3 sigma) terms. The read noise is over its budget because the budget left out
+the 1/f noise of the amplifier and the bias chain, and the thermal noise of
+the bus follower. It is an estimate from `.noise` plus sampled kT/C, because
+ngspice has no periodic noise analysis. The amplifier's unit-mirror load puts
+its gain near 1300 rather than the planned 200, and a 2.6 fF feedforward
+capacitor from OUT to IN holds the phase margin (see the design notes).
 
 The wake-up figure is the time from PD's fall to the start of integration in
 the shortest short frame whose 500 pA swing lies within 1% of the product
@@ -84,18 +91,27 @@ frame's, with every longer short frame passing too. The dark column's slow
 settle after the hand-over sets it, not the bias start-up, which is done about
 5 us after PD falls. The power-down current is averaged over the power-down
 phase that follows a 1.6 nA frame, from 20 us after PD rises, and is mostly
-the bus charging through SF2 in weak inversion. The sequencer's own current on
-VDDD is not counted here and is not estimated yet.
+the bus charging through SF2 in weak inversion. It counts VDDA and IBIAS only.
+The sequencer, which serves every column of an array from VDDD, draws
+1442 nA in power-down at the fast Liberty (ff_100C_1v95, 699 nA of it
+leakage) and 660 nA at the typical one, estimated by the flow bench from its
+routed netlist with the activity of the power-down cycles. That is over the
+plan's 200 nA. The planned prescaler, tried as clock gating, read 1480 nA at
+the fast Liberty and was not kept, so the figure stands on the pending list
+(see the design notes).
 
-The 5 pA efficiency is a stretch row and gates nothing. Its loss came mostly
-from the feedforward capacitor, which the loop multiplies onto IN, so that a
-dark column's injection current decays only as n V_T C_ff / t after REF opens.
-C_ff went from 5.4 to 2.6 fF, the smallest MIM. On the extraction the rest is
-mostly junction leakage from G when hot, which Magic's extraction counts
-twice for the AZ dummy, whose source and drain are both G. `make settle-sweep`
+The efficiency figures take their charge scale from the 1.6 nA ramp from 2 us
+after RST falls, where the loop has recovered from RST's kick on the
+injection gate. Earlier runs read it within the first 0.7 us and overstated
+both figures, by 1.5 points at 20 pA and 3.3 points at 5 pA at tt (see the
+design review). The 5 pA efficiency is a stretch row and gates nothing. Its
+loss is the loop's current, which after REF opens still falls as n V_T C / t
+when integration starts, with C mostly the 2.6 fF feedforward capacitor and
+the injection device's gate capacitance, and when hot the junction leakage at
+G, which Magic's extraction counts twice for the AZ dummy. `make settle-sweep`
 records the efficiency against the settle length in
-doc/records/settle_sweep.csv (tt, extracted input stage, commit 0ba8a37): the
-5 pA figure is 72.4% after 100 cycles, 88.0% after the default 298 and 91.2%
+doc/records/settle_sweep.csv (tt, extracted input stage, commit c256085): the
+5 pA figure is 69.8% after 100 cycles, 84.7% after the default 298 and 87.8%
 after 400.
 
 ## The drawn input stage
@@ -140,20 +156,30 @@ doc/records/ with the commit and the netlists that made them, failures too.
 | `make crossings` | crossings.csv | each block's shortest bench at ss 0 C 1.7 V with low passives, ff 70 C 1.7 V, sf 0 C 1.7 V and fs 70 C 1.9 V; every row and plan level met |
 | `make saturation` | saturation.csv | devices within 50 mV of Vdsat at the integration point at 20 pA and 1.6 nA, at every corner and crossing (schematic, because it reads devices by name); none, least margin 84 mV (cascode at sf, 0 C) |
 | `make bias-corners` | bias_corners.csv | bias error with 20 mismatch samples at ss_cold (0.35 mV) and ff_hot (0.83 mV) |
-| `make settle-sweep` | settle_sweep.csv | efficiency at 5 and 20 pA against the settle length |
+| `make settle-sweep` | settle_sweep.csv | efficiency at 5 and 20 pA against the settle length (tt, extracted input stage, commit c256085): 84.7% at 5 pA after the default 298 cycles, 87.8% after 400 |
+| `make lag` | lag.csv | a dark frame after a 1.6 nA frame on transistors and on the model at tt; the transistors carry 0.004 mV over, the model none |
+| `make model-sweep` | model_sweep.csv | the model at tt from 1 pA to 1.6 nA: COL, lit less dark and efficiency; INL 0.005% |
+| `make model-lag` | model_lag.csv | the model at tt over ten frames alternating between 1.6 nA and dark |
 
-## Not built yet
+## Model and sequencer
 
-The real-number model and its agreement row, the sequencer's self-checking
-bench and reset test, its OpenROAD flow (which also estimates the sequencer's
-power-down current on VDDD), the planted circuit fault that moves a figure of
-the model, and the planted logic fault. Each stands in `signoff/pending` with
-its reason.
+rtl/jalir_model.sv is a real-number model of one column. After REF opens, its
+injection current follows the loop's large-signal law, falling as
+C_settle n V_T / t until it meets I_ph and then carrying I_ph g'R0 / (1 + g'R0).
+VINT integrates that current on C_int from VRST, and SF1 and SF2 are straight
+lines. It also carries RST's kick on the injection gate and the hold's
+settling, which is what one frame could leave to the next. The model bench
+(`signoff sim signoff/jalir.toml model --corner C`) fits every parameter at
+its corner from transistor runs of the blocks, then runs the model in Icarus
+beside the transistor channel. The datasheet has its figures.
 
-![One frame at 1 nA](doc/frame.png)
-
-The frame plot is made by `make plots` (tools/plot_frame.py) from the frame
-bench at tt, with the input stage extracted.
+The sequencer's testbench (bench/logic/) runs it around the model in Icarus
+over eight frames with run dropped and reset asserted mid-frame. It checks
+every output on every cycle against the frame table, the AZ, RST, REF order,
+the valid window, the power-down state and COL against the integration law,
+and a second testbench checks that no output is unknown after reset. The flow
+bench takes the sequencer through the stock OpenROAD flow on sky130hd
+(flow/, `make flow`).
 
 ## Running
 
@@ -170,6 +196,10 @@ The measurement tests:
 make test
 ```
 
+`make plots` remakes the datasheet's pictures from the frame, noise and model
+benches at tt, the model sweep record and both layouts. `make logic` and
+`make flow` run the sequencer's testbenches and its flow into build/.
+
 `.ci/run` builds everything from source (the sequencer for d_cosim and the
 drawn input stage with its extraction), runs the tests, runs `signoff run` on
 signoff/jalir_input_stage.toml and signoff/jalir.toml, and prints
@@ -182,9 +212,10 @@ specification at every corner. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. It also
 needs ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim with
 `ivlng`), Icarus Verilog 13, Magic 8.3, Netgen and KLayout (for the drawn
-input stage), the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 or
-later with numpy and pytest (matplotlib for the frame plot, and KLayout's
-Python module for the layout picture).
+input stage), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and
+Yosys (for the sequencer's flow), the sky130A PDK under `$PDK_ROOT`, GNU make,
+patch, and Python 3.11 or later with numpy and pytest (matplotlib for the
+plots, and KLayout's Python module for the layout pictures).
 
 ## Contents
 
@@ -192,9 +223,10 @@ Python module for the layout picture).
 |---|---|
 | ip/ | one subcircuit a block: jalir_amp, jalir_injector, jalir_input_stage, jalir_sample_hold, jalir_column_buffer, jalir_bias, and jalir_channel, which joins them |
 | layout/ | jalir_input_stage.tcl, the Magic script that draws the input stage |
-| rtl/ | jalir_sequencer.sv, the phase sequencer |
-| bench/ | the ngspice testbenches, one a figure, their shared includes (reference, detector fixture, stimulus, phase source) and the co-simulation wrappers |
+| rtl/ | jalir_sequencer.sv, the phase sequencer, and jalir_model.sv, the column's real-number model |
+| bench/ | the ngspice testbenches, one a figure, their shared includes (reference, detector fixture, stimulus, phase source), the co-simulation wrappers, the model bench's decks and Icarus testbench (bench/model/) and the sequencer's testbenches (bench/logic/) |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and timing and power scripts |
 | tools/ | the measurements that turn each bench's waveforms or spectra into its figure, and the generators of the records and plots |
 | tests/ | tests of those measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | the design review of the plan, design notes, plots and the records of long runs |
+| doc/ | the datasheet, the design review of the plan, design notes, plots and the records of long runs |
