@@ -1,0 +1,477 @@
+JALIR readout column
+====================
+
+JALIR is one readout column of an infrared focal plane on SKY130. It holds a
+high-impedance photovoltaic detector at its common voltage with a
+feedback-enhanced direct injection (FEDI) stage, integrates the photocurrent
+on a 200 fF MIM capacitor for 80 us, samples the result and drives it onto a
+2 pF column bus. An auto-zero phase in every frame stores the amplifier's trip
+point on C_az, so the detector bias does not depend on any threshold. Between
+1 ms frames the column powers down and draws leakage only. A phase sequencer
+in SystemVerilog, shared by every column of an array, makes the phases from a
+1 MHz clock.
+
+.. code-block:: text
+
+               VDETCOM                       VRST
+                  |REF                         |RST
+     detector ----+---- IN --+-- pfet injection -- VINT --+-- SF1 --SMP-- HOLD -- SF2 ---- COL (2 pF bus)
+     1 GOhm||1 pF            |         ^ GATE             |   (pfet)   C_sh   (native)
+     I_ph into IN        C_az|         |                C_int 200 fF
+                             G --[cascoded CS]-- OUT
+                             |___AZ switch____|
+     IBIAS -> jalir_bias -> VBP, VCASN, VBN          PD parks every bias line
+
+The amplifier senses IN through C_az and drives the injection gate, so the
+detector sees the injection device's conductance multiplied by one plus the
+loop gain A k (Readout Electronics for Infrared Sensors, section 5.6.6). The
+model bench reads A k of about 600 at tt from how far IN moves, and IN moves
+only 0.3 mV from 20 pA to 1.6 nA. SF1 (a low-threshold pfet) and SF2 (a
+native nfet) shift the level up and then down, which keeps every node inside
+a 1.7 V supply.
+
+Pins
+----
+
+The column is the subcircuit ``jalir_channel`` (ip/jalir_channel.spice). Its
+phase inputs are full-swing VDDD logic from buffers such as
+``sky130_fd_sc_hd__buf_2``, and it makes every complement locally.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDDA
+     - supply
+     - analog supply, 1.7 to 1.9 V
+   * - VSSA
+     - supply
+     - analog ground and substrate
+   * - IN
+     - analog in
+     - detector node; the photocurrent flows into IN from the detector common
+   * - VDETCOM
+     - analog in
+     - detector common, 1.0 V; REF ties IN to it during wake-up, auto-zero
+       and power-down
+   * - VRST
+     - analog in
+     - reset level of the integration node, 0.1 V
+   * - IBIAS
+     - current in
+     - 1 uA bias current from a pfet mirror on VDDA; opened in power-down
+   * - PD
+     - digital in
+     - power-down, high parks every bias line at its off rail
+   * - AZ
+     - digital in
+     - auto-zero, high closes the amplifier on itself
+   * - REF
+     - digital in
+     - high ties IN to VDETCOM
+   * - RST
+     - digital in
+     - high holds VINT at VRST
+   * - SMP
+     - digital in
+     - high samples SF1's output onto C_sh
+   * - COL
+     - analog out
+     - column bus, drives up to 2 pF; valid while the sequencer's valid is high
+
+The sequencer ``jalir_sequencer`` (rtl/jalir_sequencer.sv) has the ports
+below. Its WAKE_CYCLES and SETTLE_CYCLES parameters shorten the frame for the
+wake-up bench only, and the product keeps 30 and 298.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 1 MHz frame clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low; holds the power-down state
+   * - run
+     - in
+     - high repeats the 1000-cycle frame, low holds the power-down state
+   * - pd, ref_phase, az, rst, smp
+     - out
+     - the column's phases (ref_phase drives REF)
+   * - valid
+     - out
+     - high while COL carries the frame's result
+
+Frame
+-----
+
+One frame lasts 1000 clock cycles (1 ms). Every phase changes on a rising
+clock edge, and each output comes straight from a flop. The hand-over order
+AZ, RST, REF is what makes the stored offset clean: AZ opens first while IN is
+still held, RST then returns VINT to VRST, and only then does REF release IN
+to the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 8 8 8 8 8
+
+   * - Cycles (us)
+     - Phase
+     - PD
+     - REF
+     - AZ
+     - RST
+     - SMP
+   * - 0 to 29
+     - wake-up
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 30 to 39
+     - auto-zero
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 40 to 41
+     - hand-over (AZ falls at 40, RST rises at 41, REF falls at 42)
+     - 0
+     - 1
+     - 0
+     - 1 from 41
+     - 0
+   * - 42 to 339
+     - settle, the loop holds IN while RST dumps its residue
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+   * - 340 to 419
+     - integration (80 us)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1 from 415
+   * - 420 to 429
+     - read, COL valid
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 430 to 999
+     - power-down
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+
+.. image:: frame.png
+   :alt: one frame at 1 nA
+
+The 300 us settle is long because the loop's current falls only as
+n V_T C / t after REF opens, where C is mostly the feedforward capacitor and
+the injection device's gate capacitance that the loop multiplies onto IN. RST
+holds VINT through it, so the residue goes into VRST rather than into the
+signal. The settle sets the wake-up time and most of the low-flux loss below.
+
+Electrical characteristics
+--------------------------
+
+The figures below hold at VDDA of 1.7 to 1.9 V with VDETCOM at 1.0 V, VRST
+at 0.1 V, IBIAS at 1 uA, a detector of 1 GOhm in parallel with 1 pF and a
+2 pF bus, in the product frame. Min and max are taken over the three corners
+tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, slow passives) and ff_hot (1.9 V,
+70 C, fast passives), and typ is tt. The noise and power-down rows are taken
+at 70 C at every corner.
+
+Unless a row says otherwise, its figures come from the run
+``signoff run signoff/jalir.toml`` in ``.ci/run`` on a clean clone of commit
+44ff92a, with the input stage simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics. That run ended
+SIGNOFF OPEN, with only the model's 5 pA row at ss_cold open
+among the rows that gate. Only a last line of SIGNOFF PASS is signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 9 9 9 16 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Frame swing on COL, lit less dark
+     - 1 nA, end of read (cycle 429)
+     - 0.273 V
+     - 0.307 V
+     - 0.346 V
+     - 0.2 to 0.44 V
+     - CI, frame
+   * - Injection efficiency
+     - 20 pA, over a dark frame
+     - 94.0%
+     - 95.9%
+     - 95.9%
+     - at least 90%
+     - CI, inject
+   * - Injection efficiency (stretch, missed)
+     - 5 pA, over a dark frame
+     - 75.4%
+     - 84.7%
+     - 84.7%
+     - at least 90%
+     - CI, inject
+   * - Detector bias error, \|mean\| + 3 sigma
+     - 20 pA, 20 mismatch samples
+     - 0.35 mV
+     - 0.63 mV
+     - 0.83 mV
+     - at most 4 mV (stretch 2 mV)
+     - CI, bias (tt); make bias-corners
+   * - Integration INL
+     - 20 pA to 1.6 nA, share of full scale
+     - 0.07%
+     - 0.07%
+     - 0.13%
+     - at most 1%
+     - CI, linearity
+   * - Read noise
+     - 20 pA, 70 C
+     - 344 e
+     - 349 e
+     - 356 e
+     - at most 400 e rms
+     - CI, noise
+   * - Wake-up, PD fall to integration
+     - 500 pA, within 1% of the settled swing
+     - 34.0 us
+     - 34.0 us
+     - 34.0 us
+     - at most 50 us
+     - CI, wake
+   * - Active power
+     - VDDA with the reference, tt
+     -
+     - 18.4 uW
+     -
+     - at most 25 uW
+     - CI, frame
+   * - Power-down current, VDDA and IBIAS
+     - 70 C, after a 1.6 nA frame
+     - 0.36 nA
+     - 0.39 nA
+     - 0.42 nA
+     - at most 200 nA
+     - CI, powerdown
+   * - Injection loop phase margin
+     - 20 pA and 1.6 nA
+     - 72.7 deg
+     - 75.8 deg
+     - 79.5 deg
+     - at least 45 deg
+     - CI, loop
+   * - Auto-zero loop phase margin
+     - REF on, 20 pA and 1.6 nA
+     - 83.5 deg
+     - 85.2 deg
+     - 91.0 deg
+     - at least 45 deg (project)
+     - CI, azloop
+   * - Hold droop on COL
+     - 1 nA, read cycles 421 to 429
+     - 0.005 uV
+     - 0.009 uV
+     - 0.18 uV
+     - at most 2 mV (project)
+     - CI, frame
+   * - Model against transistors, COL
+     - 1 nA, end of read
+     - 0.05 mV
+     - 0.68 mV
+     - 0.68 mV
+     - at most 10 mV
+     - CI, model
+   * - Model against transistors, efficiency
+     - 20 pA
+     - 0.81 points
+     - 0.81 points
+     - 1.01 points
+     - at most 2 points (project)
+     - CI, model
+   * - Model against transistors, efficiency (missed at ss_cold)
+     - 5 pA
+     - 0.96 points
+     - 1.47 points
+     - 2.20 points
+     - at most 2 points (project)
+     - CI, model
+   * - Sequencer power-down current, VDDD
+     - power-down cycles, routed netlist
+     -
+     - 660 nA (tt_025C_1v80)
+     - 1442 nA (ff_100C_1v95)
+     - not a row; plan 200 nA
+     - CI, flow
+
+In the last column, CI is the run named above, followed by its bench. Its
+bias row runs at tt only, with mismatch, and the ss_cold and ff_hot figures
+come from ``make bias-corners`` (doc/records/bias_corners.csv, commit 0ba8a37,
+extracted input stage). The model rows compare the real-number model, fitted
+at each corner from transistor runs of the blocks, with the transistor
+channel. The sequencer's figures come from its routed netlist at the Liberty
+corners named, and are not a row of the specification. Where min and max
+are blank the row holds at tt only.
+
+
+Power modes and wake-up
+-----------------------
+
+The column has two modes, and the sequencer moves it between them in every
+frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Mode
+     - State
+     - Supply
+   * - active
+     - PD low, every branch biased from IBIAS (cycles 0 to 429)
+     - 18.4 uW at tt, about 10 uA from VDDA including the 1 uA reference
+   * - power-down
+     - PD high: IBIAS opened, every bias line parked at its off rail, IN held
+       at VDETCOM by REF and VINT at VRST by RST (cycles 430 to 999, and
+       whenever run is low)
+     - 0.39 nA at 70 C (tt), from VDDA and IBIAS; the sequencer draws 660 nA
+       (typical Liberty) to 1442 nA (fast Liberty) from VDDD
+
+Waking takes the 30-cycle wake phase, auto-zero, the hand-over and the
+settle. The bias is up about 5 us after PD falls, and the dark column's slow
+settle after the hand-over sets the rest. The wake-up bench runs short frames
+at 500 pA against the product frame and finds that a frame whose integration
+starts 34 us after PD falls is within 1% of the settled swing at every corner,
+against the specification's 50 us. The product frame keeps its 310 us of wake,
+auto-zero and settle, because the settle also sets the low-flux efficiency.
+
+Noise
+-----
+
+The read noise is referred to charge on the integration node. It is an
+estimate from ``.noise`` of the current into VINT with the window of an 80 us
+integrator, plus the kT/C of C_int, C_sh and the bus and the auto-zero
+residue that the settle leaves, because ngspice has no periodic noise
+analysis. The detector's resistor is taken as noiseless. The terms below are
+the noise bench's own breakdown at tt in the CI run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Term (20 pA, 70 C, tt)
+     - Noise bench
+     - Plan budget
+   * - integration window (amplifier and bias-chain 1/f through C_in)
+     - 209 e
+     - 45 e
+   * - reset kT/C of C_int
+     - 200 e
+     - 199 e
+   * - sample-and-hold with SF1
+     - 128 e
+     - 177 e
+   * - SF2 and bus
+     - 129 e
+     - 84 e
+   * - auto-zero residue through R0
+     - 72 e
+     - 10 e
+   * - total
+     - 349 e
+     - 285 e
+
+The total is within the specification's 400 e at every corner (356 e at
+ss_cold, 344 e at ff_hot). The plan's budget left out the 1/f noise of the
+amplifier and the bias chain, which is most of the integration window's
+term.
+
+.. image:: noise.png
+   :alt: read-noise terms against the plan's budget
+
+Transfer and efficiency
+-----------------------
+
+COL rises with the charge on C_int through both followers. At tt the model
+fitted by the model bench puts C_int at 215.8 fF (the MIM, its wiring and the
+junctions on VINT), SF1's gain at 0.985 and SF2's at 0.845, so COL moves
+0.618 uV per electron, and a 1.6 nA frame (0.8 million electrons) moves it by
+0.49 V from a dark level of 0.504 V. The transfer below comes from the model
+sweep (``make model-sweep``, doc/records/model_sweep.csv), and the
+transistors' INL from 20 pA to 1.6 nA is in the table above. The model's INL
+is only 0.005%, because its followers are straight lines.
+
+.. image:: transfer.png
+   :alt: transfer and INL from the model sweep
+
+The efficiency is the charge that a photocurrent adds over a dark frame
+divided by I_ph times 80 us. Above 100 pA it is set by the detector's
+resistance against the loop's input conductance, g'R0 / (1 + g'R0), and
+exceeds 99%. At low flux the loop's current still falls as n V_T C / t when
+integration starts, and a lit column works that tail off faster than a dark
+one, so the increment over the dark frame loses a nearly fixed charge of
+about 60 aC at tt. The efficiency then falls to 96% at 20 pA and 85% at
+5 pA. A longer settle buys it back slowly (``make settle-sweep``,
+doc/records/settle_sweep.csv): 87.8% at 5 pA after 400 cycles.
+
+.. image:: efficiency.png
+   :alt: efficiency against photocurrent, model and transistors
+
+A frame carries nothing over to the next. ``make lag`` runs a dark frame
+after a 1.6 nA frame on transistors at tt (doc/records/lag.csv), and COL at
+the end of the dark frame reads 0.004 mV away from that of a column that was
+dark in both frames. The model, fitted in the same run, reads the lit frame
+0.23 mV high and the dark frames 0.38 mV low.
+
+Layout
+------
+
+The input stage (amplifier, injection device, reset and reference switches,
+C_az, C_ff and C_int) is drawn in Magic from the PDK's device generators
+(layout/jalir_input_stage.tcl). It measures 2817.5 um2, is clean in the
+PDK's KLayout DRC deck and in Magic's full rules, and matches its schematic
+in Netgen (``signoff run signoff/jalir_input_stage.toml``, SIGNOFF PASS in
+the same CI run). The sample-and-hold, column buffer and bias are not drawn
+yet, and run from their schematics with junction areas and estimated wire
+loads.
+
+.. image:: jalir_input_stage.png
+   :alt: the drawn input stage
+
+The sequencer goes through the stock OpenROAD flow on sky130hd
+(``make flow``). It takes 169 cells (17 flip-flops and 46 taps) with a cell
+area of 1201 um2 on a 61.9 um square die, routes with no violation, and meets
+setup and hold with a 5% derate at the slow (ss_n40C_1v60) and fast
+(ff_100C_1v95) Liberty, with 797.6 ns of setup slack and 0.135 ns of hold
+slack at the worse corner of each (CI, flow). Its testbench made 51073
+comparisons against the frame table, the hand-over order, the valid window,
+the power-down state and the model's COL with no failure, and no output was
+unknown after reset (CI, logic).
+
+.. image:: jalir_sequencer.png
+   :alt: the routed sequencer

@@ -37,7 +37,7 @@ its extracted layout (capacitance only, `parasitics = "c"`), and the
 sample-and-hold, column buffer and bias from their schematics, with junction
 areas and estimated wire loads. Every figure below comes from the run
 `signoff run signoff/jalir.toml` in `.ci/run` on a clean clone of commit
-CI_COMMIT, which ended SIGNOFF OPEN with only the pending list open. Only a
+44ff92a, which ended SIGNOFF OPEN with only the pending list open. Only a
 last line of SIGNOFF PASS is signed off. The typical column is the tt figure
 of that run, and the next column gives the other corners or the worst of
 them. doc/datasheet.rst gives the same figures as min, typ and max.
@@ -55,14 +55,15 @@ them. doc/datasheet.rst gives the same figures as min, typ and max.
 | Active power | at most 25 uW | 18.2 uW | 18.4 uW | tt only | yes |
 | Power-down supply current at 70 C, after a 1.6 nA frame | at most 200 nA | 11 nA | 0.39 nA | 0.42 nA (ss_cold), 0.36 nA (ff_hot) | yes |
 | Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 75.8 deg | 79.5 deg (ss_cold), 72.7 deg (ff_hot) | yes |
-| Model against transistors, COL at the end of the read at 1 nA | at most 10 mV | | MODEL_EOI | | yes |
+| Model against transistors, COL at the end of the read at 1 nA | at most 10 mV | | 0.68 mV | 0.05 mV (ss_cold), 0.65 mV (ff_hot) | yes |
 | Sequencer bench failures, and comparisons made | 0, at least 50 | | 0 of 51073 | RTL, no corner | yes |
 | Sequencer outputs unknown after reset | 0 | | 0 | RTL, no corner | yes |
 | Sequencer routed, DRC violations | 0 | | 0 | | yes |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | | 797.6 ns (ss_n40C_1v60), 0.135 ns (ff_100C_1v95) | worse corner given | yes |
 | Auto-zero loop phase margin (project row) | at least 45 deg | | 85.2 deg | 83.5 deg (ss_cold), 91.0 deg (ff_hot) | yes |
 | Hold droop on COL, read cycles 421 to 429 (project row) | at most 2 mV | | 0.01 uV | 0.01 uV (ss_cold), 0.18 uV (ff_hot) | yes |
-MODEL_ROWS
+| Model against transistors, efficiency at 20 pA (project row) | at most 2 points | | 0.81 | 1.01 (ss_cold), 0.85 (ff_hot) | yes |
+| Model against transistors, efficiency at 5 pA (project row) | at most 2 points | | 1.47 | 2.20 (ss_cold), 0.96 (ff_hot) | no, ss_cold |
 
 signoff's own table marks the transistor rows "on the schematic" because the
 three blocks that are not drawn still run from their schematics. Its notes
