@@ -881,3 +881,9 @@ carries away, because the rest comes through C_ff and the injection device's
 gate capacitance as the amplifier's output moves, so a current balance at IN
 cannot separate a leak from the loop's own charge. The copy was not kept, and
 the row stays open at ss_cold.
+
+**The model sweep record could not give back its own INL.** It wrote the
+photocurrents to four significant digits, so 1240.6 pA became 1241 pA, and an
+INL read from the record came to 0.018% against the 0.005% in its header,
+which the sweep computes from the exact currents. The record now carries six
+digits, and the transfer plot's INL reads 0.005% from it (commit ed5cc36).

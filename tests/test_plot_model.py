@@ -21,7 +21,7 @@ def test_failed_point_fails(tmp_path):
 
 
 def test_inl_residual_is_a_share_of_full_scale():
-    # a bow of 1 mV in the middle of a 0.8 V line, with the ends pulled the other way
+    # a 1 mV bump at 800 pA on a line that rises 0.8 V over the range
     current = np.array([10.0, 20.0, 800.0, 1600.0])
     col = 0.5 + 0.5e-3 * current
     col[2] += 1e-3
