@@ -2,20 +2,22 @@
 //
 // The model follows one column through the sequencer's phases with a fixed
 // time step. After REF opens, the injection current i obeys the loop's
-// large-signal law C_settle n V_T d(ln i)/dt = I_ph - i - v_in / R0 - I_leak,
-// with the input node at v_in = n V_T / (1 + A k) ln(i / I_start) from
-// VDETCOM, so the current falls as C_settle n V_T / t until it meets I_ph and
-// then carries I_ph g'R0 / (1 + g'R0). While RST is low that current
-// integrates on C_int from VRST, SMP samples SF1's line onto HOLD with the
-// sample-and-hold's own time constant, and COL is SF2's line of HOLD. What
-// C_sh keeps from the last sample is the charge one frame leaves to the next.
+// large-signal law C_settle n V_T d(ln i)/dt = I_ph - i + d / R0 + M I_G: the
+// current falls as C_settle n V_T / t until it meets I_ph, or in a dark column
+// the current d / R0 that the stored offset d drives into IN, and then carries
+// I_ph g'R0 / (1 + g'R0). While RST is low that current integrates on C_int
+// from VRST, SMP samples SF1's line onto HOLD with the sample-and-hold's own
+// time constant, and COL is SF2's line of HOLD. What C_sh keeps from the last
+// sample is the charge one frame leaves to the next.
 //
-// RST's falling edge adds two effects that the transistor runs show. It couples
-// the injection gate GATE_EDGE down, which the amplifier takes back with its own
-// time constant AMP_TAU, so the current first rises and the loop later repays
-// that charge. It also pulls charge out of IN and G and leaves the gate
-// GATE_KICK high, so ln i steps down by GATE_KICK / n V_T. A lit column works
-// that step off at its own pace, and a dark one never does.
+// Three effects cost a low photocurrent its charge. RST's fall puts charge on
+// IN and G (directly and through VINT's pedestal), which a lit column repays
+// from its photocurrent and a dark one only partly. C_settle, mostly the
+// injection gate's capacitance to IN, sets how long the dark column's tail
+// lasts, and the same moves of the gate reach VINT through C_gate_vint.
+// Junction leakage at G moves IN with it, so the detector pays for it
+// M = (C_in + C_az) / C_az times over. RST's edge also pulls the injection
+// gate down for a moment, which the amplifier takes back with AMP_TAU.
 
 `timescale 1ns / 1ps
 
@@ -24,15 +26,29 @@ module jalir_model #(
     parameter real C_INT        = 200e-15,  // integration capacitance, F
     parameter real C_SETTLE     = 3e-15,    // charge the loop draws from IN per volt of ln i, over n V_T, F
     parameter real N_VT         = 34e-3,    // slope factor times thermal voltage of the injection device, V
-    parameter real LOOP_GAIN    = 1100.0,   // A k
     parameter real R0           = 1e9,      // detector resistance, Ohm
     parameter real I_START      = 1e-7,     // injection current at REF's fall, A
-    parameter real I_LEAK       = 0.0,      // leakage out of IN, A
     parameter real V_RST        = 0.1,      // reset level, V
     parameter real V_PEDESTAL   = 0.0,      // VINT step at RST's fall, V
-    parameter real GATE_KICK    = 0.0,      // injection gate step at RST's fall, V
     parameter real GATE_EDGE    = 0.0,      // injection gate pulled down by RST's fall, V
     parameter real AMP_TAU      = 0.1e-6,   // amplifier's recovery of the gate from that edge, s
+
+    // stored offset: IN less VDETCOM is -STORED_OFFSET + IN_SLOPE ln(i / 1 pA)
+    parameter real STORED_OFFSET = 0.0,     // d of a dark column carrying 1 pA, V
+    parameter real IN_SLOPE     = 34e-6,    // n V_T / (1 + A k), V
+
+    // input node and G
+    parameter real C_IN         = 1e-12,    // IN to every net that stays put, detector included, F
+    parameter real C_AZ         = 0.5e-12,  // G to IN, F
+    parameter real G_LEAK       = 0.0,      // junction current into G, negative out of it, A
+
+    // couplings that RST's fall acts through
+    parameter real RST_SWING    = 1.8,      // V
+    parameter real C_RST_IN     = 0.0,      // F
+    parameter real C_RST_G      = 0.0,
+    parameter real C_VINT_IN    = 0.0,
+    parameter real C_VINT_G     = 0.0,
+    parameter real C_GATE_VINT  = 0.0,      // the gate's moves reach VINT through it, F
 
     // sample-and-hold and column buffer lines
     parameter real SF1_GAIN     = 0.99,
@@ -55,9 +71,21 @@ module jalir_model #(
 
     localparam real LN_MIN = -80.0;      // ln of 1e-35 A, the floor of the current
     localparam real MOST_PER_STEP = 0.05; // largest change of ln i in one sub-step
+    localparam real LN_ONE_PA = -27.631021115928547;  // ln of 1 pA in A
+
+    // The loop holds G, so charge on G moves IN by as much over C_az, and the
+    // detector refills C_in as well as C_az.
+    localparam real G_TO_IN = (C_IN + C_AZ) / C_AZ;
+
+    // RST's fall, directly and through VINT's pedestal
+    localparam real RST_CHARGE_IN = -C_RST_IN * RST_SWING + C_VINT_IN * V_PEDESTAL;
+    localparam real RST_CHARGE_G = -C_RST_G * RST_SWING + C_VINT_G * V_PEDESTAL;
+    localparam real RST_KICK = -(RST_CHARGE_IN + G_TO_IN * RST_CHARGE_G) / C_SETTLE;  // gate step, V
 
     real log_current;  // ln of the injection current that the loop sets
     real gate_offset;  // how far RST's edge still holds the gate below the loop's level, V
+    real g_charge;     // charge that G has gained since REF opened
+    real gate;         // injection gate, from its level after RST's kick, V
     real v_in;         // IN less VDETCOM
     real v_int;
     real hold;
@@ -66,9 +94,14 @@ module jalir_model #(
     logic rst_was;
     logic smp_was;
 
-    // injection current and the input node it needs
-    function automatic real input_offset(input real log_i);
-        return N_VT / (1.0 + LOOP_GAIN) * (log_i - $ln(I_START));
+    // input node for an injection current and the charge on G
+    function automatic real input_offset(input real log_i, input real on_g);
+        return -STORED_OFFSET + IN_SLOPE * (log_i - LN_ONE_PA) - on_g / C_AZ;
+    endfunction
+
+    // the gate that this current and input node need, pulled down by the edge, up to a constant
+    function automatic real gate_level(input real log_i, input real on_g, input real gate_edge);
+        return input_offset(log_i, on_g) - N_VT * log_i - gate_edge;
     endfunction
 
     // the device's current, with the edge's part that the loop has not yet seen
@@ -77,18 +110,20 @@ module jalir_model #(
     endfunction
 
     // the loop's law over dt, in sub-steps that never move ln i by more than MOST_PER_STEP
-    task automatic loop_step(inout real log_i, inout real gate_edge, input real photo, input real dt);
+    task automatic loop_step(inout real log_i, inout real gate_edge, inout real on_g, input real photo,
+                             input real dt);
         real current, rate, left, h;
         left = dt;
         while (left > 0.0) begin
             current = injected(log_i, gate_edge);
-            rate = (photo - current - input_offset(log_i) / R0 - I_LEAK) / (C_SETTLE * N_VT);
+            rate = (photo - current - input_offset(log_i, on_g) / R0 + G_TO_IN * G_LEAK) / (C_SETTLE * N_VT);
             h = left;
             if (rate * h > MOST_PER_STEP) h = MOST_PER_STEP / rate;
             if (rate * h < -MOST_PER_STEP) h = -MOST_PER_STEP / rate;
             log_i = log_i + rate * h;
             if (log_i < LN_MIN) log_i = LN_MIN;
             gate_edge = gate_edge * $exp(-h / AMP_TAU);
+            on_g = on_g + G_LEAK * h;
             left = left - h;
         end
     endtask
@@ -96,6 +131,8 @@ module jalir_model #(
     initial begin
         log_current = $ln(I_START);
         gate_offset = 0.0;
+        g_charge = 0.0;
+        gate = 0.0;
         v_in = 0.0;
         v_int = V_RST;
         hold = SF1_OFFSET + SF1_GAIN * V_RST;
@@ -111,12 +148,13 @@ module jalir_model #(
         if (pd || ref_phase) begin
             log_current = $ln(I_START);
             gate_offset = 0.0;
+            g_charge = 0.0;
             settling = 1'b0;
         end else begin
             settling = 1'b1;
-            loop_step(log_current, gate_offset, iph, STEP);
+            loop_step(log_current, gate_offset, g_charge, iph, STEP);
         end
-        v_in = settling ? input_offset(log_current) : 0.0;
+        v_in = settling ? input_offset(log_current, g_charge) : 0.0;
 
         // integration node
         if (pd || rst || az) begin
@@ -126,13 +164,20 @@ module jalir_model #(
             if (rst_was) begin
                 v_int = v_int + V_PEDESTAL;
                 if (settling) begin
-                    log_current = log_current - GATE_KICK / N_VT;
-                    gate_offset = GATE_EDGE + GATE_KICK;
+                    log_current = log_current - RST_KICK / N_VT;
+                    gate_offset = GATE_EDGE + RST_KICK;
+                    g_charge = g_charge + RST_CHARGE_G;
                 end
+                gate = gate_level(log_current, g_charge, 0.0);
             end
+
+            // The pedestal holds what the edge and the kick put on VINT, so the
+            // gate's moves count from its level after the kick.
             if (settling) begin
                 v_int = v_int + injected(log_current, gate_offset) * STEP / C_INT;
                 charge_in = charge_in + injected(log_current, gate_offset) * STEP;
+                v_int = v_int + C_GATE_VINT * (gate_level(log_current, g_charge, gate_offset) - gate) / C_INT;
+                gate = gate_level(log_current, g_charge, gate_offset);
             end
         end
         rst_was = pd || rst || az;

@@ -10,10 +10,18 @@ import waveform as wf
 from wavefiles import US, phase, time_axis, write
 
 CURRENTS = model_bench.CURRENTS_PA
+
+# A k = 1100, and IN sits at VDETCOM at 100 nA
+def offset_law(loop_gain, i_zero):
+    slope = 0.034 / (1 + loop_gain)
+    return {"IN_SLOPE": slope, "STORED_OFFSET": slope * math.log(i_zero / 1e-12)}
+
+
 TEXTBOOK = {
-    "C_INT": 200e-15, "C_SETTLE": 1e-17, "N_VT": 0.034, "LOOP_GAIN": 1100.0, "I_START": 1e-7,
-    "I_LEAK": 0.0, "V_RST": 0.1, "V_PEDESTAL": 0.0, "GATE_KICK": 0.0, "GATE_EDGE": 0.0,
-    "AMP_TAU": 0.1e-6,
+    "C_INT": 200e-15, "C_SETTLE": 1e-17, "N_VT": 0.034, "I_START": 1e-7, "V_RST": 0.1, "V_PEDESTAL": 0.0,
+    "GATE_EDGE": 0.0, "AMP_TAU": 0.1e-6, **offset_law(1100.0, 1e-7),
+    "C_IN": 1e-12, "C_AZ": 0.5e-12, "G_LEAK": 0.0, "RST_SWING": 1.8, "C_RST_IN": 0.0, "C_RST_G": 0.0,
+    "C_VINT_IN": 0.0, "C_VINT_G": 0.0, "C_GATE_VINT": 0.0,
     "SF1_GAIN": 1.0, "SF1_OFFSET": 0.5, "HOLD_TAU": 0.1e-6, "HOLD_STEP": 0.0, "SF2_GAIN": 0.85,
     "SF2_OFFSET": 0.0,
 }
@@ -102,7 +110,7 @@ def textbook_run(tmp_path_factory):
         pytest.fail("iverilog and vvp are needed for the model's own tests")
     folder = tmp_path_factory.mktemp("model")
     currents = (0, 20, 21, 1000)
-    loose = dict(TEXTBOOK, LOOP_GAIN=10.0, I_START=20.5e-12)
+    loose = dict(TEXTBOOK, I_START=20.5e-12, **offset_law(10.0, 20.5e-12))
     tight = model_bench.model_run(str(folder), "tight", TEXTBOOK, [[c * 1e-12 for c in currents]], 440.0)
     loose = model_bench.model_run(str(folder), "loose", loose, [[c * 1e-12 for c in currents]], 440.0)
     return model_bench.model_table(tight, currents), model_bench.model_table(loose, currents)
@@ -136,3 +144,64 @@ def test_model_sequencer_sets_the_read_level(textbook_run):
     _, _, end, _ = model_fit.frame_times(tight)
     vint = wf.value_at(tight["time"], tight["vint_1000p"], end)
     assert wf.value_at(tight["time"], tight["col_1000p"], read) == pytest.approx(0.85 * (0.5 + vint), abs=1e-3)
+
+
+# The low-flux laws on a 1 nA column with 5 fF of settling capacitance, whose loop follows
+# every slow change within 0.2 us. Each variant differs from the first in one law, and
+# VINT's swing shows its charge.
+LAWS = {
+    "settled": {},
+    "leak_at_g": {"G_LEAK": -0.1e-12},
+    "rst_to_in": {"C_RST_IN": 10e-18},
+    "rst_to_g": {"C_RST_G": 10e-18},
+    "pedestal_to_in": {"V_PEDESTAL": -5e-3, "C_VINT_IN": 2e-15},
+    "pedestal_alone": {"V_PEDESTAL": -5e-3},
+    "gate_to_vint": {"C_RST_IN": 10e-18, "C_GATE_VINT": 1e-15},
+}
+
+
+@pytest.fixture(scope="module")
+def law_runs(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the model's own tests")
+    folder = tmp_path_factory.mktemp("laws")
+    swings = {}
+    for name, change in LAWS.items():
+        table = model_bench.model_run(str(folder), name, dict(TEXTBOOK, C_SETTLE=5e-15, **change), [[1e-9]], 440.0)
+        waves = model_bench.model_table(table, (1000,))
+        opened, start, end, _ = model_fit.frame_times(waves)
+        time = waves["time"]
+        swings[name] = (wf.value_at(time, waves["vint_1000p"], end) - 0.1, opened, start, end)
+    return swings
+
+
+def charge_lost(runs, name, reference="settled"):
+    return (runs[name][0] - runs[reference][0]) * 200e-15
+
+
+def test_leak_at_g_costs_its_share_times_m(law_runs):
+    # M = 3, and IN rising at I_G / C_az lowers d / R0 by I_G t / (C_az R0) as well
+    _, opened, start, end = law_runs["settled"]
+    first, last = start - opened, end - opened
+    expected = -0.1e-12 * (3 * (last - first) + (last ** 2 - first ** 2) / (2 * 0.5e-12 * 1e9))
+    assert charge_lost(law_runs, "leak_at_g") == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_rst_charge_on_in_is_repaid_by_the_lit_column(law_runs):
+    assert charge_lost(law_runs, "rst_to_in") == pytest.approx(-18e-18, rel=0.01, abs=0)
+
+
+def test_rst_charge_on_g_costs_m_times_over(law_runs):
+    # 18 aC off G costs 54 aC at once, and IN, 36 uV higher, draws 36 fA less from R0 through the window
+    _, _, start, end = law_runs["settled"]
+    expected = -54e-18 - 18e-18 / 0.5e-12 / 1e9 * (end - start)
+    assert charge_lost(law_runs, "rst_to_g") == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_pedestal_reaches_in_through_its_coupling(law_runs):
+    assert charge_lost(law_runs, "pedestal_to_in", "pedestal_alone") == pytest.approx(-10e-18, rel=0.01, abs=0)
+
+
+def test_gate_returning_from_the_kick_pulls_vint(law_runs):
+    # the kick is 10 aF x 1.8 V over C_settle, 3.6 mV, which the gate gives back through 1 fF
+    assert charge_lost(law_runs, "gate_to_vint", "rst_to_in") == pytest.approx(-3.6e-18, rel=0.01, abs=0)

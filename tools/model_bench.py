@@ -23,6 +23,7 @@ MODEL_SOURCES = [os.path.join(ROOT, name) for name in
                  ("rtl/jalir_sequencer.sv", "rtl/jalir_model.sv", "bench/model/jalir_model_tb.sv")]
 PHASES = "bench/include/jalir_phases.spice"
 PARAMETERS = "model_parameters.txt"
+LEVELS = "levels.spice"
 
 # the channel deck's columns, in pA, and the one the 1 nA figure reads
 CURRENTS_PA = (0, 5, 20, 1000, 1600)
@@ -214,8 +215,22 @@ def efficiency_figures(run_folder, transistor, model):
     return figures
 
 
+def stage_table(path):
+    """The stage deck's table, one column per name, over its frequencies."""
+    names, data = wf.read_table(path, "frequency")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def write_levels(run_folder, levels):
+    """The stage deck's levels as parameters it includes."""
+    with open(os.path.join(run_folder, LEVELS), "w") as handle:
+        handle.write("* levels of the dark column at the end of integration, from channel.dat\n")
+        for key, value in levels.items():
+            handle.write(f".param {key} = {value:.9e}\n")
+
+
 def fit(run_folder):
-    """Both block runs, two at a time, and the model's parameters from them."""
+    """The readout and channel runs two at a time, then the stage run at the channel's levels, and the model's parameters."""
     prepare(run_folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
         readout = pool.submit(ngspice, run_folder, "readout.spice", "readout.dat")
@@ -223,25 +238,51 @@ def fit(run_folder):
         readout_path, channel_path = readout.result(), channel.result()
     followers, residuals = model_fit.readout(wf.read(readout_path, model_fit.READOUT_COLUMNS))
     channel_waves = wf.read(channel_path, model_fit.CHANNEL_COLUMNS + ("vint_5p", "vint_20p", "col_1000p"))
-    parameters = model_fit.input_stage(channel_waves)
+
+    write_levels(run_folder, model_fit.stage_levels(channel_waves))
+    stage_path = ngspice(run_folder, "stage.spice", "stage.dat")
+    stage_parameters, stage_checks = model_fit.stage(stage_table(stage_path))
+
+    parameters, checks = model_fit.input_stage(channel_waves, stage_parameters)
     parameters.update(followers)
     with open(os.path.join(run_folder, PARAMETERS), "w") as handle:
         handle.write(parameter_text(parameters))
-    return parameters, residuals, channel_waves
+    return parameters, {**residuals, **checks, **stage_checks}, channel_waves
 
 
-def shown(parameters, residuals):
-    """Fitted parameters in readable units, printed beside the figures."""
+def shown(parameters, checks):
+    """Fitted parameters in readable units, printed beside the figures.
+
+    The gate's kick from the couplings is what the model's law gives; the
+    measured kick of the 20 pA column is printed beside it.
+    """
+    g_to_in = (parameters["C_IN"] + parameters["C_AZ"]) / parameters["C_AZ"]
+    rst_charge_in = -parameters["C_RST_IN"] * parameters["RST_SWING"] + parameters["C_VINT_IN"] * parameters["V_PEDESTAL"]
+    rst_charge_g = -parameters["C_RST_G"] * parameters["RST_SWING"] + parameters["C_VINT_G"] * parameters["V_PEDESTAL"]
+    rst_charge = rst_charge_in + g_to_in * rst_charge_g
     return {
         "c_int_ff": parameters["C_INT"] * 1e15,
         "c_settle_ff": parameters["C_SETTLE"] * 1e15,
+        "c_gate_in_ff": checks["C_GATE_IN"] * 1e15,
         "n_vt_mv": parameters["N_VT"] * 1e3,
-        "loop_gain": parameters["LOOP_GAIN"],
         "i_start_na": parameters["I_START"] * 1e9,
-        "i_leak_pa": parameters["I_LEAK"] * 1e12,
+        "stored_offset_mv": parameters["STORED_OFFSET"] * 1e3,
+        "in_slope_uv": parameters["IN_SLOPE"] * 1e6,
+        "c_in_ff": parameters["C_IN"] * 1e15,
+        "c_az_ff": parameters["C_AZ"] * 1e15,
+        "g_to_in": g_to_in,
+        "g_leak_pa": parameters["G_LEAK"] * 1e12,
+        "c_rst_in_af": parameters["C_RST_IN"] * 1e18,
+        "c_rst_g_af": parameters["C_RST_G"] * 1e18,
+        "c_vint_in_af": parameters["C_VINT_IN"] * 1e18,
+        "c_vint_g_af": parameters["C_VINT_G"] * 1e18,
+        "c_gate_vint_af": parameters["C_GATE_VINT"] * 1e18,
+        "rst_swing_v": parameters["RST_SWING"],
         "v_rst_v": parameters["V_RST"],
         "pedestal_mv": parameters["V_PEDESTAL"] * 1e3,
-        "gate_kick_mv": parameters["GATE_KICK"] * 1e3,
+        "rst_charge_ac": rst_charge * 1e18,
+        "rst_kick_mv": -rst_charge / parameters["C_SETTLE"] * 1e3,
+        "gate_kick_mv": checks["GATE_KICK"] * 1e3,
         "gate_edge_mv": parameters["GATE_EDGE"] * 1e3,
         "amp_tau_ns": parameters["AMP_TAU"] * 1e9,
         "sf1_gain": parameters["SF1_GAIN"],
@@ -250,17 +291,18 @@ def shown(parameters, residuals):
         "hold_step_mv": parameters["HOLD_STEP"] * 1e3,
         "sf2_gain": parameters["SF2_GAIN"],
         "sf2_offset_v": parameters["SF2_OFFSET"],
-        **residuals,
+        "sf1_residual_mv": checks["sf1_residual_mv"],
+        "sf2_residual_mv": checks["sf2_residual_mv"],
     }
 
 
 def main():
     try:
         run_folder = folder()
-        parameters, residuals, transistor = fit(run_folder)
+        parameters, checks, transistor = fit(run_folder)
         table = model_run(run_folder, "model", parameters, [[current * 1e-12 for current in CURRENTS_PA]], 440.0)
         model = model_table(table, CURRENTS_PA)
-        figures = shown(parameters, residuals)
+        figures = shown(parameters, checks)
         figures.update(compare(transistor, model))
         figures.update(efficiency_figures(run_folder, transistor, model))
         wf.report(list(figures.items()))

@@ -6,12 +6,16 @@ import numpy as np
 
 import waveform as wf
 
-PARAMETERS = ("C_INT", "C_SETTLE", "N_VT", "LOOP_GAIN", "I_START", "I_LEAK", "V_RST", "V_PEDESTAL", "GATE_KICK",
-              "GATE_EDGE", "AMP_TAU",
+PARAMETERS = ("C_INT", "C_SETTLE", "N_VT", "I_START", "V_RST", "V_PEDESTAL", "GATE_EDGE", "AMP_TAU",
+              "STORED_OFFSET", "IN_SLOPE", "C_IN", "C_AZ", "G_LEAK", "C_GATE_VINT",
+              "RST_SWING", "C_RST_IN", "C_RST_G", "C_VINT_IN", "C_VINT_G",
               "SF1_GAIN", "SF1_OFFSET", "HOLD_TAU", "HOLD_STEP", "SF2_GAIN", "SF2_OFFSET")
 READOUT_COLUMNS = ("smp", "vint", "hold", "col")
-CHANNEL_COLUMNS = ("pd", "ref", "rst", "smp", "vint_0p", "vint_1600p", "in_20p", "in_1600p",
-                   "gate_20p", "gate_1600p", "reset_0p")
+CHANNEL_COLUMNS = ("pd", "ref", "rst", "smp", "detcom", "vint_0p", "vint_1600p", "in_0p", "g_0p", "gate_0p",
+                   "gate_20p", "reset_0p")
+
+# the stage deck's table: G's junction current and the capacitances, per frequency
+STAGE_COLUMNS = ("g_leak", "c_in", "c_az", "c_rst_in", "c_rst_g", "c_vint_in", "c_vint_g", "c_gate_in", "c_gate_vint")
 
 # the readout deck's sample windows: six static levels, then two ramps
 STATIC_SAMPLES = 6
@@ -23,8 +27,17 @@ BEFORE_EDGE = 50e-9
 RAMP_WINDOW = 1e-6
 
 SCALE_CURRENT = 1.6e-9
-LOW_CURRENT = 20e-12
+
+# the benches' detector, 1 GOhm in parallel with 1 pF
 DETECTOR_RESISTANCE = 1e9
+DETECTOR_CAPACITANCE = 1e-12
+
+# the stored offset is given at this current
+ONE_PICOAMP = 1e-12
+
+# the stage deck's frequencies must give the same capacitance within this share, or 0.1 aF
+STAGE_AGREEMENT = 0.01
+STAGE_FLOOR = 1e-19
 
 # the pedestal is read once the reset edge has rung out
 PEDESTAL_DELAY = 1e-6
@@ -125,28 +138,110 @@ def capacitance(time, ramp, start, end, current=SCALE_CURRENT):
     return current / slope
 
 
-def settling_law(time, current, n_vt, loop_gain, i_start, resistance=DETECTOR_RESISTANCE):
-    """C_settle and the leakage out of IN from a dark column's injection current.
+def settling_law(time, current, v_in, drive=0.0, resistance=DETECTOR_RESISTANCE):
+    """C_settle n V_T, the charge per e-fold of the injection current, from a dark column's settle.
 
-    With no photocurrent the model's law is C n V_T d(ln i)/dt = -(i + v_in / R0 + I_leak),
-    so d(1/i)/dt = a (1 + v_in / (R0 i)) + a I_leak / i with a = 1 / (C n V_T),
-    which is linear in a and a I_leak.
+    With the input node and G's drive known, the law C n V_T d(ln i)/dt = drive - v_in / R0 - i
+    gives d(1/i)/dt = (1 + (v_in / R0 - drive) / i) / (C n V_T), with one unknown.
     """
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if len(time) < 10:
+    time, current, v_in = (np.asarray(values, dtype=float) for values in (time, current, v_in))
+    if len(time) < 10 or len(current) != len(time) or len(v_in) != len(time):
         raise FitError("too few samples of the dark settle")
     if np.any(current <= 0):
         raise FitError("the dark column's injection current is not positive through the settle")
     if current[-1] >= current[0]:
         raise FitError("the dark column's injection current does not fall through the settle")
-    inverse = 1 / current
-    slope = np.gradient(inverse, time)
-    v_in = n_vt / (1 + loop_gain) * np.log(current / i_start)
-    basis = np.column_stack([1 + v_in / (resistance * current), inverse])
-    (rate, rate_leak), *_ = np.linalg.lstsq(basis, slope, rcond=None)
+    slope = np.gradient(1 / current, time)
+    basis = 1 + (v_in / resistance - drive) / current
+    rate = float(np.dot(basis, slope) / np.dot(basis, basis))
     if rate <= 0:
         raise FitError("the dark current does not fall as the settling law has it")
-    return 1 / (rate * n_vt), rate_leak / rate
+    return 1 / rate
+
+
+def injection_current(time, reset, gate, c_gate_vint):
+    """The injection device's own current in a dark settle, from the current that RST carries into VRST.
+
+    As the gate rises it pushes charge onto VINT through C_gate_vint, and RST carries that away too.
+    """
+    time, reset, gate = (np.asarray(values, dtype=float) for values in (time, reset, gate))
+    if len(time) < 3 or len(reset) != len(time) or len(gate) != len(time):
+        raise FitError("too few samples of the dark settle")
+    return reset - c_gate_vint * np.gradient(gate, time)
+
+
+def subthreshold_slope(current, source_gate):
+    """n V_T of the injection device, its Vsg per e-fold of its current over the dark settle."""
+    current, source_gate = np.asarray(current, dtype=float), np.asarray(source_gate, dtype=float)
+    if len(current) < 10 or len(source_gate) != len(current):
+        raise FitError("too few samples of the dark column's gate")
+    if np.any(current <= 0):
+        raise FitError("the dark column's injection current is not positive through the settle")
+    if np.ptp(np.log(current)) < 1:
+        raise FitError("the dark column's current spans too little to give n V_T")
+    n_vt = float(np.polyfit(np.log(current), source_gate, 1)[0])
+    if not 0.02 < n_vt < 0.08:
+        raise FitError(f"n V_T of {n_vt * 1e3:.1f} mV is not a weak-inversion slope")
+    return n_vt
+
+
+def stored_offset(time, current, v_in, g_leak=0.0, c_az=1.0):
+    """The stored offset d at 1 pA and IN's slope per e-fold of the injection current, from a dark column.
+
+    IN less VDETCOM is -d + s ln(i / 1 pA) - q_G / C_az, where q_G = G_LEAK t is the
+    charge that G has gained since REF opened (time counts from there).
+    """
+    time, current, v_in = (np.asarray(values, dtype=float) for values in (time, current, v_in))
+    if len(time) < 10 or len(current) != len(time) or len(v_in) != len(time):
+        raise FitError("too few samples of the dark column's input node")
+    if np.any(current <= 0):
+        raise FitError("the dark column's injection current is not positive through the settle")
+    if np.ptp(np.log(current)) < 1:
+        raise FitError("the dark column's current spans too little to give IN's slope")
+    slope, intercept = np.polyfit(np.log(current / ONE_PICOAMP), v_in + g_leak * time / c_az, 1)
+    if slope <= 0:
+        raise FitError("the dark column's IN does not fall with its current")
+    return float(-intercept), float(slope)
+
+
+def stage(waves):
+    """G's junction current, C_in, C_az and the couplings that RST's fall acts through, from the stage deck.
+
+    The deck drives IN and the gate together, RST, VINT and the gate in turn, and
+    gives the charge that reaches the held pins per volt at several frequencies,
+    which must agree. C_in is what IN carries to every net that stays put, with
+    the detector.
+    """
+    values = {}
+    for name in STAGE_COLUMNS:
+        if name not in waves:
+            raise FitError(f"the stage run has no {name}")
+        column = np.asarray(waves[name], dtype=float)
+        if len(column) < 2:
+            raise FitError(f"the stage run gives {name} at fewer than two frequencies")
+        if np.max(np.abs(column - column[0])) > max(STAGE_AGREEMENT * abs(column[0]), STAGE_FLOOR):
+            raise FitError(f"{name} differs between the stage run's frequencies, so it is not a capacitance")
+        values[name] = float(column[0])
+    if values["c_az"] <= 0 or values["c_in"] <= values["c_az"]:
+        raise FitError("the stage run gives no capacitance from IN to G, or less at IN than to G alone")
+    return {"G_LEAK": values["g_leak"], "C_IN": DETECTOR_CAPACITANCE + values["c_in"] - values["c_az"],
+            "C_AZ": values["c_az"], "C_RST_IN": values["c_rst_in"], "C_RST_G": values["c_rst_g"],
+            "C_VINT_IN": values["c_vint_in"], "C_VINT_G": values["c_vint_g"],
+            "C_GATE_VINT": values["c_gate_vint"]}, {"C_GATE_IN": values["c_gate_in"]}
+
+
+def stage_levels(waves):
+    """The dark column's levels at the end of integration, at which the stage deck holds the input stage."""
+    time = waves["time"]
+    _, start, end, _ = frame_times(waves)
+    settled = end - BEFORE_EDGE
+
+    def at(name, when=settled):
+        return wf.value_at(time, waves[name], when)
+
+    detcom = at("detcom")
+    return {"level_in": detcom + at("in_0p"), "level_g": at("g_0p"), "level_gate": at("gate_0p"),
+            "level_vint": at("vint_0p"), "level_detcom": detcom, "level_vrst": at("vint_0p", start - BEFORE_RESET)}
 
 
 def gate_edge(time, gate, start, kick):
@@ -172,8 +267,10 @@ def gate_edge(time, gate, start, kick):
     return edge, (halfway[0] - lowest) / math.log(2)
 
 
-def input_stage(waves):
-    """C_int, VRST, the pedestal, the gate's edge and kick, the amplifier's time constant, n V_T, A k, I_start, C_settle and the leakage out of IN."""
+def input_stage(waves, stage_parameters):
+    """C_int, VRST, the pedestal, RST's swing and edge on the gate, the amplifier's time constant, I_start,
+    and from the dark settle n V_T, the stored offset and C_settle, with the stage deck's parameters;
+    also the 20 pA gate's kick, for comparison with the couplings' law."""
     time = waves["time"]
     opened, start, end, _ = frame_times(waves)
 
@@ -183,19 +280,9 @@ def input_stage(waves):
     c_int = capacitance(time, waves["vint_1600p"], start, end)
     v_rst = at("vint_0p", start - BEFORE_RESET)
     pedestal = at("vint_0p", start + PEDESTAL_DELAY) - v_rst
-
-    # the injection device's Vsg and IN, both columns settled at the end of integration
-    settled = end - BEFORE_EDGE
-    sg_low = at("in_20p", settled) - at("gate_20p", settled)
-    sg_high = at("in_1600p", settled) - at("gate_1600p", settled)
-    decades = math.log(SCALE_CURRENT / LOW_CURRENT)
-    n_vt = (sg_high - sg_low) / decades
-    if not 0.02 < n_vt < 0.08:
-        raise FitError(f"n V_T of {n_vt * 1e3:.1f} mV is not a weak-inversion slope")
-    rise = at("in_1600p", settled) - at("in_20p", settled)
-    if rise <= 0:
-        raise FitError("IN does not rise with the photocurrent, so the loop gain cannot be read")
-    loop_gain = n_vt * decades / rise - 1
+    swing = at("rst", start - BEFORE_RESET) - at("rst", start + PEDESTAL_DELAY)
+    if swing <= 0:
+        raise FitError("RST does not fall at the start of integration")
 
     # RST's edge first couples GATE down, then the charge it took from IN leaves GATE high
     before = at("gate_20p", start - BEFORE_RESET)
@@ -213,11 +300,21 @@ def input_stage(waves):
     if i_start <= 0:
         raise FitError("the injection device carries no current in the hand-over")
 
+    # the dark settle: the device's current, its Vsg, its input node and then the law's charge
+    g_leak, c_az = stage_parameters["G_LEAK"], stage_parameters["C_AZ"]
+    g_to_in = (stage_parameters["C_IN"] + c_az) / c_az
     grid = np.arange(opened + SETTLE_FROM, start - SETTLE_MARGIN, SETTLE_GRID)
-    c_settle, i_leak = settling_law(grid, np.interp(grid, time, reset), n_vt, loop_gain, i_start)
+    v_in, gate = np.interp(grid, time, waves["in_0p"]), np.interp(grid, time, waves["gate_0p"])
+    current = injection_current(grid, np.interp(grid, time, reset), gate, stage_parameters["C_GATE_VINT"])
+    n_vt = subthreshold_slope(current, np.interp(grid, time, waves["detcom"]) + v_in - gate)
+    offset, in_slope = stored_offset(grid - opened, current, v_in, g_leak, c_az)
+    law_v_in = -offset + in_slope * np.log(current / ONE_PICOAMP) - g_leak * (grid - opened) / c_az
+    c_settle = settling_law(grid, current, law_v_in, g_to_in * g_leak) / n_vt
 
     edge, amp_tau = gate_edge(time, waves["gate_20p"], start, gate_kick)
 
-    return {"C_INT": c_int, "V_RST": v_rst, "V_PEDESTAL": pedestal, "N_VT": n_vt,
-            "LOOP_GAIN": loop_gain, "I_START": i_start, "GATE_KICK": gate_kick,
-            "GATE_EDGE": edge, "AMP_TAU": amp_tau, "C_SETTLE": c_settle, "I_LEAK": i_leak}
+    parameters = {"C_INT": c_int, "V_RST": v_rst, "V_PEDESTAL": pedestal, "RST_SWING": swing, "N_VT": n_vt,
+                  "I_START": i_start, "GATE_EDGE": edge, "AMP_TAU": amp_tau, "STORED_OFFSET": offset,
+                  "IN_SLOPE": in_slope, "C_SETTLE": c_settle}
+    parameters.update(stage_parameters)
+    return parameters, {"GATE_KICK": gate_kick}

@@ -143,15 +143,15 @@ module jalir_sequencer_tb;
     localparam int INTEGRATE_FIRST = 340;  // RST falls
     localparam int INTEGRATE_END   = 420;  // SMP falls
 
-    // The loop's balance I_ph = i + v_in / R0 + I_leak with
-    // v_in = n V_T / (1 + A k) ln(i / I_start), solved by Newton on ln i.
+    // The loop's balance I_ph = i + v_in / R0 with v_in = -d + s ln(i / 1 pA),
+    // solved by Newton on ln i. The default model has no charge on G.
     function automatic real steady_current(input real photo);
         real slope, log_i, current, balance, change;
-        slope = model.N_VT / (1.0 + model.LOOP_GAIN) / model.R0;
+        slope = model.IN_SLOPE / model.R0;
         log_i = $ln(photo > 1e-15 ? photo : 1e-15);
         repeat (100) begin
             current = $exp(log_i);
-            balance = photo - current - slope * (log_i - $ln(model.I_START)) - model.I_LEAK;
+            balance = photo - current - slope * (log_i - $ln(1e-12)) + model.STORED_OFFSET / model.R0;
             change = balance / (current + slope);
             if (change > 2.0) change = 2.0;
             if (change < -2.0) change = -2.0;

@@ -18,27 +18,28 @@ x1000p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1000p jalir_fixture iph=
 x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
 
 * The dark column's reset current is read through vsense. During the settle RST
-* carries its injection current into VRST, which shows the loop's settling law.
+* carries its injection current into VRST, which shows the loop's settling law,
+* and its IN, G and gate give n V_T, the stored offset and the levels of the
+* stage deck.
 vsense vrst vrst_0p 0
 
 .control
 save v(pd) v(ref) v(rst) v(smp) v(detcom)
 save v(x0p.xchannel.vint) v(x5p.xchannel.vint) v(x20p.xchannel.vint) v(x1000p.xchannel.vint) v(x1600p.xchannel.vint)
-save v(col_0p) v(col_1000p) v(x20p.in) v(x1600p.in) v(x20p.xchannel.gate) v(x1600p.xchannel.gate)
-save i(vsense)
+save v(col_0p) v(col_1000p) v(x0p.in) v(x0p.xchannel.g) v(x0p.xchannel.gate) v(x20p.xchannel.gate) i(vsense)
 tran 20n 440u 0 50n
 let vint_0p = v(x0p.xchannel.vint)
 let vint_5p = v(x5p.xchannel.vint)
 let vint_20p = v(x20p.xchannel.vint)
 let vint_1000p = v(x1000p.xchannel.vint)
 let vint_1600p = v(x1600p.xchannel.vint)
-let in_20p = v(x20p.in) - v(detcom)
-let in_1600p = v(x1600p.in) - v(detcom)
+let in_0p = v(x0p.in) - v(detcom)
+let g_0p = v(x0p.xchannel.g)
+let gate_0p = v(x0p.xchannel.gate)
 let gate_20p = v(x20p.xchannel.gate)
-let gate_1600p = v(x1600p.xchannel.gate)
 let reset_0p = i(vsense)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(pd) v(ref) v(rst) v(smp) vint_0p vint_5p vint_20p vint_1000p vint_1600p v(col_0p) v(col_1000p) in_20p in_1600p gate_20p gate_1600p reset_0p
+wrdata channel.dat v(pd) v(ref) v(rst) v(smp) v(detcom) vint_0p vint_5p vint_20p vint_1000p vint_1600p v(col_0p) v(col_1000p) in_0p g_0p gate_0p gate_20p reset_0p
 .endc
 .end
