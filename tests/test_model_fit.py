@@ -272,10 +272,20 @@ def test_gate_edge_and_amplifier_time_constant():
     assert slower == pytest.approx(0.2e-6, rel=0.05)
 
 
-def test_gate_edge_refuses_a_gate_that_rises_with_rst():
-    time, gate, start = gate_waves(edge=-5e-3, kick=8e-3)
+def test_gate_without_an_edge_rises_towards_the_kick():
+    # a schematic has no coupling from RST to the gate, only the kick of the charge taken from IN
+    time, gate, start = gate_waves(edge=0.0, kick=1e-3)
+    edge, tau = model_fit.gate_edge(time, gate, start, 1e-3)
+    assert edge == pytest.approx(0.0, abs=1e-6)
+    assert tau == pytest.approx(0.1e-6, rel=0.05)
+    _, slower = model_fit.gate_edge(*gate_waves(edge=0.0, kick=1e-3, tau=0.2e-6), 1e-3)
+    assert slower == pytest.approx(0.2e-6, rel=0.05)
+
+
+def test_gate_edge_refuses_a_gate_that_does_not_move():
+    time, gate, start = gate_waves(edge=0.0, kick=0.0)
     with pytest.raises(model_fit.FitError):
-        model_fit.gate_edge(time, gate, start, 8e-3)
+        model_fit.gate_edge(time, gate, start, 0.0)
 
 
 # channel case: the product frame's phases with known levels

@@ -249,17 +249,24 @@ def gate_edge(time, gate, start, kick):
 
     The gate falls by the edge with RST, stays there for a few ns and then
     rises towards the kick as kick - (edge + kick) exp(-t / tau), counted from
-    its lowest point, so it is halfway tau ln 2 later.
+    its lowest point, so it is halfway tau ln 2 later. Without a coupling from
+    RST to the gate (a schematic) there is no edge, and the gate rises towards
+    the kick from the last moment it sits at its old level.
     """
     before = wf.value_at(time, gate, start - BEFORE_RESET)
     window = (time >= start + EDGE_WINDOW[0]) & (time <= start + EDGE_WINDOW[1])
     if np.count_nonzero(window) < 2:
         raise FitError("too few samples at RST's fall")
     edge = before - float(np.min(gate[window]))
-    if edge <= 0:
-        raise FitError("RST's fall does not pull the injection gate down")
-    levels = gate[window]
-    lowest = time[window][len(levels) - 1 - int(np.argmin(levels[::-1]))]
+    if edge > 0:
+        levels = gate[window]
+        lowest = time[window][len(levels) - 1 - int(np.argmin(levels[::-1]))]
+    else:
+        edge = 0.0
+        if kick <= 0:
+            raise FitError("RST's fall moves the injection gate neither down nor up")
+        held = (time >= start) & (time <= start + EDGE_WINDOW[1]) & (gate <= before)
+        lowest = float(time[held][-1]) if np.any(held) else start
     later = time >= lowest
     halfway = wf.crossings(time[later], gate[later], before + (kick - edge) / 2, "rise")
     if len(halfway) == 0 or halfway[0] > start + KICK_WINDOW[1]:
