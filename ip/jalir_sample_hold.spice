@@ -1,4 +1,4 @@
-* JALIR sample-and-hold: pfet follower SF1, transmission-gate sample switch, 500 fF hold capacitor
+* JALIR sample-and-hold: pfet follower SF1, transmission-gate sample switch, 1 pF hold capacitor
 
 .subckt jalir_sample_hold VDDA VSSA VINT HOLD SMP VBP
 
