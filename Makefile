@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag lowflux-split
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -31,6 +31,10 @@ settle-sweep: all
 # each block's shortest bench at the corner crossings, recorded in doc/records
 crossings: all
 	python3 tools/crossings.py
+
+# 5 and 20 pA efficiency on the input stage's schematic, its extraction and edited extractions, recorded in doc/records
+lowflux-split: all
+	python3 tools/lowflux_split.py build/extracted/jalir_input_stage.spice
 
 # devices near the edge of saturation at every corner and crossing, recorded in doc/records
 saturation:
@@ -104,4 +108,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle build/bias_corners build/layout build/extracted build/logic build/flow
+	rm -rf $(RTL_DIR) build/settle build/lowflux_split build/bias_corners build/layout build/extracted build/logic build/flow

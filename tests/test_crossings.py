@@ -128,3 +128,12 @@ def test_a_drawn_block_run_from_its_schematic_fails():
 def test_no_word_on_netlists_fails():
     with pytest.raises(crossings.RecordError):
         crossings.check_netlists("frame tt: swing_v=0.3\n", DRAWN)
+
+
+def test_hot_benches_run_at_the_hot_crossings_only():
+    hot_only = [bench for _, bench, _, runs_at in crossings.BENCHES if runs_at is crossings.hot]
+    assert sorted(hot_only) == ["noise", "powerdown", "wake"]
+    runs = {crossing["name"] for crossing in crossings.CROSSINGS if crossings.hot(crossing)}
+    assert runs == {"ff_hot_lowv", "fs_hot"}
+    assert all(runs_at(crossing) for _, bench, _, runs_at in crossings.BENCHES if bench == "inject"
+               for crossing in crossings.CROSSINGS)

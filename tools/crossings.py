@@ -25,16 +25,29 @@ CROSSINGS = (
     {"name": "fs_hot", "process": "fs", "vdd": 1.9, "temp": 70, "rc": ""},
 )
 
-# block, bench, extra arguments of signoff sim
+# block, bench, extra arguments of signoff sim, and whether it runs at a crossing
 # signoff takes --samples 0 or at least 2, so the bias bench runs once here, without mismatch.
+# The noise, wake-up and power-down rows bear hardest when hot, so they run at the hot crossings only.
+def everywhere(crossing):
+    return True
+
+
+def hot(crossing):
+    return crossing["temp"] >= 70
+
+
 BENCHES = (
-    ("input stage", "loop", ()),
-    ("input stage", "azloop", ()),
-    ("input stage", "bias", ("--samples", "0")),
-    ("sample-and-hold, column buffer", "readout", ()),
-    ("bias", "bias_block", ()),
-    ("channel", "frame", ()),
-    ("channel", "linearity", ()),
+    ("input stage", "loop", (), everywhere),
+    ("input stage", "azloop", (), everywhere),
+    ("input stage", "bias", ("--samples", "0"), everywhere),
+    ("sample-and-hold, column buffer", "readout", (), everywhere),
+    ("bias", "bias_block", (), everywhere),
+    ("channel", "frame", (), everywhere),
+    ("channel", "linearity", (), everywhere),
+    ("channel", "inject", (), everywhere),
+    ("channel", "noise", (), hot),
+    ("channel", "wake", (), hot),
+    ("channel", "powerdown", (), hot),
 )
 
 
@@ -220,7 +233,7 @@ def main():
     source = netlist_source()
     made_by = revision()
     jobs = [(crossing, block, bench, extra, config_path, source)
-            for crossing in CROSSINGS for block, bench, extra in BENCHES]
+            for crossing in CROSSINGS for block, bench, extra, runs_at in BENCHES if runs_at(crossing)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(run, jobs))
 

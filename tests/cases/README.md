@@ -19,3 +19,4 @@ Regenerate the generated cases with `python3 tests/cases/phase_margin_cases.py` 
 | flow_sta_slow.log, flow_sta_fast.log, flow_sta_unclocked.log | typed in as text, with no generator: the flow's slack lines at each corner, and a run whose check_setup finds an unclocked register |
 | flow_power.json, flow_power_no_total.json | typed in as text, with no generator: report_power's JSON with a known total and leakage, and one with no Total group |
 | flow_window.vcd, flow_window_unknown.vcd | typed in as text, with no generator: a two-signal power window, and a copy whose first value of pd is x |
+| lowflux_netlist.spice | typed in as text, with no generator: an extracted input stage cut down to four devices (one a dummy with the doubled junction) and seven wiring capacitors |
