@@ -8,9 +8,11 @@ xrefinvn refb REF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 
 * injection device
 * Its n-well is tied to IN (own well), so there is no body effect and GATE sits
-* near the amplifier trip point: 0.59 V at 20 pA and 0.43 V at 1.6 nA (tt).
-* L = 0.35 keeps the gate capacitance small, which keeps the low-flux settling short.
-xinj VINT GATE IN IN sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* near the amplifier trip point.
+* W = 1 and L = 0.35 keep the gate's capacitance to its channel and well small.
+* Both are IN, so that capacitance adds to C_ff in a dark column's settling tail,
+* and halving W from 2 gave 2 to 3 points at 5 pA on the extraction.
+xinj VINT GATE IN IN sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integration capacitor C_int, 200 fF
 xcint VINT VSSA sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

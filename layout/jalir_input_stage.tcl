@@ -33,15 +33,19 @@ proc mos {name type w l nf x} {
 # so that G has two stripes instead of four. The generator draws the three
 # without rings or gate contacts; the shared stripes coincide, and the ring and
 # contacts are drawn here. The dummy's gate contact sits above the halves'
-# contacts, because at a 0.49 um pitch the poly pads of neighbours would clash.
+# contacts, because at this pitch the poly pads of neighbours would clash.
+# The dummy's length sets the forward offset that AZ leaves on IN.
+set dummy_l 0.4
+
 proc az_group {x} {
-    global device az_center
-    set half 1.28
+    global device az_center dummy_l
+    set offset [expr {0.365 + $dummy_l / 2}]
+    set half [expr {0.79 + $offset}]
     set center [expr {$x + $half}]
     set az_center $center
     set middle 0.685
-    foreach {name offset l} {xaz1 -0.49 0.15 xazdummy 0 0.25 xaz2 0.49 0.15} {
-        set c [expr {$center + $offset}]
+    foreach {name shift l} [list xaz1 -$offset 0.15 xazdummy 0 $dummy_l xaz2 $offset 0.15] {
+        set c [expr {$center + $shift}]
         set left [expr {$c - 0.29 - $l / 2}]
         box [um $left] [um [expr {$middle - 0.34}]] [um $left] [um [expr {$middle - 0.34}]]
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
@@ -50,8 +54,8 @@ proc az_group {x} {
     }
 
     # halves' gate pads, narrow across the row (poly enclosure 0.05 there)
-    foreach offset {-0.49 0.49} {
-        set c [expr {$center + $offset}]
+    foreach side {-1 1} {
+        set c [expr {$center + $side * $offset}]
         rect poly [expr {$c - 0.075}] 0.9 [expr {$c + 0.075}] 1.005
         rect poly [expr {$c - 0.135}] 1.005 [expr {$c + 0.135}] 1.335
         rect polycont [expr {$c - 0.085}] 1.085 [expr {$c + 0.085}] 1.255
@@ -60,15 +64,16 @@ proc az_group {x} {
     }
 
     # dummy's gate pad
-    rect poly [expr {$center - 0.125}] 0.9 [expr {$center + 0.125}] 1.66
-    rect poly [expr {$center - 0.165}] 1.66 [expr {$center + 0.165}] 1.99
+    set pad [expr {max($dummy_l / 2, 0.165)}]
+    rect poly [expr {$center - $dummy_l / 2}] 0.9 [expr {$center + $dummy_l / 2}] 1.66
+    rect poly [expr {$center - $pad}] 1.66 [expr {$center + $pad}] 1.99
     rect polycont [expr {$center - 0.085}] 1.74 [expr {$center + 0.085}] 1.91
     rect locali [expr {$center - 0.165}] 1.74 [expr {$center + 0.165}] 1.91
     rect viali [expr {$center - 0.085}] 1.74 [expr {$center + 0.085}] 1.91
 
     # ring on VSSA, contacts inset from the corners as the generator draws them
-    set x1 [expr {$center - 1.365}]
-    set x2 [expr {$center + 1.365}]
+    set x1 [expr {$center - $half - 0.085}]
+    set x2 [expr {$center + $half + 0.085}]
     set y1 -0.085
     set y2 2.37
     rect pwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
@@ -247,7 +252,7 @@ set vssa_x [expr {$nfet_end - 0.25}]
 
 # injection pfet in its own well on IN, well clear of the VDDA well
 set inj_start [expr {$nfet_end + 1.0}]
-set inj_end [mos xinj pfet 2 0.35 1 $inj_start]
+set inj_end [mos xinj pfet 1 0.35 1 $inj_start]
 
 # pfets on VDDA; the three loads sit between two dummies
 set pfet_start [expr {$inj_end + 1.5}]
@@ -287,7 +292,7 @@ link [stripe xaz1 1] [stripe xaz2 0]
 # The dummy's gate rises on metal 2 under G's rise for part of the way and
 # then steps aside on metal 1, past the AZ stub. The height of the step
 # balances AZ and AZB at G.
-set azb_step 3.65
+set azb_step 2.5
 set azb_stub [expr {$az_center + 1.0}]
 via1 $az_center 1.84
 rect metal1 [expr {$az_center - 0.215}] 1.71 [expr {$az_center + 0.215}] 1.97
@@ -330,7 +335,6 @@ foreach {stem complement} {az AZB pd PDB ref REFB} {
 # injector
 strap xinj 0
 drain xinj 0 $a(IN)
-drain xinj 1 $a(VINT)
 gate xinj $b(GATE)
 drain xrst 0 $a(VRST)
 drain xrst 1 $a(VINT)
@@ -417,8 +421,41 @@ reach $a(IN) $in_x
 
 cross $out_x [list $a(OUT)] [top_plate xcff $out_x]
 
-set vint_x [expr {($inj_end - 0.5 + $pfet_start) / 2}]
+# VINT rises to C_int twice, so that no VINT wire crosses IN: the injection
+# pfet's drain is tapped at its top end and rises in the gap on its right, and
+# the reset switch's track rises beyond the end of IN's track.
+set drain_x [stripe xinj 1]
+set tap_y [expr {0.475 + [lindex $device(xinj) 3] - 0.26}]
+set tap_x [expr {($inj_end - 0.5 + $pfet_start) / 2}]
+rect metal1 [expr {$drain_x - 0.16}] [expr {$tap_y - 0.22}] [expr {$drain_x + 0.16}] [expr {$tap_y + 0.22}]
+rect metal2 [expr {$drain_x - 0.16}] [expr {$tap_y - 0.16}] [expr {$drain_x + 0.16}] [expr {$tap_y + 0.16}]
+via1 $drain_x $tap_y
+hwire metal2 $tap_y $drain_x [expr {$tap_x + 0.25}]
+rect metal2 [expr {$tap_x - 0.25}] [expr {$tap_y - 0.25}] [expr {$tap_x + 0.25}] [expr {$tap_y + 0.25}]
+rect metal3 [expr {$tap_x - 0.25}] [expr {$tap_y - 0.25}] [expr {$tap_x + 0.25}] [expr {$tap_y + 0.25}]
+rect via2 [expr {$tap_x - 0.14}] [expr {$tap_y - 0.14}] [expr {$tap_x + 0.14}] [expr {$tap_y + 0.14}]
+vwire metal3 $tap_x $tap_y [top_plate xcint $tap_x] 0.44
+set vint_x [left_of xrefinvp]
 cross $vint_x [list $a(VINT)] [top_plate xcint $vint_x]
+
+# Shields on VSSA. A lit column repays every charge that a moving net couples
+# into IN during integration, so IN's descent runs over a metal 3 sleeve, a
+# metal 1 line between IN's and OUT's tracks parts the two under the injector,
+# and RST's rise is covered on metal 3 up to the VSSA plate, with a metal 2
+# wall between it and OUT's crossing, because RST's fall kicks OUT.
+rect metal3 [expr {$vssa_x - 0.22}] 0.6 [expr {$in_x + 0.7}] $strip_low
+hwire metal1 [track $a(X)] [expr {$nfet_end - 3.7}] [expr {$pfet_start + 2.5}]
+stack $vssa_x [track $a(X)]
+vwire metal3 $vssa_x [track $a(X)] 0 0.44
+lassign $device(xrst) rst_x
+set wall_x [expr {$out_x + 0.52}]
+rect metal3 $wall_x 1.6 [expr {$rst_x + 0.55}] [expr {$strip_low - 0.06}]
+rect metal2 [expr {$wall_x - 0.2}] 1.6 [expr {$wall_x + 0.41}] 10.9
+for {set y 2.0} {$y < 10.6} {set y [expr {$y + 1.0}]} {
+    rect via2 [expr {$wall_x + 0.07}] [expr {$y - 0.14}] [expr {$wall_x + 0.35}] [expr {$y + 0.14}]
+}
+rect metal2 [expr {$rst_x - 0.3}] [expr {$strip_low - 0.61}] [expr {$rst_x + 0.3}] [expr {$strip_low - 0.01}]
+rect via2 [expr {$rst_x - 0.14}] [expr {$strip_low - 0.45}] [expr {$rst_x + 0.14}] [expr {$strip_low - 0.17}]
 
 # tracks
 foreach name [array names span] {
