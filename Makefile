@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag lowflux-split
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag lowflux-split lowflux-mismatch
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -35,6 +35,10 @@ crossings: all
 # 5 and 20 pA efficiency on the input stage's schematic, its extraction and edited extractions, recorded in doc/records
 lowflux-split: all
 	python3 tools/lowflux_split.py build/extracted/jalir_input_stage.spice
+
+# 5 and 20 pA efficiency and the bias error on each of the bias bench's mismatch samples at tt, recorded in doc/records
+lowflux-mismatch: all
+	python3 tools/lowflux_mismatch.py
 
 # devices near the edge of saturation at every corner and crossing, recorded in doc/records
 saturation:
@@ -108,4 +112,4 @@ $(RTL_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) build/settle build/lowflux_split build/bias_corners build/layout build/extracted build/logic build/flow
+	rm -rf $(RTL_DIR) build/settle build/lowflux_split build/lowflux_mismatch build/bias_corners build/layout build/extracted build/logic build/flow
