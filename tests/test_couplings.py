@@ -34,8 +34,13 @@ def test_known_couplings(capsys):
     values = figures(out)
     assert code == 0
     # both orders of RST and IN add up; the AZ to RST coupling goes to neither row
-    assert values["rst_in_af"] == pytest.approx(12.0)
-    assert values["rst_g_af"] == pytest.approx(3.0)
+    assert values["rst_in_af"] == pytest.approx(1.2, abs=0)
+    assert values["rst_g_af"] == pytest.approx(0.3, abs=0)
+    assert values["vint_in_af"] == pytest.approx(450.0, abs=0)
+    assert values["out_in_af"] == pytest.approx(300.0, abs=0)
+    assert values["gate_in_af"] == pytest.approx(200.0, abs=0)
+    assert values["vint_out_af"] == pytest.approx(100.0, abs=0)
+    assert values["rst_out_af"] == 0.0
     # G to OUT in both orders; OUT to AZ goes to no row
     assert values["g_out_af"] == pytest.approx(190.0)
     assert values["az_g_af"] == pytest.approx(50.0)
@@ -51,7 +56,7 @@ def test_imbalance_sign_follows_the_larger_side(tmp_path, capsys):
 
 
 def test_absent_pair_is_zero(tmp_path, capsys):
-    path = variant(tmp_path, "Cw2 G RST 3a\n", "")
+    path = variant(tmp_path, "Cw2 G RST 0.3a\n", "")
     code, out = run(path, capsys)
     assert code == 0
     assert figures(out)["rst_g_af"] == 0.0
@@ -65,8 +70,12 @@ def test_g_out_follows_its_capacitors(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("Cw1 IN RST 8e-18", "Cw1 IN RST 17e-18"),
-    ("Cw2 G RST 3a", "Cw2 G RST 11a"),
+    ("Cw1 IN RST 0.8e-18", "Cw1 IN RST 1.7e-18"),
+    ("Cw2 G RST 0.3a", "Cw2 G RST 2.1a"),
+    ("Cw7 OUT G 0.15f", "Cw7 OUT G 0.29f"),
+    ("Cw10 VINT IN 0.45f", "Cw10 VINT IN 0.51f"),
+    ("Cw11 IN OUT 300a", "Cw11 IN OUT 460a"),
+    ("Cw12 GATE IN 2e-16", "Cw12 GATE IN 3.6e-16"),
 ])
 def test_over_budget_fails(tmp_path, capsys, old, new):
     code, out = run(variant(tmp_path, old, new), capsys)

@@ -8,10 +8,21 @@ import sys
 AZ_COMPLEMENT = "xamp_azb"
 
 # name, first net, second net, budget in aF (None: printed only)
+# RST falls and VINT and the gate move during integration, and a lit column
+# repays what they couple into IN, G, OUT and GATE. The budgets hold the drawing
+# near the figures that the low-flux split measured as small.
 COUPLINGS = [
-    ("rst_in", "RST", "IN", 20.0),
-    ("rst_g", "RST", "G", 10.0),
-    ("g_out", "G", "OUT", None),
+    ("rst_in", "RST", "IN", 2.0),
+    ("rst_g", "RST", "G", 2.0),
+    ("rst_out", "RST", "OUT", None),
+    ("rst_gate", "RST", "GATE", None),
+    ("vint_in", "VINT", "IN", 500.0),
+    ("vint_g", "VINT", "G", None),
+    ("vint_out", "VINT", "OUT", None),
+    ("vint_gate", "VINT", "GATE", None),
+    ("out_in", "OUT", "IN", 450.0),
+    ("gate_in", "GATE", "IN", 350.0),
+    ("g_out", "G", "OUT", 300.0),
     ("az_g", "AZ", "G", None),
     ("azb_g", AZ_COMPLEMENT, "G", None),
 ]
