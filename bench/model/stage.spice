@@ -45,7 +45,8 @@ xgate vdda vbp vcasn stage_at_levels gate_ac=1
 * A source counts the current that enters it from the node as positive, so
 * i(vg) is the current that the stage's junctions put into G, and a driven pin's
 * coupling to a held one is the imaginary part of the held source's current
-* over omega.
+* over omega. Three frequencies, because ngspice's ac lin 2 gives only one, and
+* the fit checks that they agree.
 .control
 op
 let g_leak = i(v.xin.vg)
