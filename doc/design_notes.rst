@@ -374,6 +374,81 @@ where signoff's closing list of schematic blocks holds a drawn block. The
 record of commit 514eb85 on the extraction met every row and level again, with
 the least loop margin 73.7 degrees and the INL at most 0.17% (both fs, 70 C).
 
+Low flux on the drawn input stage
+--------------------------------
+
+`make lowflux-split` (doc/records/lowflux_split.csv) runs the inject bench at
+tt and ff_hot on the input stage's schematic, its extraction and the
+extraction with groups of wiring capacitors removed or the AZ dummy's junction
+counted once. Figures are at 5 pA unless a note says otherwise.
+
+**The drawing, not the circuit, cost the 5 pA row.** At commit 5105aee the
+schematic read 93.47% and 93.87% at tt and ff_hot and the extraction 84.71% and
+75.35%. Every wiring capacitor removed gave back 8.7 and 12.7 points, and the
+dummy's junction counted once 6.3 more at ff_hot.
+
+**A dark column repaid almost nothing (attempt 1).** With IN 0.5 mV below
+VDETCOM a dark column's injection device is nearly off when integration
+starts, so the charge that RST's fall, VINT's pedestal and the moving gate put
+on IN and G is repaid by a lit column within the window and hardly at all by a
+dark one. A longer AZ dummy leaves G higher when AZ opens, so IN settles
+further below VDETCOM and R0 drives d / R0 through every column, dark ones
+too. On edited copies of that extraction the dummy at l = 0.35, 0.45 and 0.5
+read 88.0%, 90.6% and 91.7% at tt and 82.1%, 87.4% and 89.5% at ff_hot, with
+the bias error (no mismatch) at -0.79, -1.17 and -1.36 mV at tt. At l = 0.5
+ff_hot read -1.92 mV, which with its 0.13 mV sigma breaks the 2 mV stretch
+row, so we took l = 0.4. The same attempt shielded IN on VSSA: a metal 3
+sleeve under IN's descent, a metal 1 line between IN's and OUT's tracks under
+the injector, a metal 3 cover over RST's rise, and VINT taken to C_int without
+crossing IN. RST to IN fell from 6.2 to 1.6 aF, IN to OUT from 705 to 402 aF
+and VINT to IN from 973 to 680 aF. The extraction then read 91.58%, 89.16% and
+88.11% at tt, ss_cold and ff_hot (uncommitted, on 5105aee).
+
+**RST to OUT did not matter (attempt 2).** A metal 2 wall between RST's rise
+and OUT's crossing took RST to OUT from 58 to 13 aF, and no figure moved by
+more than 0.15 points. The wall is kept, as it costs nothing.
+
+**The injection device's gate was the largest term left (attempt 3).** The
+split of attempt 1 put 1.6 and 2.1 points at tt and ff_hot on G to OUT
+(286 aF), 1.2 and 2.0 on IN to OUT with GATE to IN (727 aF), and 0.9 and 1.2
+on VINT to IN. The pfet's gate capacitance to its channel and to its well (both
+IN) adds to C_ff in a dark column's tail in the same way as those wires, so the
+device went from w = 2 to w = 1 (commit b5b6cd2). `signoff run
+signoff/jalir.toml --only spec` on that commit read 93.54%, 90.85% and 91.65%
+at 5 pA and 98.32%, 97.49% and 98.55% at 20 pA at tt, ss_cold and ff_hot on the
+extraction, with the loop margin at 66.6, 71.7 and 62.0 degrees, the read noise
+at 354, 359 and 350 e, and the bias error at 1.26 mV (|mean| + 3 sigma, tt).
+The saturation record keeps every device at least 78.8 mV from Vdsat (the
+cascode at sf, 0 C and 1.6 nA).
+
+**The drawing still loses more than the plan allows.** In the split of
+commit 90e1db0 (same circuit) the schematic reads 98.14% and 101.86% at tt
+and ff_hot and the extraction 93.54% and 91.65%, so the drawing costs 4.6 and
+10.2 points at 5 pA and 1.3 and 3.0 at 20 pA, against the plan's 2 and 0.5.
+IN to OUT, GATE to IN and G to OUT together give back 2.8 and 11.8 points. Most
+of G to OUT is the AZ switch's own source and drain stripes across its 0.15 um
+gate, and about 0.3 fF of IN to OUT is the kit's extraction term across C_ff,
+so neither follows the routing. The dummy's junction counted once gives 3.6
+points at ff_hot and nothing at tt. At ff_hot the schematic reads over 100%,
+because the dark column's injection current falls through the window (from
+1.75 pA over its first 40 us to below zero at its end, where VINT's own leakage
+takes over) more than a lit column's does.
+
+**The extractor doubles the AZ dummy's junction.** G's diffusion is two
+stripes of 0.12 um2, but ext2spice gives the dummy, whose source and drain are
+both G, the whole net's area and perimeter on one side, so G leaks about twice
+what the drawing does when hot. It is the tool's doing and no drawing of a
+shorted dummy avoids it, so the extracted figures at ff_hot carry it as a
+pessimism.
+
+**OUT dips below VSSA when AZ closes.** The frame waveform showed OUT (and
+GATE) at -91 mV for about 24 ns as AZ closes, and the frame run at tt of commit
+b5b6cd2 shows -84 mV for 17 ns. That forward-biases the n+ drains on OUT, the
+cascode's and the AZ switch's (1.4 um2 and 11.4 um in all), by at most 91 mV.
+With the kit's junction saturation currents (jss and jsws of the tt model)
+this is about 0.3 pA at 27 C for under 24 ns, under 0.01 aC, and it happens in
+auto-zero, 300 us before integration starts, so it is left as it is.
+
 Wake, hold, power-down and bias benches
 ---------------------------------------
 
