@@ -15,8 +15,9 @@ x20p vdda vrefsup 0 detcom vrst pd az ref rst smp col_20p jalir_fixture iph=20p
 x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
 
 .control
+* two frames, because the measurement reads the second
 save v(rst) v(smp) v(x0p.xchannel.vint) v(x5p.xchannel.vint) v(x20p.xchannel.vint) v(x1600p.xchannel.vint)
-tran 20n 425u 0 50n
+tran 20n 1425u 0 50n
 let vint_0p = v(x0p.xchannel.vint)
 let vint_5p = v(x5p.xchannel.vint)
 let vint_20p = v(x20p.xchannel.vint)

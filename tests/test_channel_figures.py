@@ -97,17 +97,21 @@ def test_garbled_and_missing_files_fail(capsys):
 
 # inject
 
-def inject_columns(efficiency_20=0.95, efficiency_5=0.90):
-    t = time_axis(440, 0.02)
-    elapsed = np.clip(t - 340 * US, 0, 80 * US)
+def inject_columns(efficiency_20=0.95, efficiency_5=0.90, first_frame=0.99):
+    """Two frames; the first runs at first_frame for both currents, as a kicked first frame might."""
+    t = time_axis(1440, 0.02)
+    second = t >= 1000 * US
+    elapsed = np.clip(t - np.where(second, 1340, 340) * US, 0, 80 * US)
     residue = 0.002 * elapsed / (80 * US)
+    at_20 = np.where(second, efficiency_20, first_frame)
+    at_5 = np.where(second, efficiency_5, first_frame)
     return {
         "time": t,
-        "rst": phase(t, 0, 30, 41, 340),
-        "smp": phase(t, 415, 420),
+        "rst": phase(t, 0, 30, 41, 340, 1000, 1030, 1041, 1340),
+        "smp": phase(t, 415, 420, 1415, 1420),
         "vint_0p": 0.1 + residue,
-        "vint_5p": 0.1 + residue + efficiency_5 * 5e-12 * elapsed / 200e-15,
-        "vint_20p": 0.1 + residue + efficiency_20 * 20e-12 * elapsed / 200e-15,
+        "vint_5p": 0.1 + residue + at_5 * 5e-12 * elapsed / 200e-15,
+        "vint_20p": 0.1 + residue + at_20 * 20e-12 * elapsed / 200e-15,
         "vint_1600p": 0.1 + 1.6e-9 * elapsed / 200e-15,
     }
 
@@ -133,10 +137,25 @@ def test_inject_dark_frame_above_lit_fails(tmp_path):
 
 def test_inject_starts_at_the_last_fall_of_rst(tmp_path):
     columns = inject_columns()
-    columns["rst"] = phase(columns["time"], 0, 340)
+    columns["rst"] = phase(columns["time"], 0, 340, 1000, 1340)
     assert figures(inject, write(tmp_path / "inject.dat", columns))["efficiency_pct"] == pytest.approx(95.0, abs=0.2)
-    columns["rst"] = phase(columns["time"], 0, 30, 41, 300)
+    columns["rst"] = phase(columns["time"], 0, 30, 41, 340, 1000, 1030, 1041, 1300)
     assert figures(inject, write(tmp_path / "inject.dat", columns))["efficiency_pct"] < 90
+
+
+def test_inject_reads_the_second_frame(tmp_path):
+    # the first frame reads 99% and the second 95% and 90%, so reading the first would show
+    result = figures(inject, write(tmp_path / "inject.dat", inject_columns(0.95, 0.90, first_frame=0.99)))
+    assert result["efficiency_pct"] == pytest.approx(95.0, abs=0.2)
+    result = figures(inject, write(tmp_path / "inject.dat", inject_columns(0.99, 0.99, first_frame=0.90)))
+    assert result["efficiency_5pa_pct"] == pytest.approx(99.0, abs=0.5)
+
+
+def test_inject_one_frame_fails(tmp_path):
+    columns = inject_columns()
+    columns["smp"] = phase(columns["time"], 415, 420)
+    with pytest.raises(wf.WaveformError):
+        figures(inject, write(tmp_path / "inject.dat", columns))
 
 
 def scale_ramp(start_level, ringing=0.0, step_us=0.01):

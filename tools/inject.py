@@ -1,7 +1,8 @@
 """Injection efficiency over a dark frame, with the charge scale of the 1.6 nA frame.
 
-The charge that a photocurrent adds over the dark frame is its final VINT less
-the dark frame's, times the integration capacitance that the 1.6 nA frame shows
+Each column runs two frames and the second is read. The charge that a
+photocurrent adds over the dark frame is its final VINT less the dark frame's,
+times the integration capacitance that the 1.6 nA frame shows
 over the same voltage range (1.6 nA times the time its ramp takes per volt
 there), or just above it where the 1.6 nA ramp is still recovering from the
 reset edge. Dividing by I_ph times the integration time gives the efficiency.
@@ -59,7 +60,12 @@ def measure(argv):
     waves = wf.read(wf.run_folder_file(argv, "inject.dat"), COLUMNS)
     time = waves["time"]
 
-    end = wf.logic_edges(time, waves["smp"], "fall")[0]
+    # The second frame is read. HOLD starts the first one from its power-up
+    # level, so SMP's rise kicks VINT there as no frame of a running array does.
+    samples = wf.logic_edges(time, waves["smp"], "fall")
+    if len(samples) < 2:
+        raise wf.WaveformError("the run holds no second frame")
+    end = samples[1]
     start = wf.last_before(wf.logic_edges(time, waves["rst"], "fall"), end, "fall of RST")
     dark = wf.value_at(time, waves["vint_0p"], end)
 

@@ -38,8 +38,8 @@ def bench_copy(settle):
     if include not in deck or not stop:
         raise RuntimeError("the inject bench changed shape")
 
-    # the sample falls at 42 + settle + 80 cycles after the frame starts at 2.5 us
-    end_us = max(int(stop.group(1)), 2.5 + 42 + settle + 80 + 3)
+    # the second frame's sample falls at 42 + settle + 80 cycles after it starts at 1002.5 us
+    end_us = max(int(stop.group(1)), 1002.5 + 42 + settle + 80 + 3)
     deck = deck.replace(include, f".include {BUILD}/phases_settle{settle}.spice")
     deck = deck.replace(stop.group(0), f"tran 20n {end_us:.0f}u")
 
