@@ -669,6 +669,31 @@ reads 35.5 uW against the 25 uW row (18.4 uW clean), with the swing still
 0.304 V. The model bench fits SF2's offset at -73.8 mV against -7.6 mV and
 still agrees within 0.78 mV, because it takes its lines from the faulty block.
 
+**The fitted leakage out of IN stood in for a wrong stored offset.** The fit
+took IN's offset from A k of the lit columns and the hand-over current, which at
+1 pA put IN 0.46 mV below VDETCOM at ss_cold where the dark column sits
+0.28 mV below. The 0.25 pA of leakage that it found there made up for the
+missing d / R0, which a lit column does not see, so the 5 pA row missed
+(2.20 points). The model now carries the mechanisms as laws: RST's charge on IN
+and G through the couplings, the stored offset and its slope from the dark
+column's IN, C_settle from the dark settle with every other term known, the
+gate's coupling onto VINT, and G's junction current, which IN pays
+(C_in + C_az) / C_az times over. A stage deck (bench/model/stage.spice) reads
+the couplings, C_az, C_in and G's leakage from an operating point and AC run of
+the simulated input stage, so on the schematic the wiring couplings are zero
+and on the extraction they follow the drawing. n V_T now comes from the dark
+settle (33.5 mV at tt), because the 1.6 nA column's Vsg at its high VINT gave
+39.6 mV. The law's kick on the gate agrees with the 20 pA column's within 1% at
+tt and ss_cold and 5% at ff_hot. The errors at 20 and 5 pA were 0.37 and 0.44,
+0.11 and 0.14, and 0.84 and 0.73 points at tt, ss_cold and ff_hot (model bench,
+commit f02a9a1, layout of 224dcec), and 0.46 and 0.70, 0.17 and 0.33, and 1.33
+and 0.87 on the redrawn input stage (commit c34913c).
+
+**A schematic input stage stopped the fit.** With no RST to OUT coupling the
+gate is not pulled down at RST's fall, and the fit stopped on "RST's fall does
+not pull the injection gate down". It now gives such a gate no edge and reads
+the amplifier's time constant from its rise (commit d96b851).
+
 Charge scale of the efficiency rule
 -----------------------------------
 
@@ -681,6 +706,17 @@ loop's time constants at 1.6 nA. On the same run the figures went from 97.36%
 to 95.90% at 20 pA and from 88.00% to 84.71% at 5 pA, and the model bench's
 5 pA error at tt from 2.72 to 1.47 points
 (``signoff sim signoff/jalir.toml model --corner tt``).
+
+**The efficiency was read in the first frame after power-up.** HOLD starts
+that frame from its power-up level (COL at 1.28 V before SMP at ff_hot), so
+SMP's rise pulls SF1's source a long way and SF1's gate capacitance kicks VINT
+up by 66 mV at ff_hot (15 mV at tt). The loop's answer depends on each
+column's current, and it added about 2.5 points at 5 pA and 1.8 at 20 pA at
+ff_hot, which no frame of a running array sees. The inject bench now runs two
+frames and reads the second (commit 64dc9bb). On the extraction of commit
+b5b6cd2 the second frame reads 93.02% and 89.28% at 5 pA at tt and ff_hot, and
+97.94% and 96.81% at 20 pA, against 93.54%, 91.65%, 98.32% and 98.55% in the
+first.
 
 **Every femtofarad comparison in the tests passed whatever the value.**
 ``pytest.approx`` adds an absolute tolerance of 1e-12 by default, so a test of
@@ -712,7 +748,8 @@ source in a copy of the model bench's channel deck (tt, ss_cold and ff_hot,
 commit 44ff92a), did not settle it either, because late in the settle the
 detector supplies only 0.3 to 0.6 pA of the 1.2 to 1.4 pA that RST carries
 away, and the rest comes through C_ff and the injection device's gate as OUT
-moves. The copy was not kept, and the row stays open at ss_cold.
+moves. The copy was not kept. The laws of the model section above replaced
+the fitted leakage and closed the row at ss_cold (commit f02a9a1).
 
 **The model sweep record could not give back its own INL.** It wrote the
 photocurrents to four digits, so an INL read from the record came to 0.018%
