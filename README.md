@@ -215,8 +215,9 @@ needs ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim with
 `ivlng`), Icarus Verilog 13, Magic 8.3, Netgen and KLayout (for the drawn
 input stage), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and
 Yosys (for the sequencer's flow), the sky130A PDK under `$PDK_ROOT`, GNU make,
-patch, and Python 3.11 or later with numpy and pytest (matplotlib for the
-plots, and KLayout's Python module for the layout pictures).
+patch, and Python 3.11 or later with numpy, pytest and matplotlib (for the
+plots and their tests), which `.ci/run` installs with pip, and KLayout's Python
+module (`$PYTHON_EXE`) for the layout pictures.
 
 ## Contents
 
