@@ -26,13 +26,13 @@ xload3 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * and IN settles about 1 mV below VDETCOM at tt. That forward offset sends about
 * 1 pA from R0 through a dark column's injection device, so the dark column repays
 * every charge that reaches IN during integration as a lit one does, and the
-* efficiency's subtraction cancels it. l = 0.4 keeps the offset plus three sigma
-* under 2 mV at ff_hot.
+* efficiency's subtraction cancels it. l = 0.42 keeps the offset plus three sigma
+* under 2 mV at ff_hot, where the offset is largest.
 * The switch's two halves and the dummy share one diffusion, OUT | AZ | G | AZB | G | AZ | OUT,
 * so G has two stripes, each split here between a half and the dummy. G's junction
 * leakage, which C_az passes on to IN, is what costs efficiency when hot.
 xaz OUT AZ G VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.84 ps=1.42
-xazdummy G azb G VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.06 as=0.06 pd=0.71 ps=0.71
+xazdummy G azb G VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.06 as=0.06 pd=0.71 ps=0.71
 
 * hold capacitor C_az, 500 fF, bottom plate on IN
 xcaz G IN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

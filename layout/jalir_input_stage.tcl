@@ -35,7 +35,7 @@ proc mos {name type w l nf x} {
 # contacts are drawn here. The dummy's gate contact sits above the halves'
 # contacts, because at this pitch the poly pads of neighbours would clash.
 # The dummy's length sets the forward offset that AZ leaves on IN.
-set dummy_l 0.4
+set dummy_l 0.42
 
 proc az_group {x} {
     global device az_center dummy_l

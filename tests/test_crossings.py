@@ -29,6 +29,15 @@ def test_plain_listing():
     assert rows == {}
 
 
+def test_a_conditioned_label():
+    stdout = ("noise fs_hot temp=70: read_noise_e=356.21\n"
+              "noise ss_cold_lowrc temp=70: read_noise_e=1\n"
+              "row read_noise, met on the schematic: 356.21 e (at most 400) at fs_hot temp=70\n")
+    figures, rows = crossings.parse_figures("noise", "fs_hot", stdout)
+    assert figures == {"read_noise_e": 356.21}
+    assert rows == {"read_noise": ("met", "schematic")}
+
+
 def test_verdicts():
     stdout = ("loop fs_hot: phase_margin_deg=85.42\n"
               "row loop_stability, missed on the schematic: 85.42 deg (at least 95) at fs_hot\n")

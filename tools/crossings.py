@@ -68,7 +68,8 @@ LEVELS = {
                            lambda crossing: True),
 }
 
-FIGURES = re.compile(r"^(\w+) (\S+): (.*=.*)$", re.MULTILINE)
+# a run's label is the bench, the corner and any condition of its row, e.g. 'noise fs_hot temp=70: ...'
+FIGURES = re.compile(r"^(\w+) (\S+(?: \w+=\S+)*): (.*=.*)$", re.MULTILINE)
 MORE = re.compile(r"^(.*) and (\d+) more$")
 # a measure's line goes on with its window, e.g. 'supply =  -2.4e-06 from=  3e-05 to=  9e-05'
 LOGGED = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$",
