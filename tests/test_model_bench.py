@@ -27,28 +27,52 @@ TEXTBOOK = {
 }
 
 
-def frame_table(col_1000p=0.8, increments_mv=(0.3, 1.9, 7.4, 0.0, 586.0)):
-    """One product frame: VINT of each column ramps by its increment through integration."""
-    time = time_axis(440, 0.05)
-    waves = {"time": time, "pd": 1.8 - phase(time, 2.5, 432.5), "ref": phase(time, 0, 44.5),
-             "rst": phase(time, 0, 32.5, 43.5, 342.5), "smp": phase(time, 417.5, 422.5)}
-    share = np.clip((time - 342.5 * US) / (80 * US), 0, 1)
-    for current, increment in zip(CURRENTS, increments_mv):
-        waves[f"vint_{current}p"] = 0.095 + increment * 1e-3 * share
-    waves["col_1000p"] = np.where(time > 422.5 * US, col_1000p, 0.4)
+FRAME_US = 1000.0
+
+
+def frame_table(col_1000p=0.8, increments_mv=(0.3, 1.9, 7.4, 0.0, 586.0), frames=2,
+                first_col_1000p=0.7, first_increments_mv=(0.3, 4.0, 10.0, 0.0, 586.0)):
+    """Product frames 1 ms apart: VINT of each column ramps by its increment through integration.
+
+    The last frame has the given levels and the earlier ones the first frame's,
+    as a first frame kicked by SMP's rise would.
+    """
+    time = time_axis(FRAME_US * (frames - 1) + 440, 0.05)
+
+    def each_frame(*edges):
+        return phase(time, *(edge + frame * FRAME_US for frame in range(frames) for edge in edges))
+
+    waves = {"time": time, "pd": 1.8 - each_frame(2.5, 432.5), "ref": each_frame(0, 44.5),
+             "rst": each_frame(0, 32.5, 43.5, 342.5), "smp": each_frame(417.5, 422.5)}
+    last = time >= FRAME_US * (frames - 1) * US
+    local = time - np.floor(time / (FRAME_US * US)) * FRAME_US * US
+    share = np.clip((local - 342.5 * US) / (80 * US), 0, 1)
+    for current, increment, first in zip(CURRENTS, increments_mv, first_increments_mv):
+        waves[f"vint_{current}p"] = 0.095 + np.where(last, increment, first) * 1e-3 * share
+    waves["col_1000p"] = np.where(local > 422.5 * US, np.where(last, col_1000p, first_col_1000p), 0.4)
     return waves
 
 
 def test_eoi_error_is_absolute_in_both_orders():
+    # the first frames agree, so reading them would give no error
     low, high = frame_table(col_1000p=0.800), frame_table(col_1000p=0.805)
     assert model_bench.compare(low, high)["eoi_error_mv"] == pytest.approx(5.0, abs=1e-6)
     assert model_bench.compare(high, low)["eoi_error_mv"] == pytest.approx(5.0, abs=1e-6)
 
 
-def test_eoi_reads_the_end_of_the_read_phase():
+def test_eoi_reads_the_end_of_the_read_phase_of_the_second_frame():
     waves = frame_table()
-    waves["col_1000p"] = np.where(waves["time"] > 431.0 * US, 0.9, 0.8)
+    waves["col_1000p"] = np.where(waves["time"] > 1431.0 * US, 0.9, waves["col_1000p"])
     assert model_bench.end_of_read(waves, "col_1000p") == pytest.approx(0.9)
+    assert model_bench.compare(frame_table(), waves)["col_model_v"] == pytest.approx(0.9)
+    assert model_bench.end_of_read(waves, "col_1000p", 0) == pytest.approx(0.7)
+
+
+def test_eoi_of_a_single_frame_fails():
+    with pytest.raises(wf.WaveformError):
+        model_bench.compare(frame_table(frames=1), frame_table(frames=1))
+    with pytest.raises(wf.WaveformError):
+        model_bench.compare(frame_table(), frame_table(frames=1))
 
 
 def test_efficiency_errors_in_both_orders(tmp_path):
@@ -59,10 +83,26 @@ def test_efficiency_errors_in_both_orders(tmp_path):
     behind = model_bench.efficiency_figures(str(tmp_path), higher, lower)
     scale = 1.6e-9 * 80e-6 / 0.586 / (20e-12 * 80e-6) * 100
     assert ahead["efficiency_20pa_transistor_pct"] == pytest.approx(7.1e-3 * scale, rel=1e-3)
+    assert ahead["efficiency_5pa_transistor_pct"] == pytest.approx(1.6e-3 * scale * 4, rel=1e-3)
     assert ahead["efficiency_20pa_error_pts"] == pytest.approx(0.2e-3 * scale, rel=1e-3)
     assert behind["efficiency_20pa_error_pts"] == pytest.approx(ahead["efficiency_20pa_error_pts"])
     assert ahead["efficiency_5pa_error_pts"] == pytest.approx(0.2e-3 * scale * 4, rel=1e-3)
     assert behind["efficiency_5pa_error_pts"] == pytest.approx(ahead["efficiency_5pa_error_pts"])
+
+
+def test_efficiency_reads_the_second_frame(tmp_path):
+    # equal second frames and unequal first ones read no error
+    kicked = frame_table(first_increments_mv=(0.3, 2.5, 9.0, 0.0, 586.0))
+    figures = model_bench.efficiency_figures(str(tmp_path), frame_table(), kicked)
+    assert figures["efficiency_20pa_error_pts"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["efficiency_5pa_error_pts"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_efficiency_of_a_single_frame_fails(tmp_path):
+    with pytest.raises(wf.WaveformError):
+        model_bench.efficiency_figures(str(tmp_path), frame_table(frames=1), frame_table(frames=1))
+    with pytest.raises(wf.WaveformError):
+        model_bench.efficiency_figures(str(tmp_path), frame_table(), frame_table(frames=1))
 
 
 def test_efficiency_fails_when_a_lit_column_is_dark(tmp_path):

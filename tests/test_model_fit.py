@@ -292,7 +292,8 @@ def test_gate_edge_refuses_a_gate_that_does_not_move():
 FRAME = {"opened": 44.5, "start": 342.5, "end": 422.5}
 
 
-def channel_waves(settle_charge=SETTLE_CHARGE, n_vt=0.035, offset=OFFSET, g_leak=0.0, c_gate_vint=0.6e-15, kick=3e-3):
+def one_frame(settle_charge=SETTLE_CHARGE, n_vt=0.035, offset=OFFSET, g_leak=0.0, c_gate_vint=0.6e-15, kick=3e-3,
+              c_int=210e-15, smp_kick=0.0):
     # 5 ns steps through RST's fall, as ngspice takes them at an edge
     time = np.union1d(time_axis(440, 0.05), (FRAME["start"] + np.arange(0.001, 2, 0.005)) * US)
     pd = 1.8 - phase(time, 2.5, 432.5)
@@ -303,8 +304,9 @@ def channel_waves(settle_charge=SETTLE_CHARGE, n_vt=0.035, offset=OFFSET, g_leak
 
     # a phase edge between two samples reads as their midpoint
     integrating = np.clip(time - (FRAME["start"] - 0.025) * US, 0, None)
-    vint_1600p = np.where(time < FRAME["start"] * US, 0.1, 0.095 + 1.6e-9 / 210e-15 * integrating)
-    vint_0p = np.where(time < FRAME["start"] * US, 0.1, 0.095)
+    sampling = np.where(time > (FRAME["end"] - 5) * US, smp_kick, 0.0)
+    vint_1600p = np.where(time < FRAME["start"] * US, 0.1, 0.095 + 1.6e-9 / c_int * integrating) + sampling
+    vint_0p = np.where(time < FRAME["start"] * US, 0.1, 0.095) + sampling
 
     # RST's edge pulls the gate 5 mV down, the amplifier takes it back in 0.1 us towards the kick,
     # and the kick decays at the 20 pA column's pace
@@ -329,6 +331,19 @@ def channel_waves(settle_charge=SETTLE_CHARGE, n_vt=0.035, offset=OFFSET, g_leak
     return {"time": time, "pd": pd, "ref": ref, "rst": rst, "smp": smp, "detcom": detcom, "vint_0p": vint_0p,
             "vint_1600p": vint_1600p, "in_0p": in_0p, "g_0p": g_0p, "gate_0p": gate_0p, "gate_20p": gate_20p,
             "reset_0p": -reset}
+
+
+def channel_waves(*settings, **changes):
+    """Two frames 1 ms apart, the second as one_frame gives it.
+
+    The first has other values throughout and carries a 66 mV kick from SMP's
+    rise, so a fit that reads it is caught.
+    """
+    first = one_frame(settle_charge=0.4e-15, n_vt=0.045, offset=2 * OFFSET, kick=1e-3, c_int=230e-15,
+                      smp_kick=66e-3)
+    second = one_frame(*settings, **changes)
+    return {name: np.concatenate((first[name], second[name] + (1000 * US if name == "time" else 0.0)))
+            for name in second}
 
 
 def stage_parameters(g_leak=0.0, c_gate_vint=0.6e-15):
@@ -397,6 +412,23 @@ def test_stage_levels_of_the_dark_column():
     assert levels["level_gate"] == pytest.approx(waves["gate_0p"][-1], abs=1e-9)
     assert levels["level_vint"] == pytest.approx(0.095)
     assert levels["level_vrst"] == pytest.approx(0.1)
+
+
+def test_first_frame_alone_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.input_stage(one_frame(), stage_parameters())
+    with pytest.raises(model_fit.FitError):
+        model_fit.stage_levels(one_frame())
+
+
+def test_frame_times_of_each_frame():
+    waves = channel_waves()
+    first = model_fit.frame_times(waves)
+    second = model_fit.frame_times(waves, 1)
+    assert np.array(first) / US == pytest.approx([44.5, 342.5, 422.5, 431.5], abs=0.03)
+    assert np.array(second) / US == pytest.approx([1044.5, 1342.5, 1422.5, 1431.5], abs=0.03)
+    with pytest.raises(model_fit.FitError):
+        model_fit.frame_times(waves, 2)
 
 
 def test_channel_table_with_a_missing_column_fails(tmp_path):

@@ -27,6 +27,10 @@ RECOVERY = 2e-6
 SHORTEST_BAND = 5e-3
 COLUMNS = ("rst", "smp", "vint_0p", "vint_5p", "vint_20p", "vint_1600p")
 
+# HOLD starts the first frame from its power-up level, so SMP's rise kicks VINT
+# there as no frame of a running array does. The second frame is read.
+READ_FRAME = 1
+
 
 def capacitance(time, ramp, start, end, low, high):
     """Capacitance that the scale ramp shows between levels low and high.
@@ -60,12 +64,10 @@ def measure(argv):
     waves = wf.read(wf.run_folder_file(argv, "inject.dat"), COLUMNS)
     time = waves["time"]
 
-    # The second frame is read. HOLD starts the first one from its power-up
-    # level, so SMP's rise kicks VINT there as no frame of a running array does.
     samples = wf.logic_edges(time, waves["smp"], "fall")
-    if len(samples) < 2:
+    if len(samples) <= READ_FRAME:
         raise wf.WaveformError("the run holds no second frame")
-    end = samples[1]
+    end = samples[READ_FRAME]
     start = wf.last_before(wf.logic_edges(time, waves["rst"], "fall"), end, "fall of RST")
     dark = wf.value_at(time, waves["vint_0p"], end)
 

@@ -29,6 +29,15 @@ LEVELS = "levels.spice"
 CURRENTS_PA = (0, 5, 20, 1000, 1600)
 EOI_COLUMN = 3
 
+# Both sides run two frames, as the inject bench does, and the efficiencies are
+# read in its frame. The model runs to the channel deck's stop time.
+FRAMES = inject.READ_FRAME + 1
+STOP_US = 1440.0
+
+# COL at 1 nA is read in the first frame, because SMP's kick on VINT has died
+# away before SMP falls and the two frames agree to 20 uV at ff_hot.
+EOI_FRAME = 0
+
 NGSPICE_MINUTES = 20
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|Unable to open|is not a valid|"
@@ -187,8 +196,8 @@ def efficiencies(run_folder, waves, name):
     return dict(inject.measure([None, path]))
 
 
-def end_of_read(waves, column):
-    read = model_fit.frame_times(waves)[3]
+def end_of_read(waves, column, frame=EOI_FRAME):
+    read = model_fit.frame_times(waves, frame)[3]
     return wf.value_at(waves["time"], waves[column], read)
 
 
@@ -300,7 +309,8 @@ def main():
     try:
         run_folder = folder()
         parameters, checks, transistor = fit(run_folder)
-        table = model_run(run_folder, "model", parameters, [[current * 1e-12 for current in CURRENTS_PA]], 440.0)
+        table = model_run(run_folder, "model", parameters, [[current * 1e-12 for current in CURRENTS_PA]] * FRAMES,
+                          STOP_US)
         model = model_table(table, CURRENTS_PA)
         figures = shown(parameters, checks)
         figures.update(compare(transistor, model))

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+import inject
 import waveform as wf
 
 PARAMETERS = ("C_INT", "C_SETTLE", "N_VT", "I_START", "V_RST", "V_PEDESTAL", "GATE_EDGE", "AMP_TAU",
@@ -114,10 +115,13 @@ def readout(waves):
                                                              "sf2_residual_mv": sf2_residual * 1e3}
 
 
-def frame_times(waves):
-    """REF's fall, the start and end of integration and the end of the read phase of the first frame."""
+def frame_times(waves, frame=0):
+    """REF's fall, the start and end of integration and the end of the read phase of one frame, the first at 0."""
     time = waves["time"]
-    wake = wf.logic_edges(time, waves["pd"], "fall")[0]
+    wakes = wf.logic_edges(time, waves["pd"], "fall")
+    if len(wakes) <= frame:
+        raise FitError(f"the run holds {len(wakes)} frames, and frame {frame + 1} is read")
+    wake = wakes[frame]
     opened = wf.first_after(wf.logic_edges(time, waves["ref"], "fall"), wake, "fall of REF")
     end = wf.first_after(wf.logic_edges(time, waves["smp"], "fall"), wake, "fall of SMP")
     start = wf.last_before(wf.logic_edges(time, waves["rst"], "fall"), end, "fall of RST")
@@ -233,7 +237,9 @@ def stage(waves):
 def stage_levels(waves):
     """The dark column's levels at the end of integration, at which the stage deck holds the input stage."""
     time = waves["time"]
-    _, start, end, _ = frame_times(waves)
+
+    # the inject bench's frame, because SMP's rise in the first frame kicks VINT
+    _, start, end, _ = frame_times(waves, inject.READ_FRAME)
     settled = end - BEFORE_EDGE
 
     def at(name, when=settled):
@@ -279,7 +285,9 @@ def input_stage(waves, stage_parameters):
     and from the dark settle n V_T, the stored offset and C_settle, with the stage deck's parameters;
     also the 20 pA gate's kick, for comparison with the couplings' law."""
     time = waves["time"]
-    opened, start, end, _ = frame_times(waves)
+
+    # the inject bench's frame, because the scale ramp and the levels at SMP of the first carry SMP's kick
+    opened, start, end, _ = frame_times(waves, inject.READ_FRAME)
 
     def at(name, when):
         return wf.value_at(time, waves[name], when)

@@ -1,4 +1,4 @@
-* JALIR model fit: columns at 0, 5, 20, 1000 and 1600 pA through one product frame
+* JALIR model fit: columns at 0, 5, 20, 1000 and 1600 pA through two product frames
 .include header.spice
 .include cells.spice
 .include ip/jalir_channel.spice
@@ -14,7 +14,6 @@ vdda vdda 0 {vdd}
 x0p vdda vrefsup 0 detcom vrst_0p pd az ref rst smp col_0p jalir_fixture iph=0
 x5p vdda vrefsup 0 detcom vrst pd az ref rst smp col_5p jalir_fixture iph=5p
 x20p vdda vrefsup 0 detcom vrst pd az ref rst smp col_20p jalir_fixture iph=20p
-x1000p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1000p jalir_fixture iph=1n
 x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
 
 * The dark column's reset current is read through vsense. During the settle RST
@@ -23,11 +22,26 @@ x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=
 * stage deck.
 vsense vrst vrst_0p 0
 
+* The 1 nA column runs on copies of the phases and its own detector common and
+* reset level, so that the other four load the phase buffers and the references
+* exactly as in the inject bench. Sharing them moved the 5 pA efficiency by
+* 0.67 points at ff_hot.
+epd pd_1000p 0 pd 0 1
+eaz az_1000p 0 az 0 1
+eref ref_1000p 0 ref 0 1
+erst rst_1000p 0 rst 0 1
+esmp smp_1000p 0 smp 0 1
+rdetcom_1000p detcom_source detcom_1000p 1k
+rreset_1000p vrst_source vrst_1000p 1k
+x1000p vdda vrefsup 0 detcom_1000p vrst_1000p pd_1000p az_1000p ref_1000p rst_1000p smp_1000p col_1000p
++ jalir_fixture iph=1n
+
 .control
+* two frames, because the fit and the efficiencies read the second
 save v(pd) v(ref) v(rst) v(smp) v(detcom)
 save v(x0p.xchannel.vint) v(x5p.xchannel.vint) v(x20p.xchannel.vint) v(x1000p.xchannel.vint) v(x1600p.xchannel.vint)
 save v(col_0p) v(col_1000p) v(x0p.in) v(x0p.xchannel.g) v(x0p.xchannel.gate) v(x20p.xchannel.gate) i(vsense)
-tran 20n 440u 0 50n
+tran 20n 1440u 0 50n
 let vint_0p = v(x0p.xchannel.vint)
 let vint_5p = v(x5p.xchannel.vint)
 let vint_20p = v(x20p.xchannel.vint)
