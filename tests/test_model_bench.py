@@ -54,25 +54,21 @@ def frame_table(col_1000p=0.8, increments_mv=(0.3, 1.9, 7.4, 0.0, 586.0), frames
 
 
 def test_eoi_error_is_absolute_in_both_orders():
-    # the first frames agree, so reading them would give no error
-    low, high = frame_table(col_1000p=0.800), frame_table(col_1000p=0.805)
+    # the second frames agree, so reading them would give no error
+    low, high = frame_table(first_col_1000p=0.800), frame_table(first_col_1000p=0.805)
     assert model_bench.compare(low, high)["eoi_error_mv"] == pytest.approx(5.0, abs=1e-6)
     assert model_bench.compare(high, low)["eoi_error_mv"] == pytest.approx(5.0, abs=1e-6)
 
 
-def test_eoi_reads_the_end_of_the_read_phase_of_the_second_frame():
+def test_eoi_reads_the_end_of_the_read_phase_of_the_first_frame():
     waves = frame_table()
-    waves["col_1000p"] = np.where(waves["time"] > 1431.0 * US, 0.9, waves["col_1000p"])
+    late = (waves["time"] > 431.0 * US) & (waves["time"] < 440.0 * US)
+    waves["col_1000p"] = np.where(late, 0.9, waves["col_1000p"])
     assert model_bench.end_of_read(waves, "col_1000p") == pytest.approx(0.9)
     assert model_bench.compare(frame_table(), waves)["col_model_v"] == pytest.approx(0.9)
-    assert model_bench.end_of_read(waves, "col_1000p", 0) == pytest.approx(0.7)
-
-
-def test_eoi_of_a_single_frame_fails():
+    assert model_bench.end_of_read(waves, "col_1000p", 1) == pytest.approx(0.8)
     with pytest.raises(wf.WaveformError):
-        model_bench.compare(frame_table(frames=1), frame_table(frames=1))
-    with pytest.raises(wf.WaveformError):
-        model_bench.compare(frame_table(), frame_table(frames=1))
+        model_bench.end_of_read(frame_table(frames=1), "col_1000p", 1)
 
 
 def test_efficiency_errors_in_both_orders(tmp_path):
