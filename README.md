@@ -125,27 +125,43 @@ device generators in one device row, with C_az, C_ff and C_int north of it on
 a VSSA plate. The AZ switch's two halves and its dummy share one diffusion, so
 G carries the least junction. `signoff run signoff/jalir_input_stage.toml`
 passes DRC in the kit's KLayout deck and in Magic's full rules, LVS, and the
-loop margin on the block alone (72.7 deg at worst, ff_hot), and catches the
-planted layout fault. The cell measures 2817.5 um2.
+loop margin on the block alone, and catches the planted layout fault.
 
-`make layout` draws it, extracts it and prints its couplings from the
-extracted netlist (commit 42e085a):
+At 5 pA the whole signal is 400 aC, so every attocoulomb that a moving net
+couples into IN, G or the gate during integration shows. The drawing keeps
+those nets apart with VSSA shields: IN comes down from the plates on metal 4
+over a VSSA metal 3 sleeve, a VSSA metal 1 line parts IN's and OUT's tracks
+under the injector, RST's rise is covered on metal 3 and walled off from OUT's
+crossing on metal 2, and VINT reaches C_int without crossing IN. `make layout`
+draws the cell, extracts it and prints every coupling of IN, G, OUT and GATE
+to RST, VINT and the gate from the extracted netlist (commit c355261):
 
 | Coupling | Extracted | Budget |
 |---|---|---|
-| RST to IN | 6.2 aF | at most 20 aF |
-| RST to G | 0.0 aF | at most 10 aF |
-| AZ to G, AZ complement to G | 148.1 aF, 150.0 aF | balanced |
-| G to OUT | 293 aF | none |
+| RST to IN, RST to G | 1.4 aF, 0.0 aF | at most 2 aF each |
+| VINT to IN | 480 aF | at most 500 aF |
+| OUT to IN, GATE to IN | 402 aF, 298 aF | at most 450 aF, 350 aF |
+| G to OUT | 286 aF | at most 300 aF |
+| RST to OUT, VINT to OUT | 13 aF, 312 aF | none |
+| AZ to G, AZ complement to G | 153.1 aF, 162.3 aF | none |
+
+`make lowflux-split` (doc/records/lowflux_split.csv) runs the inject bench at
+tt and ff_hot on the schematic, on the extraction, and on the extraction with
+groups of couplings removed, which is how the shields and the circuit changes
+below were chosen. The drawing still loses more than the plan's 2 points at
+5 pA (and 0.5 at 20 pA) against the schematic: most of G to OUT is the AZ
+switch's own stripes across its 0.15 um gate, and C_ff's share of OUT to IN is
+the kit's plate term below.
 
 Two effects of the extraction are the kit's and the tool's rather than the
 drawing's, and were left as they are. The kit's Magic tech file counts a
 metal 4 to metal 3 plate term across every MIM on top of the device model,
-which adds 9.2 fF to C_int. On an edited copy of the extracted netlist of
-commit 1a0c327 at tt, the frame swing read 0.320 V without that term, against
-0.306 V with it and 0.330 V on the schematic. ext2spice gives the AZ dummy,
-whose source and drain are one net, the whole net's junction as well as its
-own, which doubles G's leakage when hot.
+which adds 9.2 fF to C_int and about 0.3 fF to C_ff. ext2spice gives the AZ
+dummy, whose source and drain are both G, the whole net's junction on one side
+as well as its own, which doubles G's leakage when hot. No drawing of a
+shorted dummy avoids it, so the extracted figures at ff_hot carry it as a
+pessimism, which the split's variant with the dummy's junction counted once
+measures.
 
 ## Records
 
@@ -167,12 +183,19 @@ doc/records/ with the commit and the netlists that made them, failures too.
 rtl/jalir_model.sv is a real-number model of one column. After REF opens, its
 injection current follows the loop's large-signal law, falling as
 C_settle n V_T / t until it meets I_ph and then carrying I_ph g'R0 / (1 + g'R0).
-VINT integrates that current on C_int from VRST, and SF1 and SF2 are straight
-lines. It also carries RST's kick on the injection gate and the hold's
-settling, which is what one frame could leave to the next. The model bench
-(`signoff sim signoff/jalir.toml model --corner C`) fits every parameter at
-its corner from transistor runs of the blocks, then runs the model in Icarus
-beside the transistor channel. The datasheet has its figures.
+A dark column settles to the current d / R0 that the stored offset drives into
+IN. RST's fall puts charge on IN and G through the couplings, which a lit
+column repays, the gate's moves reach VINT through its own coupling, and
+junction leakage at G costs the detector (C_in + C_az) / C_az times its
+current. VINT integrates the injected current on C_int from VRST, and SF1 and
+SF2 are straight lines. It also carries RST's kick on the injection gate and
+the hold's settling, which is what one frame could leave to the next. The
+model bench (`signoff sim signoff/jalir.toml model --corner C`) fits every
+parameter at its corner from transistor runs of the blocks, reads the
+couplings, C_az, C_in and G's leakage from an operating point and AC run of
+the simulated input stage (bench/model/stage.spice), then runs the model in
+Icarus beside the transistor channel over two frames. The datasheet has its
+figures.
 
 The sequencer's testbench (bench/logic/) runs it around the model in Icarus
 over eight frames with run dropped and reset asserted mid-frame. It checks
