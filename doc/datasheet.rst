@@ -186,7 +186,11 @@ The 300 us settle is long because the loop's current falls only as
 n V_T C / t after REF opens, where C is mostly the feedforward capacitor and
 the injection device's gate capacitance that the loop multiplies onto IN. RST
 holds VINT through it, so the residue goes into VRST rather than into the
-signal. The settle sets the wake-up time and most of the low-flux loss below.
+signal. The AZ switch's dummy is a little longer than half the switch, so AZ
+leaves IN about 1 mV below VDETCOM (a forward offset), and the detector's R0
+then drives about 1 pA through every column, a dark one too. A dark column
+therefore settles to a defined current and repays what reaches IN during
+integration as a lit one does.
 
 Electrical characteristics
 --------------------------
@@ -453,7 +457,7 @@ Layout
 
 The input stage (amplifier, injection device, reset and reference switches,
 C_az, C_ff and C_int) is drawn in Magic from the PDK's device generators
-(layout/jalir_input_stage.tcl). It measures 2817.5 um2, is clean in the
+(layout/jalir_input_stage.tcl). It measures 2823.9 um2, is clean in the
 PDK's KLayout DRC deck and in Magic's full rules, and matches its schematic
 in Netgen (``signoff run signoff/jalir_input_stage.toml``, SIGNOFF PASS in
 the same CI run). The sample-and-hold, column buffer and bias are not drawn

@@ -421,6 +421,19 @@ at 354, 359 and 350 e, and the bias error at 1.26 mV (|mean| + 3 sigma, tt).
 The saturation record keeps every device at least 78.8 mV from Vdsat (the
 cascode at sf, 0 C and 1.6 nA).
 
+**A slightly longer dummy (attempt 4).** Read in the second frame (below),
+attempt 3 gave 89.28% at 5 pA at ff_hot. An edited copy of its extraction with
+the dummy at l = 0.42 read 90.29%, with the bias error at -1.55 mV there
+without mismatch, so the dummy went to l = 0.42 (commit c355261). `make
+bias-corners` then gives 0.81 mV at ss_cold and 1.78 mV at ff_hot
+(|mean| + 3 sigma), under the 2 mV stretch row. `signoff run
+signoff/jalir.toml` on that drawing reads 93.46%, 91.12% and 90.38% at 5 pA
+and 98.05%, 97.50% and 97.09% at 20 pA at tt, ss_cold and ff_hot, with the loop
+margin at 66.6, 71.7 and 62.0 degrees and the read noise at 354, 359 and
+350 e. At the crossings (`make crossings`) the 5 pA figure is 94.0% (ss, 0 C,
+low passives), 92.5% (sf, 0 C), 86.7% (ff, 70 C, 1.7 V) and 88.4% (fs, 70 C),
+and every binding row holds.
+
 **The drawing still loses more than the plan allows.** In the split of
 commit 90e1db0 (same circuit) the schematic reads 98.14% and 101.86% at tt
 and ff_hot and the extraction 93.54% and 91.65%, so the drawing costs 4.6 and
@@ -688,6 +701,21 @@ tt and ss_cold and 5% at ff_hot. The errors at 20 and 5 pA were 0.37 and 0.44,
 0.11 and 0.14, and 0.84 and 0.73 points at tt, ss_cold and ff_hot (model bench,
 commit f02a9a1, layout of 224dcec), and 0.46 and 0.70, 0.17 and 0.33, and 1.33
 and 0.87 on the redrawn input stage (commit c34913c).
+
+**The model bench compared the two sides in the first frame.** Once the
+inject bench read the second frame, the model bench's channel deck and the
+model both run two frames, and the efficiencies and the fit are read in the
+second (commit f224d26). The dark column's levels at SMP's fall and C_int's
+ramp carried the first frame's kick, and everything else agrees between the
+frames to under 0.03%. COL at 1 nA differs between the frames by at most 17 uV
+(ff_hot), so eoi_error_mv stays on the first frame. The 1 nA column loaded the
+other four columns' shared phase buffers and feeds, which moved the 5 pA figure
+by 0.67 points at ff_hot, so it now runs on copies of the phases and its own
+feeds, and the channel deck's efficiencies agree with the inject bench's to
+0.03 points. On the drawing of commit b5b6cd2 the errors at 20 and 5 pA were
+0.07 and 0.17, 0.08 and 0.21, and 0.38 and 1.36 points at tt, ss_cold and
+ff_hot. At ff_hot the model reads high, because it carries no junction current
+at IN, which the first frame's kick had partly hidden.
 
 **A schematic input stage stopped the fit.** With no RST to OUT coupling the
 gate is not pulled down at RST's fall, and the fit stopped on "RST's fall does
