@@ -38,7 +38,9 @@ STOP_US = 1440.0
 # away before SMP falls and the two frames agree to 20 uV at ff_hot.
 EOI_FRAME = 0
 
-NGSPICE_MINUTES = 20
+# The two-frame channel deck takes about 6 minutes alone and three times that on
+# a machine shared with the other benches, so the ceiling only catches a hang.
+NGSPICE_MINUTES = 80
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|Unable to open|is not a valid|"
                            r"^Undefined parameter|^Too (few|many) parameters", re.M)
