@@ -402,7 +402,7 @@ sleeve under IN's descent, a metal 1 line between IN's and OUT's tracks under
 the injector, a metal 3 cover over RST's rise, and VINT taken to C_int without
 crossing IN. RST to IN fell from 6.2 to 1.6 aF, IN to OUT from 705 to 402 aF
 and VINT to IN from 973 to 680 aF. The extraction then read 91.58%, 89.16% and
-88.11% at tt, ss_cold and ff_hot (uncommitted, on 5105aee).
+88.11% at tt, ss_cold and ff_hot (first frame, uncommitted, on 5105aee).
 
 **RST to OUT did not matter (attempt 2).** A metal 2 wall between RST's rise
 and OUT's crossing took RST to OUT from 58 to 13 aF, and no figure moved by
@@ -416,7 +416,7 @@ IN) adds to C_ff in a dark column's tail in the same way as those wires, so the
 device went from w = 2 to w = 1 (commit b5b6cd2). `signoff run
 signoff/jalir.toml --only spec` on that commit read 93.54%, 90.85% and 91.65%
 at 5 pA and 98.32%, 97.49% and 98.55% at 20 pA at tt, ss_cold and ff_hot on the
-extraction, with the loop margin at 66.6, 71.7 and 62.0 degrees, the read noise
+extraction (first frame), with the loop margin at 66.6, 71.7 and 62.0 degrees, the read noise
 at 354, 359 and 350 e, and the bias error at 1.26 mV (|mean| + 3 sigma, tt).
 The saturation record keeps every device at least 78.8 mV from Vdsat (the
 cascode at sf, 0 C and 1.6 nA).
@@ -434,18 +434,20 @@ margin at 66.6, 71.7 and 62.0 degrees and the read noise at 354, 359 and
 low passives), 92.5% (sf, 0 C), 86.7% (ff, 70 C, 1.7 V) and 88.4% (fs, 70 C),
 and every binding row holds.
 
-**The drawing still loses more than the plan allows.** In the split of
-commit 90e1db0 (same circuit) the schematic reads 98.14% and 101.86% at tt
-and ff_hot and the extraction 93.54% and 91.65%, so the drawing costs 4.6 and
-10.2 points at 5 pA and 1.3 and 3.0 at 20 pA, against the plan's 2 and 0.5.
-IN to OUT, GATE to IN and G to OUT together give back 2.8 and 11.8 points. Most
-of G to OUT is the AZ switch's own source and drain stripes across its 0.15 um
-gate, and about 0.3 fF of IN to OUT is the kit's extraction term across C_ff,
-so neither follows the routing. The dummy's junction counted once gives 3.6
-points at ff_hot and nothing at tt. At ff_hot the schematic reads over 100%,
-because the dark column's injection current falls through the window (from
-1.75 pA over its first 40 us to below zero at its end, where VINT's own leakage
-takes over) more than a lit column's does.
+**The drawing still loses more than the plan allows.** In the split of commit
+c355261 (second frame) the schematic reads 97.68% and 98.12% at 5 pA at tt and
+ff_hot and the extraction 93.46% and 90.38%, so the drawing costs 4.2 and 7.7
+points at 5 pA and 1.2 and 2.2 at 20 pA, against the plan's 2 and 0.5. Every
+wiring capacitor removed gives back 4.2 and 5.8 points, IN to OUT, GATE to IN
+and G to OUT together 2.5 and 11.7, and the dummy's junction counted once 3.3
+at ff_hot and nothing at tt. Most of G to OUT is the AZ switch's own source and
+drain stripes across its 0.15 um gate, and about 0.3 fF of IN to OUT is the
+kit's extraction term across C_ff, so neither follows the routing. The split of
+commit 90e1db0 (attempt 3, first frame) read the same pattern, with the
+schematic over 100% at ff_hot (101.86%), because the dark column's injection
+current fell through that frame's window (from 1.75 pA over its first 40 us to
+below zero at its end, where VINT's own leakage takes over) more than a lit
+column's did.
 
 **The extractor doubles the AZ dummy's junction.** G's diffusion is two
 stripes of 0.12 um2, but ext2spice gives the dummy, whose source and drain are

@@ -228,3 +228,74 @@ Later cases
      - Every comparison of a quantity under 1e-8 sets ``abs=0``.
      - The same tests, which all pass with the tolerance removed.
 
+   * - The inject bench read the first frame after power-up. HOLD starts it
+       from its power-up level, so SMP's rise kicks VINT (66 mV at ff_hot)
+       and the loop's answer added about 2.5 points at 5 pA and 1.8 at
+       20 pA at ff_hot, which no frame of a running array sees.
+     - serious
+     - The inject bench and the model bench run two frames and read the
+       efficiencies in the second. COL at 1 nA differs between the frames by
+       at most 17 uV, so the frame, linearity and model agreement rows keep
+       the first frame.
+     - Rows injection_efficiency and injection_efficiency_5pa (inject bench),
+       the inject measurement's test of two frames that differ, and the model
+       bench's efficiency rows.
+
+Review of the plan for low flux, the other drawn blocks and the sequencer's power-down
+---------------------------------------------------------------------------------------
+
+The findings of that review (numbered 14 to 20 there) and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - The forward-offset lever was already in use (IN 0.49 mV below
+       VDETCOM at tt) and needed about three times more.
+     - serious
+     - The AZ dummy went to l = 0.42, which leaves IN 1.05 mV below VDETCOM
+       at tt (mean of 20 samples) and 1.51 mV at ff_hot, sized against the
+       2 mV stretch row; the loss was split by runs first.
+     - Rows bias_error and bias_error_2mv (1.30 mV at tt), make bias-corners
+       (1.78 mV at ff_hot), make lowflux-split and make lowflux-mismatch.
+   * - The assembled column would be judged only on its frame swing.
+     - serious
+     - Not built yet: the column is not assembled. The plan now runs every
+       channel row on the column's extraction once it is.
+     - Open with the drawing of the other three blocks.
+   * - G's leakage is multiplied by (C_in + C_az) / C_az, not C_in / C_az.
+     - moderate
+     - The model's leakage law uses (C_in + C_az) / C_az, with both read from
+       an AC run of the simulated input stage.
+     - The model bench's 5 pA row at every corner.
+   * - An output pole at the crossover gives only about 52 degrees before
+       parasitics.
+     - moderate
+     - C_ff was kept. The narrower injection device lowered the margin to
+       62.0 deg at ff_hot, still above 45.
+     - Rows loop_stability and input_stage_loop_stability at every corner.
+   * - Circuit faults in blocks about to be drawn stop reaching a simulation.
+     - moderate
+     - Not built yet: the sample-and-hold and column buffer are not drawn,
+       so their faults still reach the simulation through their schematics.
+       The injection device's well stays on IN, so the planted layout fault
+       (well on VDDA) still differs from the drawing.
+     - The [[fault]] entries in CI; open with the drawing of the blocks.
+   * - The sequencer's reach was judged at 100 C.
+     - moderate
+     - Not closed: a transistor-level bench of the routed netlist at 70 C was
+       started but did not land with this work.
+     - The pending row of the sequencer's power-down current.
+   * - The drawing, not the circuit, cost the low-flux row.
+     - serious
+     - The loss was split by runs of the extraction with couplings removed,
+       IN was shielded from the moving nets, and the forward offset and a
+       narrower injection device lowered what each coupling costs. 5 pA
+       reads 93.5%, 91.1% and 90.4% at tt, ss_cold and ff_hot; the drawing
+       still loses more than the plan's 2 points against the schematic.
+     - Rows injection_efficiency and injection_efficiency_5pa on the
+       extraction, make lowflux-split, and the pending row of the gap.

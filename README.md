@@ -36,84 +36,117 @@ with the noise and power-down rows at 70 C. The input stage is simulated from
 its extracted layout (capacitance only, `parasitics = "c"`), and the
 sample-and-hold, column buffer and bias from their schematics, with junction
 areas and estimated wire loads. Every figure below comes from the run
-`signoff run signoff/jalir.toml` in `.ci/run` on a clean clone of commit
-44ff92a, which ended SIGNOFF OPEN with only the pending list open. Only a
-last line of SIGNOFF PASS is signed off. The typical column is the tt figure
-of that run, and the next column gives the other corners or the worst of
-them. doc/datasheet.rst gives the same figures as min, typ and max.
+`signoff run signoff/jalir.toml` on commit c355261 (the drawing and circuit
+that this README describes), except the three model rows. In that run the
+model bench's channel deck ran past its own 20-minute ceiling at tt and
+ss_cold on a machine shared with other runs, so those rows gave no value. The
+ceiling was raised (commit 61eac17), and the model figures come from
+`signoff sim signoff/jalir.toml model --corner C` at each corner on that
+commit. Every other row was met, and every planted fault was caught.
+Only a last line of SIGNOFF PASS is signed off. The typical column is the tt
+figure of that run, and the next column gives the other corners or the worst
+of them. doc/datasheet.rst gives the same figures as min, typ and max.
 
 | Row | Limit | Plan budget | Typical (tt) | Other corners | Met |
 |---|---|---|---|---|---|
-| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.307 V | 0.273 V (ss_cold), 0.346 V (ff_hot) | yes |
-| Injection efficiency at 20 pA | at least 90% | 95% | 95.9% | 95.5% (ss_cold), 94.0% (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch) | at least 90% | | 84.7% | 83.7% (ss_cold), 75.4% (ff_hot) | no |
-| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 0.63 mV | tt only in CI; 0.35 mV (ss_cold) and 0.83 mV (ff_hot) in `make bias-corners` | yes |
-| Detector bias error (stretch) | at most 2 mV | 2.3 mV | 0.63 mV | as above | yes |
+| Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.305 V | 0.271 V (ss_cold), 0.343 V (ff_hot) | yes |
+| Injection efficiency at 20 pA | at least 90% | 95% | 98.1% | 97.5% (ss_cold), 97.1% (ff_hot) | yes |
+| Injection efficiency at 5 pA (stretch) | at least 90% | | 93.5% | 91.1% (ss_cold), 90.4% (ff_hot) | yes |
+| Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 1.30 mV | tt only in CI; 0.81 mV (ss_cold) and 1.78 mV (ff_hot) in `make bias-corners` | yes |
+| Detector bias error (stretch) | at most 2 mV | 2.3 mV | 1.30 mV | as above | yes |
 | Integration INL, 20 pA to 1.6 nA | at most 1% | 0.5% | 0.07% | 0.12% (ss_cold), 0.13% (ff_hot) | yes |
-| Read noise at 20 pA and 70 C | at most 400 e rms | 285 e | 349 e | 356 e (ss_cold), 344 e (ff_hot) | yes |
-| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | under 47 us | 34.0 us | 34.0 us at both | yes |
+| Read noise at 20 pA and 70 C | at most 400 e rms | 285 e | 354 e | 359 e (ss_cold), 350 e (ff_hot) | yes |
+| Wake-up to 1% of the settled swing at 500 pA | at most 50 us | under 47 us | 26.0 us | 34.0 us (ss_cold), 18.0 us (ff_hot) | yes |
 | Active power | at most 25 uW | 18.2 uW | 18.4 uW | tt only | yes |
 | Power-down supply current at 70 C, after a 1.6 nA frame | at most 200 nA | 11 nA | 0.39 nA | 0.42 nA (ss_cold), 0.36 nA (ff_hot) | yes |
-| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 75.8 deg | 79.5 deg (ss_cold), 72.7 deg (ff_hot) | yes |
-| Model against transistors, COL at the end of the read at 1 nA | at most 10 mV | | 0.68 mV | 0.05 mV (ss_cold), 0.65 mV (ff_hot) | yes |
+| Injection loop phase margin, 20 pA to 1.6 nA | at least 45 deg | 60 deg | 66.6 deg | 71.7 deg (ss_cold), 62.0 deg (ff_hot) | yes |
+| Model against transistors, COL at the end of the read at 1 nA | at most 10 mV | | 0.01 mV | 0.40 mV (ss_cold), 0.50 mV (ff_hot) | yes |
 | Sequencer bench failures, and comparisons made | 0, at least 50 | | 0 of 51073 | RTL, no corner | yes |
 | Sequencer outputs unknown after reset | 0 | | 0 | RTL, no corner | yes |
 | Sequencer routed, DRC violations | 0 | | 0 | | yes |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | | 797.6 ns (ss_n40C_1v60), 0.135 ns (ff_100C_1v95) | worse corner given | yes |
 | Auto-zero loop phase margin (project row) | at least 45 deg | | 85.2 deg | 83.5 deg (ss_cold), 91.0 deg (ff_hot) | yes |
 | Hold droop on COL, read cycles 421 to 429 (project row) | at most 2 mV | | 0.01 uV | 0.01 uV (ss_cold), 0.18 uV (ff_hot) | yes |
-| Model against transistors, efficiency at 20 pA (project row) | at most 2 points | | 0.81 | 1.01 (ss_cold), 0.85 (ff_hot) | yes |
-| Model against transistors, efficiency at 5 pA (project row) | at most 2 points | | 1.47 | 2.20 (ss_cold), 0.96 (ff_hot) | no, ss_cold |
+| Model against transistors, efficiency at 20 pA (project row) | at most 2 points | | 0.07 | 0.08 (ss_cold), 0.33 (ff_hot) | yes |
+| Model against transistors, efficiency at 5 pA (project row) | at most 2 points | | 0.17 | 0.21 (ss_cold), 1.17 (ff_hot) | yes |
 
 signoff's own table marks the transistor rows "on the schematic" because the
 three blocks that are not drawn still run from their schematics. Its notes
 for the same run list the blocks simulated from SPICE, and jalir_input_stage
 is not among them. The wake-up figure moves in the steps of the short frames
-that the bench tries (18, 26, 34, 40 and 46 us from PD's fall), so 34.0 us at
-every corner means that the 26 us frame missed 1% and the 34 us frame met it.
-At tt the read noise is made of the integration window of the input stage
-(209 e, mostly 1/f noise of the amplifier input and of the bias chain), the
-reset kT/C of C_int (200 e), the sample-and-hold (128 e), the bus (129 e) and
-the auto-zero residue through R0 (72 e).
+that the bench tries (18, 26, 34, 40 and 46 us from PD's fall), so 26.0 us at
+tt means that the 18 us frame missed 1% and the 26 us frame met it. At tt the
+read noise is made of the integration window of the input stage (216 e,
+mostly 1/f noise of the amplifier input and of the bias chain), the reset
+kT/C of C_int (201 e), the sample-and-hold (129 e), the bus (129 e) and the
+auto-zero residue through R0 (72 e).
 
 The hold droop, the auto-zero loop margin and the model's efficiency rows are
 the project's own rows. The plan budget of the bias error adds its
 finite-gain (1.5 mV), auto-zero charge (0.3 mV) and mismatch (0.5 mV,
-3 sigma) terms. The read noise is over its budget because the budget left out
-the 1/f noise of the amplifier and the bias chain, and the thermal noise of
-the bus follower. It is an estimate from `.noise` plus sampled kT/C, because
-ngspice has no periodic noise analysis. The amplifier's unit-mirror load puts
-its gain near 1300 rather than the planned 200, and a 2.6 fF feedforward
-capacitor from OUT to IN holds the phase margin (see the design notes).
+3 sigma) terms. The bias error is now mostly a deliberate forward offset: the
+AZ switch's dummy leaves IN about 1.05 mV below VDETCOM at tt (mean of the 20
+samples), with a sigma of 0.08 mV. The read noise is over its budget because
+the budget left out the 1/f noise of the amplifier and the bias chain, and the
+thermal noise of the bus follower. It is an estimate from `.noise` plus
+sampled kT/C, because ngspice has no periodic noise analysis. The amplifier's
+unit-mirror load puts its gain near 1300 rather than the planned 200, and a
+2.6 fF feedforward capacitor from OUT to IN holds the phase margin (see the
+design notes).
 
 The wake-up figure is the time from PD's fall to the start of integration in
 the shortest short frame whose 500 pA swing lies within 1% of the product
-frame's, with every longer short frame passing too. The dark column's slow
-settle after the hand-over sets it, not the bias start-up, which is done about
-5 us after PD falls. The power-down current is averaged over the power-down
-phase that follows a 1.6 nA frame, from 20 us after PD rises, and is mostly
-the bus charging through SF2 in weak inversion. It counts VDDA and IBIAS only.
-The sequencer, which serves every column of an array from VDDD, draws
-1442 nA in power-down at the fast Liberty (ff_100C_1v95, 699 nA of it
-leakage) and 660 nA at the typical one, estimated by the flow bench from its
-routed netlist with the activity of the power-down cycles. That is over the
-plan's 200 nA. The planned prescaler, tried as clock gating, read 1480 nA at
-the fast Liberty and was not kept, so the figure stands on the pending list
-(see the design notes).
+frame's, with every longer short frame passing too. The dark column's settle
+after the hand-over sets it, not the bias start-up, which is done about 5 us
+after PD falls. The power-down current is averaged over the power-down phase
+that follows a 1.6 nA frame, from 20 us after PD rises, and is mostly the bus
+charging through SF2 in weak inversion. It counts VDDA and IBIAS only. The
+sequencer, which serves every column of an array from VDDD, draws 1442 nA in
+power-down at the fast Liberty (ff_100C_1v95, 699 nA of it leakage) and
+660 nA at the typical one, estimated by the flow bench from its routed netlist
+with the activity of the power-down cycles in the same run. That is over
+the plan's 200 nA, and the figure stands on the pending list (see the design
+notes).
 
-The efficiency figures take their charge scale from the 1.6 nA ramp from 2 us
-after RST falls, where the loop has recovered from RST's kick on the
-injection gate. Earlier runs read it within the first 0.7 us and overstated
-both figures, by 1.5 points at 20 pA and 3.3 points at 5 pA at tt (see the
-design review). The 5 pA efficiency is a stretch row and gates nothing. Its
-loss is the loop's current, which after REF opens still falls as n V_T C / t
-when integration starts, with C mostly the 2.6 fF feedforward capacitor and
-the injection device's gate capacitance, and when hot the junction leakage at
-G, which Magic's extraction counts twice for the AZ dummy. `make settle-sweep`
-records the efficiency against the settle length in
-doc/records/settle_sweep.csv (tt, extracted input stage, commit c256085): the
-5 pA figure is 69.8% after 100 cycles, 84.7% after the default 298 and 87.8%
-after 400.
+## Low flux
+
+The efficiency is the charge that a photocurrent adds over a dark column in
+the same frame, divided by I_ph times 80 us, with the charge scale taken from
+the 1.6 nA ramp from 2 us after RST falls. The inject bench runs two frames
+and reads the second, because HOLD starts the first from its power-up level
+and SMP's rise then kicks VINT (66 mV at ff_hot), which no frame of a running
+array sees. At 5 pA the whole signal is 400 aC. Three changes bring it to
+90% at every corner on the extraction:
+
+- The AZ dummy went from l = 0.25 to 0.42, so IN settles about 1 mV below
+  VDETCOM and R0 drives about 1 pA through every column, dark ones too. A
+  dark column then repays the charge that RST's fall, VINT's pedestal and the
+  moving gate put on IN as a lit one does, and the subtraction cancels it.
+- The injection device went from w = 2 to w = 1, which halves its gate
+  capacitance to its channel and well (both IN), a capacitance that the loop
+  adds to C_ff in a dark column's settling tail.
+- The drawing shields IN from the nets that move during integration (see The
+  drawn input stage).
+
+`make lowflux-split` records the inject bench on the schematic, the
+extraction and edited extractions at tt and ff_hot (doc/records/lowflux_split.csv).
+On commit c355261 the schematic reads 97.7% and 98.1% at 5 pA at tt and ff_hot
+and the extraction 93.5% and 90.4%, so the drawing still costs 4.2 and 7.7
+points, against the plan's 2 (and 1.2 and 2.2 points at 20 pA, against 0.5).
+IN to OUT, GATE to IN and G to OUT account for 2.5 and 11.7 points of it, and
+the AZ dummy's doubled junction for 3.3 at ff_hot. This gap stands on the
+pending list. `make lowflux-mismatch` records the efficiency on each of the
+bias bench's 20 mismatch samples at tt (doc/records/lowflux_mismatch.csv).
+Each column of the bench draws its own mismatch, so the lit and dark columns
+differ in their stored offset (about 1 pA per millivolt through R0) and in
+their settling, and over those samples the 5 pA figure spreads from 82.1% to 110.8% (mean
+93.6%, sigma 8.2 points) and the 20 pA figure from 94.5% to 104.2% (sigma
+2.3 points), with the bias error at -1.06 mV mean and 0.08 mV sigma (commit
+54d1f02). The record does not split the spread among those causes. At the crossings (`make crossings`) the 5 pA figure is 94.0%
+(ss, 0 C, low passives) and 92.5% (sf, 0 C), but 86.7% (ff, 70 C, 1.7 V) and
+88.4% (fs, 70 C, 1.9 V). `make settle-sweep` records the efficiency against
+the settle length; its record (doc/records/settle_sweep.csv, commit c256085)
+is of the input stage before the redraw and of the first frame.
 
 ## The drawn input stage
 
@@ -170,13 +203,18 @@ doc/records/ with the commit and the netlists that made them, failures too.
 
 | Target | Record | What it holds |
 |---|---|---|
-| `make crossings` | crossings.csv | each block's shortest bench at ss 0 C 1.7 V with low passives, ff 70 C 1.7 V, sf 0 C 1.7 V and fs 70 C 1.9 V; every row and plan level met |
-| `make saturation` | saturation.csv | devices within 50 mV of Vdsat at the integration point at 20 pA and 1.6 nA, at every corner and crossing (schematic, because it reads devices by name); none, least margin 84 mV (cascode at sf, 0 C) |
-| `make bias-corners` | bias_corners.csv | bias error with 20 mismatch samples at ss_cold (0.35 mV) and ff_hot (0.83 mV) |
-| `make settle-sweep` | settle_sweep.csv | efficiency at 5 and 20 pA against the settle length (tt, extracted input stage, commit c256085): 84.7% at 5 pA after the default 298 cycles, 87.8% after 400 |
-| `make lag` | lag.csv | a dark frame after a 1.6 nA frame on transistors and on the model at tt; the transistors carry 0.004 mV over, the model none |
-| `make model-sweep` | model_sweep.csv | the model at tt from 1 pA to 1.6 nA: COL, lit less dark and efficiency; INL 0.005% |
-| `make model-lag` | model_lag.csv | the model at tt over ten frames alternating between 1.6 nA and dark |
+| `make lowflux-split` | lowflux_split.csv | the inject bench at tt and ff_hot on the input stage's schematic, its extraction, and the extraction with groups of couplings removed or the AZ dummy's junction counted once (commit c355261) |
+| `make lowflux-mismatch` | lowflux_mismatch.csv | the bias error and the 5 and 20 pA efficiency on each of the bias bench's 20 mismatch samples at tt |
+| `make crossings` | crossings.csv | each block's shortest bench, and inject, at ss 0 C 1.7 V with low passives, ff 70 C 1.7 V, sf 0 C 1.7 V and fs 70 C 1.9 V, with noise, wake and power-down at the two hot ones (commit c355261); every binding row and plan level met, the 5 pA stretch row missed at ff 70 C 1.7 V (86.7%) and fs 70 C (88.4%) |
+| `make saturation` | saturation.csv | devices within 50 mV of Vdsat at the integration point at 20 pA and 1.6 nA, at every corner and crossing (schematic, because it reads devices by name, commit 77ab01b); none, least margin 78.8 mV (cascode at sf, 0 C) |
+| `make bias-corners` | bias_corners.csv | bias error with 20 mismatch samples at ss_cold (0.81 mV) and ff_hot (1.78 mV), commit c355261 |
+| `make settle-sweep` | settle_sweep.csv | efficiency at 5 and 20 pA against the settle length (tt, extracted input stage, first frame, commit c256085, before the redraw): 84.7% at 5 pA after the default 298 cycles, 87.8% after 400 |
+| `make lag` | lag.csv | a dark frame after a 1.6 nA frame on transistors and on the model at tt; the transistors carry 0.004 mV over (commit bcb7960, with the model of that commit) |
+| `make model-sweep` | model_sweep.csv | the model at tt from 1 pA to 1.6 nA: COL, lit less dark and efficiency; INL 0.005% (model of commit ed5cc36) |
+| `make model-lag` | model_lag.csv | the model at tt over ten frames alternating between 1.6 nA and dark (model of commit bcb7960) |
+
+The settle-sweep, lag and model records were made before the model's low-flux
+laws and the redraw, and were not remade with them.
 
 ## Model and sequencer
 
