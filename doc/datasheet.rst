@@ -209,8 +209,9 @@ from their schematics. Every row of that run that gave a value was met. The
 model rows gave none there, because the model bench's channel deck ran past
 its own ceiling on a shared machine, so they come from ``signoff sim
 signoff/jalir.toml model --corner C`` on commit 61eac17, which raised the
-ceiling (model bench in the last column). Only a last line of SIGNOFF PASS is
-signed off.
+ceiling (model bench in the last column). ``.ci/run`` on a clean clone of
+commit 07dde61 then ended SIGNOFF PASS with the same figures. Only a last line
+of SIGNOFF PASS is signed off.
 
 .. list-table::
    :header-rows: 1

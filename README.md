@@ -43,6 +43,10 @@ ss_cold on a machine shared with other runs, so those rows gave no value. The
 ceiling was raised (commit 61eac17), and the model figures come from
 `signoff sim signoff/jalir.toml model --corner C` at each corner on that
 commit. Every other row was met, and every planted fault was caught.
+`.ci/run` on a clean clone of commit 07dde61, with a fresh venv's python3
+first on PATH and an empty HOME, then ended SIGNOFF PASS for both
+configurations with every row met (the same figures) and all four planted
+faults caught, in 1007 s.
 Only a last line of SIGNOFF PASS is signed off. The typical column is the tt
 figure of that run, and the next column gives the other corners or the worst
 of them. doc/datasheet.rst gives the same figures as min, typ and max.
