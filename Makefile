@@ -72,20 +72,27 @@ plots: frame model-fit layout-plot flow-plot
 	python3 tools/plot_noise.py
 	python3 tools/plot_model.py
 
-# the drawn input stage, its extraction and its couplings against the layout budgets
+# the drawn blocks, one Magic script each, their extractions and the couplings against the layout budgets
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+LAYOUT_SCRIPTS := $(filter-out layout/jalir_draw.tcl,$(wildcard layout/jalir_*.tcl))
+DRAWN := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
+COUPLED := jalir_input_stage
 
 layout-gds:
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/jalir_input_stage.tcl
+	for script in $(LAYOUT_SCRIPTS); do \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) $$script || exit 1; \
+	done
 
 layout: layout-gds
-	signoff extract signoff/jalir_input_stage.toml
-	python3 tools/couplings.py build/extracted/jalir_input_stage.spice
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml || exit 1; done
+	python3 tools/couplings.py $(COUPLED:%=build/extracted/%.spice)
 
-# the README's picture of the drawn input stage
+# the README's pictures of the drawn blocks
 layout-plot: layout-gds
-	$(PYTHON_EXE) tools/plot_layout.py build/layout/jalir_input_stage.gds doc/jalir_input_stage.png
+	for block in $(DRAWN); do \
+	    $(PYTHON_EXE) tools/plot_layout.py build/layout/$$block.gds doc/$$block.png || exit 1; \
+	done
 
 # the sequencer's self-checking testbench and reset test in Icarus
 logic:

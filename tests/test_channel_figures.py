@@ -210,6 +210,40 @@ def test_inl_is_a_share_of_full_scale_not_of_the_offset():
     assert linearity.inl_pct(currents, -outputs) == pytest.approx(0.8, rel=1e-6)
 
 
+def test_transfer_inl_known_answer():
+    inputs = np.array([0.1, 0.26, 0.42, 0.58, 0.74])
+    outputs = 0.7 + 0.95 * inputs + np.array([0, 0, 3.04e-3, 0, 0])
+    # swing 0.95 x 0.64 = 0.608 V; the bump sits 0.8 x 3.04 mV from the line
+    assert linearity.transfer_inl_pct(inputs, outputs) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_transfer_inl_full_scale_is_the_input_range_not_its_top():
+    inputs = np.array([0.5, 0.6, 0.7, 0.8, 0.9])
+    outputs = 0.9 * inputs + np.array([0, 0, 1.8e-3, 0, 0])
+    # an origin-based full scale would read 0.18%, a quarter of the answer
+    assert linearity.transfer_inl_pct(inputs, outputs) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_transfer_inl_does_not_depend_on_order_or_sign():
+    inputs = np.array([0.1, 0.26, 0.42, 0.58, 0.74])
+    outputs = 0.2 + 0.8 * inputs + np.array([0, -2e-3, 0, 1e-3, 0])
+    forward = linearity.transfer_inl_pct(inputs, outputs)
+    assert linearity.transfer_inl_pct(inputs[::-1], outputs[::-1]) == pytest.approx(forward, rel=1e-9)
+    assert linearity.transfer_inl_pct(inputs, -outputs) == pytest.approx(forward, rel=1e-9)
+    assert forward > 0.25
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([0.1, 0.4], [0.2, 0.5]),
+    ([0.1, 0.4, 0.7], [0.2, 0.5]),
+    ([0.1, 0.4, 0.7], [0.2, float("nan"), 0.8]),
+    ([0.1, 0.4, 0.7], [0.3, 0.3, 0.3]),
+])
+def test_transfer_inl_refuses_a_bad_sweep(inputs, outputs):
+    with pytest.raises(wf.WaveformError):
+        linearity.transfer_inl_pct(inputs, outputs)
+
+
 def test_inl_reads_currents_from_column_names_at_the_end_of_the_read_phase(tmp_path):
     t = time_axis(440)
     columns = {"time": t, "pd": 1.8 - phase(t, 10, 430), "smp": phase(t, 415, 420)}

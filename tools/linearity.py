@@ -1,4 +1,4 @@
-"""Integration INL: largest distance of COL from its least-squares line, as a share of full scale.
+"""Integration INL: largest distance from the least-squares line, as a share of full scale.
 
 Each column col_<N>p is a frame at N pA. COL is taken at the end of the read
 phase (cycle 429), and full scale is the fitted slope times the largest
@@ -15,17 +15,37 @@ import waveform as wf
 NAME = re.compile(r"^col_(\d+(?:\.\d+)?)p$")
 
 
-def inl_pct(currents, outputs):
-    currents = np.asarray(currents, dtype=float)
+def largest_residual(inputs, outputs):
+    """Slope of the least-squares line and the largest distance of an output from it."""
+    inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
-    if len(currents) < 3 or len(currents) != len(outputs):
-        raise wf.WaveformError("an INL fit needs three or more frames")
-    slope, offset = np.polyfit(currents, outputs, 1)
-    full_scale = abs(slope) * np.max(currents)
+    if len(inputs) < 3 or len(inputs) != len(outputs):
+        raise wf.WaveformError("an INL fit needs three or more points, one output each")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise wf.WaveformError("an INL fit needs finite inputs and outputs")
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    residual = outputs - (offset + slope * inputs)
+    return slope, float(np.max(np.abs(residual)))
+
+
+def inl_pct(currents, outputs):
+    """INL of frames at each photocurrent; full scale runs from 0 to the largest current."""
+    slope, residual = largest_residual(currents, outputs)
+    full_scale = abs(slope) * np.max(np.asarray(currents, dtype=float))
     if full_scale <= 0:
         raise wf.WaveformError("the output does not move with the photocurrent")
-    residual = outputs - (offset + slope * currents)
-    return 100 * float(np.max(np.abs(residual))) / full_scale
+    return 100 * residual / full_scale
+
+
+def transfer_inl_pct(inputs, outputs):
+    """INL of a block's transfer; full scale is the fitted swing over the inputs' range."""
+    slope, residual = largest_residual(inputs, outputs)
+    inputs = np.asarray(inputs, dtype=float)
+    full_scale = abs(slope) * (np.max(inputs) - np.min(inputs))
+    # a flat output fits a slope of rounding error, not zero
+    if full_scale <= 1e-9 * np.max(np.abs(outputs)):
+        raise wf.WaveformError("the output does not move with the input")
+    return 100 * residual / full_scale
 
 
 def measure(argv):
