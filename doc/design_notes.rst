@@ -537,10 +537,13 @@ lines starting with ERROR, which signoff takes as a broken simulation, so the
 planted fault left the rows unmeasured instead of failing them. Failures now
 start with FAIL, and unknown outputs with UNKNOWN.
 
-**The figures were not read under their dotted names.** signoff forms a figure
-as BENCH.NAME from a line ``NAME = number``, so the bench's script prints the
-testbenches' ``logic.errors``, ``logic.checks`` and ``logic.unknown_outputs``
-again as ``errors``, ``checks`` and ``unknown_outputs``.
+**The figures were not read under their dotted names, and then printed
+twice.** signoff forms a figure as BENCH.NAME from a line ``NAME = number``,
+so the bench's script printed the testbenches' ``logic.errors``,
+``logic.checks`` and ``logic.unknown_outputs`` again as bare names, and the run
+folder held both. The testbenches now print the bare names themselves, and the
+script passes their output through once, after both have run and each figure
+is found exactly once in the two (tests/test_logic_bench.py).
 
 The sequencer itself needed no change. On commit a3c2b20,
 ``signoff sim signoff/jalir.toml logic --corner tt`` printed errors = 0, checks

@@ -10,7 +10,7 @@ from logic_bench import BenchError, read_figures, without_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-ALL_NAMES = ["logic.errors", "logic.checks", "logic.unknown_outputs"]
+ALL_NAMES = ["errors", "checks", "unknown_outputs"]
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*\S+", re.M)
 
 
@@ -23,28 +23,28 @@ def case_text(name):
 
 def test_known_figures():
     assert read_figures(case_text("logic_figures.log"), ALL_NAMES) == {
-        "logic.errors": 3, "logic.checks": 51063, "logic.unknown_outputs": 7}
+        "errors": 3, "checks": 51063, "unknown_outputs": 7}
 
 
 def test_only_the_names_asked_for():
-    assert read_figures(case_text("logic_figures.log"), ["logic.unknown_outputs"]) == {
-        "logic.unknown_outputs": 7}
+    assert read_figures(case_text("logic_figures.log"), ["unknown_outputs"]) == {
+        "unknown_outputs": 7}
 
 
 @pytest.mark.parametrize("case, words", [
-    ("logic_missing_figure.log", "no figure line for logic.checks"),
-    ("logic_garbled_figure.log", "logic.checks is not a count"),
-    ("logic_repeated_figure.log", "logic.errors is printed twice"),
+    ("logic_missing_figure.log", "no figure line for checks"),
+    ("logic_garbled_figure.log", "checks is not a count"),
+    ("logic_repeated_figure.log", "errors is printed twice"),
 ])
 def test_bad_figure_lines(case, words):
     with pytest.raises(BenchError, match=re.escape(words)):
         read_figures(case_text(case), ALL_NAMES)
 
 
-@pytest.mark.parametrize("line", ["logic.errors: 0", "logic.errors = -1", "logic.errors = 0 cycles", "logic.errors ="])
+@pytest.mark.parametrize("line", ["errors: 0", "errors = -1", "errors = 0 cycles", "errors ="])
 def test_unreadable_line(line):
     with pytest.raises(BenchError):
-        read_figures(line + "\nlogic.checks = 60\nlogic.unknown_outputs = 0\n", ALL_NAMES)
+        read_figures(line + "\nchecks = 60\nunknown_outputs = 0\n", ALL_NAMES)
 
 
 def test_empty_output():
@@ -104,6 +104,15 @@ def test_clean_sequencer(clean_run):
     assert found["checks"] >= 50
     assert found["unknown_outputs"] == 0
     assert stdout.count("frame at ") == 8
+    for name in ALL_NAMES:
+        assert len(re.findall(rf"(?m)^{name} = ", stdout)) == 1
+
+
+def test_a_figure_printed_by_both_testbenches_fails(tmp_path):
+    edit = ("bench/logic/jalir_sequencer_reset_tb.sv",
+            "        $display(\"unknown_outputs = %0d\", unknown_outputs);\n",
+            "        $display(\"unknown_outputs = %0d\", unknown_outputs);\n        $display(\"errors = 0\");\n")
+    assert_failed_quietly(*run_bench(project_copy(tmp_path, edit=edit), "out"))
 
 
 def test_planted_fault(tmp_path):
@@ -158,7 +167,7 @@ def test_stopped_run(tmp_path):
 
 def test_missing_figure_in_a_run(tmp_path):
     edit = ("bench/logic/jalir_sequencer_reset_tb.sv",
-            "        $display(\"logic.unknown_outputs = %0d\", unknown_outputs);\n", "")
+            "        $display(\"unknown_outputs = %0d\", unknown_outputs);\n", "")
     assert_failed_quietly(*run_bench(project_copy(tmp_path, edit=edit), "out"))
 
 

@@ -14,13 +14,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = [
     ("jalir_sequencer_reset_tb",
      ["rtl/jalir_sequencer.sv", "bench/logic/jalir_sequencer_reset_tb.sv"],
-     ["logic.unknown_outputs"]),
+     ["unknown_outputs"]),
     ("jalir_sequencer_tb",
      ["rtl/jalir_sequencer.sv", "rtl/jalir_model.sv", "bench/logic/jalir_sequencer_tb.sv"],
-     ["logic.errors", "logic.checks"]),
+     ["errors", "checks"]),
 ]
 
-BENCH_PREFIX = "logic."
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"^(0|[1-9][0-9]*)$")
 
@@ -59,7 +58,6 @@ def without_figures(text):
 def run_bench(top, sources, folder):
     """Compile one testbench into folder, run it and return what it printed."""
     image = os.path.join(folder, top + ".vvp")
-    log_path = os.path.join(folder, top + ".log")
     paths = [os.path.join(ROOT, source) for source in sources]
 
     try:
@@ -75,8 +73,6 @@ def run_bench(top, sources, folder):
         ran = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"vvp did not start: {error}") from error
-    with open(log_path, "w") as log:
-        log.write(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BenchError(f"{top} stopped with exit {ran.returncode}:\n"
                          + without_figures(ran.stdout + ran.stderr))
@@ -90,24 +86,21 @@ def main(argv):
         return 2
     os.makedirs(folder, exist_ok=True)
 
-    # print figures only once both benches have run and every line is read
-    figures = {}
-    printed = []
+    # Figures reach the output only once both benches have run and every line is
+    # read, and each exactly once: signoff names it BENCH.NAME from "NAME = number".
+    outputs = []
     try:
         for top, sources, names in BENCHES:
             output = run_bench(top, sources, folder)
-            figures.update(read_figures(output, names))
-            printed.append(without_figures(output))
+            read_figures(output, names)
+            outputs.append(output)
+        read_figures("".join(outputs), [name for _, _, names in BENCHES for name in names])
     except BenchError as error:
-        print("\n".join(printed))
+        print("\n".join(without_figures(output) for output in outputs))
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    # signoff names a figure BENCH.NAME from a printed "NAME = number"
-    print("\n".join(printed))
-    for _, _, names in BENCHES:
-        for name in names:
-            print(f"{name.removeprefix(BENCH_PREFIX)} = {figures[name]}")
+    print("".join(outputs), end="")
     return 0
 
 

@@ -131,7 +131,7 @@ module jalir_sequencer_reset_tb;
         clock_cycles(5, "run low after the second reset");
 
         $display("reset test: %0d output samples", samples);
-        $display("logic.unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 

@@ -358,8 +358,8 @@ module jalir_sequencer_tb;
         check(whole_frames == 8, $sformatf("%0d whole frames ran, the stimulus makes 8", whole_frames));
         check(col_frames == 8, $sformatf("COL was checked in %0d frames, the stimulus makes 8", col_frames));
 
-        $display("logic.errors = %0d", errors);
-        $display("logic.checks = %0d", checks);
+        $display("errors = %0d", errors);
+        $display("checks = %0d", checks);
         $finish;
     end
 
