@@ -1,0 +1,194 @@
+"""Power-down current of the routed sequencer on VDDD, from its transistors in ngspice.
+
+Usage: sequencer_power.py ROUTED_VERILOG FOLDER
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import gate_netlist
+
+# name, process, supply, temperature: the specification's hot end, the typical
+# corner, and the fast Liberty's own conditions for a check against its estimate
+CONDITIONS = [("ff_70c", "ff", 1.9, 70), ("tt_27c", "tt", 1.8, 27), ("ff_100c", "ff", 1.95, 100)]
+
+# A fast clock takes the frame to power-down, then the product's 1 MHz clock
+# runs it there. The power-down cycles are counted from the frame's cycle 430.
+CLOCK_START = 0.2e-6
+RESET_END = 2.1e-6
+RUN_START = 2.5e-6
+FAST_PERIOD = 200e-9
+FAST_CYCLES = 460
+SLOW_PERIOD = 1e-6
+SLOW_CYCLES = 30
+WINDOW_CYCLES = 20
+POWERDOWN_CYCLE = 430
+EDGE = 2e-9
+
+OUTPUTS = ["pd", "ref_phase", "az", "rst", "smp", "valid"]
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+TIMEOUT = 1800
+
+
+class PowerError(Exception):
+    pass
+
+
+def clock_edges():
+    """Times of the clock's rising edges: fast ones into power-down, then 1 MHz."""
+    edges = [CLOCK_START + FAST_PERIOD * index for index in range(FAST_CYCLES)]
+    slow_start = edges[-1] + FAST_PERIOD
+    edges += [slow_start + SLOW_PERIOD * index for index in range(SLOW_CYCLES + 1)]
+    return edges, slow_start
+
+
+def clock_pwl(vdd):
+    """The clock as PWL points, high for the first half of every period."""
+    edges, slow_start = clock_edges()
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(edges[:-1]):
+        period = edges[index + 1] - rise
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return " ".join(f"{time:.12g} {level:g}" for time, level in points)
+
+
+def window():
+    """The last WINDOW_CYCLES whole 1 MHz periods, and a quiet stretch of the last one."""
+    edges, _ = clock_edges()
+    end = edges[-1]
+    start = end - WINDOW_CYCLES * SLOW_PERIOD
+    quiet = (end - SLOW_PERIOD + 0.25 * SLOW_PERIOD, end - SLOW_PERIOD + 0.49 * SLOW_PERIOD)
+    return start, end, quiet
+
+
+def deck(netlist, library, models, process, vdd, temp):
+    start, end, (quiet_start, quiet_end) = window()
+    fast_frame = POWERDOWN_CYCLE * FAST_PERIOD
+    loads = "\n".join(f"xload_{name} {name} 0 0 vbuf vbuf load_{name} sky130_fd_sc_hd__buf_2"
+                      for name in OUTPUTS)
+    return f"""* JALIR sequencer, routed, in power-down on its transistors
+.lib {models} {process}
+.include {library}
+.include {netlist}
+.temp {temp}
+.option gmin=1e-15
+
+* supplies; the phase buffers that load the outputs sit on their own
+vddd vddd 0 {vdd}
+vbuf vbuf 0 {vdd}
+
+* clock, reset and run through 1 kOhm with 2 ns edges
+vclk clk_source 0 pwl({clock_pwl(vdd)})
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + EDGE:g} {vdd})
+rrst rst_source rst_n 1k
+vrun run_source 0 pwl(0 0 {RUN_START:g} 0 {RUN_START + EDGE:g} {vdd})
+rrun run_source run 1k
+
+xsequencer vddd 0 clk rst_n run {' '.join(OUTPUTS)} jalir_sequencer_routed
+{loads}
+
+.control
+set num_threads=1
+save v(pd) i(vddd)
+tran 2n {end:.9g} 0 2n
+meas tran pd_fall when v(pd)={vdd / 2} fall=1
+meas tran pd_rise when v(pd)={vdd / 2} rise=1
+meas tran pd_least min v(pd) from={start:.9g} to={end:.9g}
+meas tran supply avg i(vddd) from={start:.9g} to={end:.9g}
+meas tran static avg i(vddd) from={quiet_start:.9g} to={quiet_end:.9g}
+let frame_cycles = (pd_rise - pd_fall) / {FAST_PERIOD:g}
+let supply_na = -supply * 1e9
+let static_na = -static * 1e9
+let pd_least_share = pd_least / {vdd}
+echo "frame_cycles = $&frame_cycles"
+echo "pd_least_share = $&pd_least_share"
+echo "supply_na = $&supply_na"
+echo "static_na = $&static_na"
+.endc
+.end
+"""
+
+
+def read_figures(text):
+    """The run's figures, each once, and a check that it went through a frame into power-down."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in ("frame_cycles", "pd_least_share", "supply_na", "static_na"):
+            name, value = match.groups()
+            if name in found:
+                raise PowerError(f"{name} is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise PowerError(f"unreadable {name}: {value!r}") from None
+    for name in ("frame_cycles", "pd_least_share", "supply_na", "static_na"):
+        if name not in found:
+            raise PowerError(f"no {name} in the run")
+    if abs(found["frame_cycles"] - POWERDOWN_CYCLE) > 1.5:
+        raise PowerError(f"PD stayed low for {found['frame_cycles']:.1f} cycles, not {POWERDOWN_CYCLE}")
+    if found["pd_least_share"] < 0.9:
+        raise PowerError("PD left the power-down state inside the window")
+    if not found["static_na"] > 0 or found["supply_na"] < found["static_na"]:
+        raise PowerError(f"the supply current ({found['supply_na']:.4g} nA) is less than "
+                         f"its static part ({found['static_na']:.4g} nA)")
+    return found
+
+
+def run_condition(folder, netlist, library, models, condition):
+    name, process, vdd, temp = condition
+    path = folder / f"sequencer_power_{name}.spice"
+    path.write_text(deck(netlist, library, models, process, vdd, temp))
+    try:
+        ran = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise PowerError(f"ngspice ran past {TIMEOUT} s on {path}") from None
+    (folder / f"sequencer_power_{name}.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise PowerError(f"ngspice failed on {path} (exit {ran.returncode})")
+    return name, read_figures(ran.stdout)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("sequencer_power: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    library = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    models = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    folder = Path(argv[2])
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "jalir_sequencer_routed.spice"
+
+    try:
+        for path in (library, models):
+            if not path.is_file():
+                raise PowerError(f"no {path}")
+        with open(argv[1]) as source:
+            netlist.write_text(gate_netlist.convert(source.read(), gate_netlist.read_cells(library),
+                                                    "jalir_sequencer_routed"))
+        with ThreadPoolExecutor(len(CONDITIONS)) as pool:
+            results = dict(pool.map(lambda condition: run_condition(folder, netlist, library, models, condition),
+                                    CONDITIONS))
+    except (OSError, PowerError, gate_netlist.NetlistError) as error:
+        print(f"sequencer_power: {error}", file=sys.stderr)
+        return 1
+
+    for name, _, vdd, temp in CONDITIONS:
+        print(f"# {name}: {vdd} V, {temp} C, {WINDOW_CYCLES} power-down cycles of the 1 MHz clock")
+        print(f"powerdown_{name}_na = {results[name]['supply_na']:.6g}")
+        print(f"powerdown_{name}_static_na = {results[name]['static_na']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
