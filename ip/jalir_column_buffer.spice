@@ -23,6 +23,10 @@ xsink4a COL VBN sink4a VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6
 xsink4b sink4a VBN sink4b VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsink4c sink4b VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* row-end dummies of the sink, every terminal on VSSA
+xsinkdummy1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsinkdummy2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * VBN decoupling, 1 pF MIM
 * The bias diode's noise reaches COL through the 4x sink. Left open, it is the largest
 * part of the bus noise.
