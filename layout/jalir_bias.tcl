@@ -3,7 +3,52 @@
 source [file join [file dirname [info script]] jalir_draw.tcl]
 
 drc off
-load jalir_bias
+
+# The block is five rows, each drawn in its own cell with the shared procedures
+# and stacked in the top cell, so that it fits the 30 um column. Nets that
+# several rows share rise on metal 3 at fixed columns, which fall in the gaps
+# between rings of the 5.93 um pitch of the l = 4 devices.
+set riser_x {VSSA 5.68 VDDA 11.61 VBN 17.54 VBP 23.47 VCASN 29.4}
+
+proc begin_row {name top} {
+    global span row_top row_order
+    load $name
+    array unset span
+    set row_top $top
+    lappend row_order $name
+}
+
+# a stack for a riser, on a track or on the rings' rail (y = 0)
+proc landing {net where} {
+    global riser_x landings row_order
+    set x [dict get $riser_x $net]
+    if {$where eq "rail"} {
+        set y 0
+    } else {
+        set y [track $where]
+        reach $where $x
+    }
+    stack $x $y
+    lappend landings($net) [list [lindex $row_order end] $y]
+}
+
+# tracks drawn, and the row's extent kept for stacking
+proc end_row {} {
+    global span row_top row_order extent top_of track_span
+    set row [lindex $row_order end]
+    set top_of($row) $row_top
+    set low -0.25
+    set high $row_top
+    foreach name [array names span] {
+        lassign $span($name) left right
+        set track_span($row,$name) $span($name)
+        set y [track $name]
+        hwire metal1 $y [expr {$left - 0.3}] [expr {$right + 0.3}]
+        set low [expr {min($low, $y - 0.25)}]
+        set high [expr {max($high, $y + 0.25)}]
+    }
+    set extent($row) [list $low $high]
+}
 
 # a dummy with every terminal on its ring's rail
 proc dummy {name} {
@@ -23,95 +68,30 @@ proc chain {names} {
     }
 }
 
-# channel a: sources and drains
-array set a {
-    VBN a:0:VBN VBP a:1:VBP VCASN a:2:VCASN PDB a:3:PDB IBIAS a:4:IBIAS
-}
-# channel b: gates
-array set b {
-    VBN b:0:VBN VBP b:1:VBP VCASN b:2:VCASN PD b:3:PD PDB b:4:PDB
-}
-
-# nfets on VSSA, one rail
-# The six 3/12 stack devices share one row between two dummies.
-set x 0
-set x [mos xinvn nfet 1 0.5 1 $x]
+# power-down logic, switch and park clamps
+# xpkn starts at 5.93 um so that the VSSA riser meets the rail in a gap.
+begin_row jalir_bias_switches 2.31
+array set a {VBN a:0:VBN VBP a:1:VBP VCASN a:2:VCASN PDB a:3:PDB IBIAS a:4:IBIAS}
+array set b {PD b:0:PD PDB b:1:PDB}
+set x [mos xinvn nfet 1 0.5 1 0]
 set x [mos xsw nfet 1 1 1 $x]
-set x [mos xpkn nfet 1 0.5 1 $x]
-set x [mos xpkc nfet 1 0.5 1 $x]
-set x [mos xstackdummy1 nfet 3 4 1 $x]
-foreach name {xdn3 xdn2 xdn1 xmn3 xmn2 xmn1} {
-    set x [mos $name nfet 3 4 1 $x]
-}
-set x [mos xstackdummy2 nfet 3 4 1 $x]
-foreach name {xcd4 xcd3 xcd2 xcd1} {
-    set x [mos $name nfet 1 4 1 $x]
-}
-set nfet_end $x
-
-# pfets on VDDA; the three unit pfets of VBP sit between two dummies
+set x [mos xpkn nfet 1 0.5 1 [expr {max($x, 5.93)}]]
+set nfet_end [mos xpkc nfet 1 0.5 1 $x]
 set pfet_start [expr {$nfet_end + 1.0}]
-set x $pfet_start
-set x [mos xpkp pfet 1 0.5 1 $x]
-set x [mos xinvp pfet 1 0.5 1 $x]
-set x [mos xunitdummy1 pfet 1 4 1 $x]
-foreach name {xdp xcp1 xcp2} {
-    set x [mos $name pfet 1 4 1 $x]
-}
-set row_end [mos xunitdummy2 pfet 1 4 1 $x]
-
-set row_top 4.26
-
-# rails on the rings' bottom sides
+set x [mos xpkp pfet 1 0.5 1 $pfet_start]
+set switches_end [mos xinvp pfet 1 0.5 1 $x]
 hwire metal1 0 0 [expr {$nfet_end - 0.5}]
-hwire metal1 0 $pfet_start [expr {$row_end - 0.5}]
+hwire metal1 0 [expr {[dict get $riser_x VDDA] - 0.25}] [expr {$switches_end - 0.5}]
 
-# dummies
-foreach name {xstackdummy1 xstackdummy2 xunitdummy1 xunitdummy2} {
-    dummy $name
-}
-
-# power-down inverter
 strap xinvn 0
 drain xinvn 1 $a(PDB)
 gate xinvn $b(PD)
 strap xinvp 0
 drain xinvp 1 $a(PDB)
 gate xinvp $b(PD)
-
-# series switch from IBIAS to VBN
 drain xsw 0 $a(VBN)
 drain xsw 1 $a(IBIAS)
 gate xsw $b(PDB)
-
-# VBN diode and VBP sink
-foreach stack {{xdn1 xdn2 xdn3} {xmn1 xmn2 xmn3}} {
-    strap [lindex $stack end] 0
-    chain $stack
-    foreach name $stack {
-        gate $name $b(VBN)
-    }
-}
-drain xdn1 1 $a(VBN)
-drain xmn1 1 $a(VBP)
-
-# VBP diode and the VCASN branch
-strap xdp 0
-drain xdp 1 $a(VBP)
-strap xcp1 0
-chain {xcp2 xcp1}
-drain xcp2 1 $a(VCASN)
-foreach name {xdp xcp1 xcp2} {
-    gate $name $b(VBP)
-}
-strap xcd4 0
-chain {xcd1 xcd2 xcd3 xcd4}
-drain xcd1 1 $a(VCASN)
-foreach name {xcd4 xcd3 xcd2 xcd1} {
-    gate $name $b(VCASN)
-}
-
-# park clamps
 strap xpkn 0
 drain xpkn 1 $a(VBN)
 gate xpkn $b(PD)
@@ -121,33 +101,125 @@ gate xpkc $b(PD)
 strap xpkp 0
 drain xpkp 1 $a(VBP)
 gate xpkp $b(PDB)
-
-# crossings, each in a gap outside the matched rows
-cross [left_of xpkn] [list $a(VBN) $b(VBN)]
 cross [left_of xsw] [list $a(PDB) $b(PDB)]
-cross [left_of xcd4] [list $a(VCASN) $b(VCASN)]
-cross [left_of xunitdummy1] [list $a(VBP) $b(VBP)]
 
-# tracks
-foreach name [array names span] {
-    lassign $span($name) low high
-    hwire metal1 [track $name] [expr {$low - 0.3}] [expr {$high + 0.3}]
+landing VSSA rail
+landing VDDA rail
+landing VBN $a(VBN)
+landing VBP $a(VBP)
+landing VCASN $a(VCASN)
+end_row
+
+# VCASN diode, four unit nfets in series
+begin_row jalir_bias_cascode 2.31
+set x 0
+foreach name {xcd4 xcd3 xcd2 xcd1} {
+    set x [mos $name nfet 1 4 1 $x]
+}
+hwire metal1 0 0 [expr {$x - 0.5}]
+strap xcd4 0
+chain {xcd1 xcd2 xcd3 xcd4}
+drain xcd1 1 a:0:VCASN
+foreach name {xcd4 xcd3 xcd2 xcd1} {
+    gate $name b:0:VCASN
+}
+landing VSSA rail
+landing VCASN a:0:VCASN
+landing VCASN b:0:VCASN
+end_row
+
+# the two 3/12 stacks, VBN diode and VBP sink, each in a row between two dummies
+foreach {row stack drain_net dummy_name} {
+    jalir_bias_vbn {xdn1 xdn2 xdn3} VBN xvbndummy
+    jalir_bias_vbp_sink {xmn1 xmn2 xmn3} VBP xsinkdummy
+} {
+    begin_row $row 4.26
+    set x [mos ${dummy_name}1 nfet 3 4 1 0]
+    foreach name [lreverse $stack] {
+        set x [mos $name nfet 3 4 1 $x]
+    }
+    set x [mos ${dummy_name}2 nfet 3 4 1 $x]
+    hwire metal1 0 0 [expr {$x - 0.5}]
+    dummy ${dummy_name}1
+    dummy ${dummy_name}2
+    strap [lindex $stack end] 0
+    chain $stack
+    foreach name $stack {
+        gate $name b:0:VBN
+    }
+    drain [lindex $stack 0] 1 a:0:$drain_net
+    landing VSSA rail
+    landing VBN b:0:VBN
+    landing $drain_net a:0:$drain_net
+    end_row
 }
 
-# port labels, in the schematic's order
-set ports {VDDA VSSA IBIAS PD VBN VBP VCASN}
-set index 1
-foreach name $ports {
-    if {$name eq "VDDA"} {
-        box [um [expr {$pfet_start + 0.5}]] [um -0.13] [um [expr {$pfet_start + 1.0}]] [um 0.13]
-    } elseif {$name eq "VSSA"} {
-        box [um 0.5] [um -0.13] [um 1.0] [um 0.13]
-    } else {
-        set where [expr {[info exists a($name)] ? $a($name) : $b($name)}]
-        lassign $span($where) low
-        set y [track $where]
-        box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
+# VBP diode and the VCASN branch's two unit pfets, between two dummies
+begin_row jalir_bias_units 2.31
+set x [mos xunitdummy1 pfet 1 4 1 0]
+foreach name {xdp xcp1 xcp2} {
+    set x [mos $name pfet 1 4 1 $x]
+}
+set x [mos xunitdummy2 pfet 1 4 1 $x]
+hwire metal1 0 0 [expr {$x - 0.5}]
+dummy xunitdummy1
+dummy xunitdummy2
+strap xdp 0
+drain xdp 1 a:0:VBP
+strap xcp1 0
+chain {xcp2 xcp1}
+drain xcp2 1 a:1:VCASN
+foreach name {xdp xcp1 xcp2} {
+    gate $name b:0:VBP
+}
+landing VDDA rail
+landing VBP a:0:VBP
+landing VBP b:0:VBP
+landing VCASN a:1:VCASN
+end_row
+
+# rows stacked 0.6 um apart, the switches at the bottom
+load jalir_bias
+set top 0
+foreach row $row_order {
+    lassign $extent($row) low high
+    set row_y($row) [expr {$top - $low}]
+    getcell $row child 0 0 parent 0 [um $row_y($row)]
+    set top [expr {$row_y($row) + $high + 0.6}]
+}
+
+# risers
+dict for {net x} $riser_x {
+    set ys {}
+    foreach landing $landings($net) {
+        lassign $landing row y
+        lappend ys [expr {$row_y($row) + $y}]
     }
+    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.44
+}
+
+# port labels in the top cell, in the schematic's order
+set ports {
+    VDDA jalir_bias_units rail
+    VSSA jalir_bias_vbn rail
+    IBIAS jalir_bias_switches a:4:IBIAS
+    PD jalir_bias_switches b:0:PD
+    VBN jalir_bias_vbn a:0:VBN
+    VBP jalir_bias_units a:0:VBP
+    VCASN jalir_bias_cascode a:0:VCASN
+}
+set index 1
+foreach {name row where} $ports {
+    if {$where eq "rail"} {
+        set y 0
+        set low 0.8
+    } else {
+        set row_top $top_of($row)
+        set y [track $where]
+        set low [lindex $track_span($row,$where) 0]
+    }
+    set y [expr {$row_y($row) + $y}]
+    rect metal1 [expr {$low - 0.3}] [expr {$y - 0.13}] [expr {$low + 0.2}] [expr {$y + 0.13}]
     label $name c metal1
     port make $index
     incr index
