@@ -77,7 +77,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_SCRIPTS := $(filter-out layout/jalir_draw.tcl,$(wildcard layout/jalir_*.tcl))
 DRAWN := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
-COUPLED := jalir_input_stage
+COUPLED := jalir_input_stage jalir_sample_hold
 
 layout-gds:
 	for script in $(LAYOUT_SCRIPTS); do \

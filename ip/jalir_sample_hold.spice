@@ -10,6 +10,11 @@ xsf1 source VINT VSSA source sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16
 * SF1 load, one unit pfet at 1 uA
 xload source VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* load dummies at the row's ends, every terminal on VDDA, so that the unit sees
+* the same neighbours as the other VBP mirrors of the column
+xloaddummy1 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloaddummy2 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * local inverter for the switch complement
 xinvn smpb SMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvp smpb SMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -26,9 +31,5 @@ xcsh HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * VBP decoupling, 1 pF MIM
 * This filters the bias chain's noise before the load pfet puts it on HOLD.
 xdecouple VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* wire estimate
-cwire_hold HOLD VSSA 5f
-cwire_source source VSSA 8f
 
 .ends jalir_sample_hold

@@ -5,18 +5,21 @@ import pytest
 import couplings
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "couplings_small.spice")
+SAMPLE_HOLD = os.path.join(os.path.dirname(__file__), "cases", "couplings_sample_hold.spice")
 
 
 def figures(stdout):
     values = {}
     for line in stdout.splitlines():
+        if line.startswith("#"):
+            continue
         name, value = line.split("=")
         values[name.strip()] = float(value.split()[0])
     return values
 
 
-def run(path, capsys):
-    code = couplings.main(["couplings.py", str(path)])
+def run(path, capsys, *more):
+    code = couplings.main(["couplings.py", str(path), *map(str, more)])
     out = capsys.readouterr().out
     return code, out
 
@@ -103,4 +106,71 @@ def test_missing_net_fails(tmp_path, capsys):
 ])
 def test_garbled_capacitor_fails(tmp_path, capsys, old, new):
     code, _ = run(variant(tmp_path, old, new), capsys)
+    assert code == 1
+
+
+# sample-and-hold table
+
+def test_sample_hold_known_couplings(capsys):
+    code, out = run(SAMPLE_HOLD, capsys)
+    values = figures(out)
+    assert code == 0
+    # SMP to HOLD in both orders; SMP to its complement goes to no row
+    assert values["smp_hold_af"] == pytest.approx(90.0)
+    assert values["smpb_hold_af"] == pytest.approx(70.0)
+    assert values["hold_vint_af"] == pytest.approx(1.5)
+    assert values["smp_imbalance_af"] == pytest.approx(20.0)
+    assert "az_g_af" not in values
+
+
+def test_sample_hold_imbalance_sign_follows_the_larger_side(tmp_path, capsys):
+    text = open(SAMPLE_HOLD).read().replace("Cw2 smpb HOLD 0.07f", "Cw2 smpb HOLD 0.13f")
+    path = tmp_path / "sample_hold.spice"
+    path.write_text(text)
+    code, out = run(path, capsys)
+    assert code == 0
+    assert figures(out)["smp_imbalance_af"] == pytest.approx(-40.0)
+
+
+def test_several_netlists_each_by_its_own_table(capsys):
+    code, out = run(CASE, capsys, SAMPLE_HOLD)
+    assert code == 0
+    assert "# jalir_input_stage" in out and "# jalir_sample_hold" in out
+    values = figures(out)
+    assert values["az_imbalance_af"] == pytest.approx(-20.0)
+    assert values["smp_imbalance_af"] == pytest.approx(20.0)
+    assert values["rst_in_af"] == pytest.approx(1.2, abs=0)
+
+
+def test_one_block_over_budget_fails_the_lot(tmp_path, capsys):
+    path = variant(tmp_path, "Cw1 IN RST 0.8e-18", "Cw1 IN RST 1.7e-18")
+    code, out = run(SAMPLE_HOLD, capsys, path)
+    assert code == 1
+    assert "OVER" in out
+
+
+def test_missing_complement_fails(tmp_path, capsys):
+    text = "".join(line for line in open(SAMPLE_HOLD).readlines(True) if "smpb" not in line)
+    path = tmp_path / "no_complement.spice"
+    path.write_text(text)
+    code, _ = run(path, capsys)
+    assert code == 1
+
+
+def test_cell_without_a_table_fails(tmp_path, capsys):
+    path = tmp_path / "other.spice"
+    path.write_text(open(SAMPLE_HOLD).read().replace("jalir_sample_hold", "jalir_other"))
+    code, _ = run(path, capsys)
+    assert code == 1
+
+
+def test_netlist_without_a_subcircuit_fails(tmp_path, capsys):
+    path = tmp_path / "flat.spice"
+    path.write_text("".join(line for line in open(SAMPLE_HOLD).readlines(True) if not line.startswith(".")))
+    code, _ = run(path, capsys)
+    assert code == 1
+
+
+def test_missing_second_file_fails(tmp_path, capsys):
+    code, _ = run(SAMPLE_HOLD, capsys, tmp_path / "absent.spice")
     assert code == 1

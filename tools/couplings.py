@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coupling capacitances of the extracted input stage against their layout budgets."""
+"""Coupling capacitances of extracted blocks against their layout budgets."""
 
 import re
 import sys
@@ -27,6 +27,25 @@ COUPLINGS = [
     ("azb_g", AZ_COMPLEMENT, "G", None),
 ]
 
+# The sample switch's complement is made by the block's own inverter. SMP's fall
+# and its complement's rise kick HOLD in opposite directions, so their wiring to
+# HOLD is drawn to match. VINT goes on integrating through the read while HOLD
+# must stand still.
+SMP_COMPLEMENT = "smpb"
+
+SAMPLE_HOLD_COUPLINGS = [
+    ("smp_hold", "SMP", "HOLD", None),
+    ("smpb_hold", SMP_COMPLEMENT, "HOLD", None),
+    ("hold_vint", "HOLD", "VINT", None),
+]
+
+# each block's table, and the two rows whose difference is printed as its imbalance
+TABLES = {
+    "jalir_input_stage": (COUPLINGS, ("az_imbalance", "az_g", "azb_g", "AZ less its complement at G")),
+    "jalir_sample_hold": (SAMPLE_HOLD_COUPLINGS,
+                          ("smp_imbalance", "smp_hold", "smpb_hold", "SMP less its complement at HOLD")),
+}
+
 PREFIXES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]?)$")
 
@@ -43,10 +62,11 @@ def parse_value(text):
 
 
 def read_netlist(path):
-    """Return (nets, couplings) with couplings keyed by an unordered pair of lower-case nets."""
+    """Return (cell, nets, couplings) with couplings keyed by an unordered pair of lower-case nets."""
     with open(path) as handle:
         lines = handle.read().splitlines()
 
+    cells = []
     nets = set()
     couplings = {}
     for number, line in enumerate(lines, 1):
@@ -56,6 +76,9 @@ def read_netlist(path):
         head = fields[0].lower()
         if head.startswith("."):
             if head == ".subckt":
+                if len(fields) < 2:
+                    raise NetlistError(f"line {number}: .subckt names no cell")
+                cells.append(fields[1].lower())
                 nets.update(field.lower() for field in fields[2:])
             continue
         if head.startswith("+"):
@@ -70,43 +93,51 @@ def read_netlist(path):
             couplings[pair] = couplings.get(pair, 0.0) + value
         elif head.startswith(("x", "m", "r", "d")):
             nets.update(field.lower() for field in fields[1:] if "=" not in field)
-    return nets, couplings
+    if len(cells) != 1:
+        raise NetlistError(f"{path} holds {len(cells)} subcircuits, not one")
+    return cells[0], nets, couplings
 
 
 def measure(path):
-    """Return [(name, aF, budget)] and the AZ imbalance in aF."""
-    nets, couplings = read_netlist(path)
+    """Return the cell, [(name, aF, budget)] and its imbalance as (name, aF, words)."""
+    cell, nets, couplings = read_netlist(path)
+    if cell not in TABLES:
+        raise NetlistError(f"{path}: no coupling table for {cell}")
+    table, (imbalance, first_row, second_row, words) = TABLES[cell]
     rows = []
-    for name, first, second, budget in COUPLINGS:
+    for name, first, second, budget in table:
         for net in (first, second):
             if net.lower() not in nets:
                 raise NetlistError(f"net {net} is not in {path}")
         value = couplings.get(frozenset((first.lower(), second.lower())), 0.0)
         rows.append((name, value * 1e18, budget))
     values = {name: value for name, value, _ in rows}
-    return rows, values["az_g"] - values["azb_g"]
+    return cell, rows, (imbalance, values[first_row] - values[second_row], words)
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: couplings.py EXTRACTED_NETLIST", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: couplings.py EXTRACTED_NETLIST...", file=sys.stderr)
         return 2
     try:
-        rows, imbalance = measure(argv[1])
+        tables = [measure(path) for path in argv[1:]]
     except (OSError, NetlistError) as error:
         print(f"couplings: {error}", file=sys.stderr)
         return 1
 
     over = []
-    for name, value, budget in rows:
-        if budget is None:
-            print(f"{name}_af = {value:.2f}")
-        else:
-            verdict = "within" if value <= budget else "OVER"
-            print(f"{name}_af = {value:.2f}  (budget {budget:g} aF, {verdict})")
-            if value > budget:
-                over.append(name)
-    print(f"az_imbalance_af = {imbalance:.2f}  (AZ less its complement at G)")
+    for cell, rows, (imbalance, difference, words) in tables:
+        if len(tables) > 1:
+            print(f"# {cell}")
+        for name, value, budget in rows:
+            if budget is None:
+                print(f"{name}_af = {value:.2f}")
+            else:
+                verdict = "within" if value <= budget else "OVER"
+                print(f"{name}_af = {value:.2f}  (budget {budget:g} aF, {verdict})")
+                if value > budget:
+                    over.append(name)
+        print(f"{imbalance}_af = {difference:.2f}  ({words})")
     if over:
         print(f"couplings over budget: {', '.join(over)}", file=sys.stderr)
         return 1
