@@ -19,13 +19,13 @@ CONDITIONS = [("ff_70c", "ff", 1.9, 70), ("tt_27c", "tt", 1.8, 27), ("ff_100c", 
 # A fast clock takes the frame to power-down, then the product's 1 MHz clock
 # runs it there. The power-down cycles are counted from the frame's cycle 430.
 CLOCK_START = 0.2e-6
-RESET_END = 2.1e-6
-RUN_START = 2.5e-6
-FAST_PERIOD = 200e-9
-FAST_CYCLES = 460
+RESET_END = 2.125e-6
+RUN_START = 2.525e-6
+FAST_PERIOD = 50e-9
+FAST_CYCLES = 500
 SLOW_PERIOD = 1e-6
-SLOW_CYCLES = 30
-WINDOW_CYCLES = 20
+SLOW_CYCLES = 16
+WINDOW_CYCLES = 10
 POWERDOWN_CYCLE = 430
 EDGE = 2e-9
 
