@@ -73,7 +73,25 @@ def test_a_dummy_without_sizes_fails():
 
 
 def test_the_configuration_names_the_edited_netlist_as_the_schematic():
-    text = split.configuration("build/lowflux_split/variant0.spice")
+    text = split.configuration({"jalir_input_stage": "build/lowflux_split/variant0.spice"})
     assert 'schematic = "build/lowflux_split/variant0.spice"' in text
     entry = text[text.index('name = "jalir_input_stage"'):]
     assert "layout" not in entry.split("[", 1)[0]
+    # the leaves it does not name keep their drawings
+    for cell in split.OTHER_CELLS:
+        entry = text[text.index(f'name = "{cell}"'):]
+        assert f'layout = "build/layout/{cell}.gds"' in entry.split("[", 1)[0]
+
+
+def test_the_other_leaves_on_their_schematics():
+    text = split.configuration({cell: f"ip/{cell}.spice" for cell in split.OTHER_CELLS})
+    for cell in split.OTHER_CELLS:
+        entry = text[text.index(f'name = "{cell}"'):].split("[", 1)[0]
+        assert f'schematic = "ip/{cell}.spice"' in entry and "layout" not in entry
+    entry = text[text.index('name = "jalir_input_stage"'):].split("[", 1)[0]
+    assert 'layout = "build/layout/jalir_input_stage.gds"' in entry
+
+
+def test_a_cell_without_an_entry_fails():
+    with pytest.raises(split.SplitError):
+        split.configuration({"jalir_nothing": "x.spice"})
