@@ -50,15 +50,6 @@ proc end_row {} {
     set extent($row) [list $low $high]
 }
 
-# a dummy with every terminal on its ring's rail
-proc dummy {name} {
-    strap $name 0
-    strap $name 1
-    set x [stripe $name 1]
-    set bottom [gate_bottom $name]
-    rect metal1 [expr {$x - 0.245}] 1.3 [expr {$x + 0.115}] [expr {$bottom + 0.23}]
-}
-
 # A stack is listed from its drain end down and placed right to left, so that
 # each device's source meets the next one's drain across the gap between their
 # rings. Every matched device has its source on the left.

@@ -21,13 +21,7 @@ proc native {name w l x} {
 
 proc native_gate {name track} {
     lassign $::device($name) center pitch nf w
-    set bottom [expr {$w + 0.815}]
-    rect metal1 [expr {$center - 0.215}] $bottom [expr {$center + 0.215}] [expr {$bottom + 0.26}]
-    via1 $center [expr {$bottom + 0.13}]
-    set y [track $track]
-    vwire metal2 $center [expr {$bottom - 0.03}] [expr {$y + 0.16}]
-    via1 $center $y
-    reach $track $center
+    gate_riser $center [expr {$w + 0.815}] $track
 }
 
 # channel a: sources and drains
@@ -73,12 +67,8 @@ foreach stack {1 2 3 4} {
 }
 
 # sink dummies, every terminal on VSSA
-foreach dummy {xsinkdummy1 xsinkdummy2} {
-    strap $dummy 0
-    strap $dummy 1
-    set x [stripe $dummy 1]
-    set bottom [gate_bottom $dummy]
-    rect metal1 [expr {$x - 0.245}] 1.3 [expr {$x + 0.115}] [expr {$bottom + 0.23}]
+foreach name {xsinkdummy1 xsinkdummy2} {
+    dummy $name
 }
 
 # VBN decoupling over a VSSA plate on metal 2, its bottom plate on VSSA
@@ -101,27 +91,10 @@ vwire metal3 $vssa_x 0 $strip_low 0.44
 cross $vbn_x [list $b(VBN)] [top_plate xdecouple $vbn_x]
 
 # tracks
-foreach name [array names span] {
-    lassign $span($name) low high
-    hwire metal1 [track $name] [expr {$low - 0.3}] [expr {$high + 0.3}]
-}
+draw_tracks
 
 # port labels, in the schematic's order
-set ports {VDDA VSSA HOLD COL VBN}
-set index 1
-foreach name $ports {
-    if {$name eq "VSSA"} {
-        box [um 0.5] [um -0.13] [um 1.0] [um 0.13]
-    } else {
-        set where [expr {[info exists a($name)] ? $a($name) : $b($name)}]
-        lassign $span($where) low
-        set y [track $where]
-        box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
-    }
-    label $name c metal1
-    port make $index
-    incr index
-}
+label_ports {VDDA VSSA HOLD COL VBN} {VSSA 0}
 
 file mkdir build/layout
 gds write build/layout/jalir_column_buffer.gds

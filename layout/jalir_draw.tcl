@@ -15,10 +15,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc mos {name type w l nf x} {
+# flavour "_lvt" draws the low-threshold device, whose geometry is the same
+proc mos {name type w l nf x {flavour ""}} {
     global device
     box [um $x] [um 0] [um $x] [um 0]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8${flavour} $name \
         w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 100 full_metal 1
     set pitch [expr {$l + 0.29}]
     set half [expr {$nf * $pitch / 2 + 0.57}]
@@ -111,12 +112,26 @@ proc gate {name track} {
     set half [expr {max($l / 2 - 0.02, 0.145)}]
     rect metal1 [expr {[finger $name 0] - $half}] $bottom \
         [expr {[finger $name [expr {$nf - 1}]] + $half}] [expr {$bottom + 0.23}]
-    rect metal1 [expr {$center - 0.215}] $bottom [expr {$center + 0.215}] [expr {$bottom + 0.26}]
-    via1 $center [expr {$bottom + 0.13}]
+    gate_riser $center $bottom $track
+}
+
+# from a gate contact at (x, bottom) on metal 2 down to a channel track
+proc gate_riser {x bottom track} {
+    rect metal1 [expr {$x - 0.215}] $bottom [expr {$x + 0.215}] [expr {$bottom + 0.26}]
+    via1 $x [expr {$bottom + 0.13}]
     set y [track $track]
-    vwire metal2 $center [expr {$bottom - 0.03}] [expr {$y + 0.16}]
-    via1 $center $y
-    reach $track $center
+    vwire metal2 $x [expr {$bottom - 0.03}] [expr {$y + 0.16}]
+    via1 $x $y
+    reach $track $x
+}
+
+# a dummy with every terminal on its ring's rail
+proc dummy {name} {
+    strap $name 0
+    strap $name 1
+    set x [stripe $name 1]
+    set bottom [gate_bottom $name]
+    rect metal1 [expr {$x - 0.245}] 1.3 [expr {$x + 0.115}] [expr {$bottom + 0.23}]
 }
 
 # Channel tracks are metal 1 lines, drawn at the end from the span that their
@@ -153,6 +168,30 @@ proc cross {x tracks {top ""}} {
     vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.44
 }
 
+# every channel track as a metal 1 line over the span its pins reach
+proc draw_tracks {} {
+    global span
+    foreach name [array names span] {
+        lassign $span($name) low high
+        hwire metal1 [track $name] [expr {$low - 0.3}] [expr {$high + 0.3}]
+    }
+}
+
+# a supply port's label on the rings' rail, 0.5 um east of x
+proc label_rail {name x} {
+    box [um [expr {$x + 0.5}]] [um -0.13] [um [expr {$x + 1.0}]] [um 0.13]
+    label $name c metal1
+}
+
+# a port's label on metal 1 at the west end of its track
+proc label_track {name track} {
+    global span
+    lassign $span($track) low
+    set y [track $track]
+    box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
+    label $name c metal1
+}
+
 # MIM capacitor placed with its corner at (x, plate_bottom)
 proc mim {name side x} {
     box [um $x] [um $::plate_bottom] [um $x] [um $::plate_bottom]
@@ -171,4 +210,20 @@ proc top_plate {name x} {
     vwire metal4 $x $y $middle 0.44
     m3_to_m4 $x $y
     return $y
+}
+
+# Ports in the schematic's order: a supply on the rings' rail east of its x
+# in rails, every other port at the west end of its track in channel a or b.
+proc label_ports {ports rails} {
+    global a b
+    set index 1
+    foreach name $ports {
+        if {[dict exists $rails $name]} {
+            label_rail $name [dict get $rails $name]
+        } else {
+            label_track $name [expr {[info exists a($name)] ? $a($name) : $b($name)}]
+        }
+        port make $index
+        incr index
+    }
 }

@@ -163,12 +163,8 @@ drain xclamp 0 $a(OUT)
 gate xclamp $b(PDB)
 
 # load dummies, every terminal on VDDA
-foreach dummy {xloaddummy1 xloaddummy2} {
-    strap $dummy 0
-    strap $dummy 1
-    set x [stripe $dummy 1]
-    set bottom [gate_bottom $dummy]
-    rect metal1 [expr {$x - 0.245}] 1.3 [expr {$x + 0.115}] [expr {$bottom + 0.23}]
+foreach name {xloaddummy1 xloaddummy2} {
+    dummy $name
 }
 
 # local inverters
@@ -289,31 +285,12 @@ rect metal2 [expr {$rst_x - 0.3}] [expr {$strip_low - 0.61}] [expr {$rst_x + 0.3
 rect via2 [expr {$rst_x - 0.14}] [expr {$strip_low - 0.45}] [expr {$rst_x + 0.14}] [expr {$strip_low - 0.17}]
 
 # tracks
-foreach name [array names span] {
-    lassign $span($name) low high
-    hwire metal1 [track $name] [expr {$low - 0.3}] [expr {$high + 0.3}]
-}
+draw_tracks
 
 # port labels, in the schematic's order
-set ports {
+label_ports {
     VDDA VSSA IN G VDETCOM VRST VINT OUT GATE AZ REF RST PD VBP VCASN
-}
-set index 1
-foreach name $ports {
-    if {$name eq "VDDA"} {
-        box [um [expr {$pfet_start + 0.5}]] [um -0.13] [um [expr {$pfet_start + 1.0}]] [um 0.13]
-    } elseif {$name eq "VSSA"} {
-        box [um 0.5] [um -0.13] [um 1.0] [um 0.13]
-    } else {
-        set where [expr {[info exists a($name)] ? $a($name) : $b($name)}]
-        lassign $span($where) low
-        set y [track $where]
-        box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
-    }
-    label $name c metal1
-    port make $index
-    incr index
-}
+} [list VDDA $pfet_start VSSA 0]
 
 file mkdir build/layout
 gds write build/layout/jalir_input_stage.gds

@@ -5,18 +5,6 @@ source [file join [file dirname [info script]] jalir_draw.tcl]
 drc off
 load jalir_sample_hold
 
-# an lvt MOS drawn and recorded as mos draws the standard one
-proc mos_lvt {name type w l nf x} {
-    global device
-    box [um $x] [um 0] [um $x] [um 0]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8_lvt $name \
-        w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 100 full_metal 1
-    set pitch [expr {$l + 0.29}]
-    set half [expr {$nf * $pitch / 2 + 0.57}]
-    set device($name) [list [expr {$x + $half}] $pitch $nf $w $l $type]
-    return [expr {$x + 2 * $half + 0.5}]
-}
-
 # a ring's rail down to a channel a track on metal 2
 proc rail_to_track {x track} {
     via1 $x 0
@@ -53,7 +41,7 @@ set row_end [mos xloaddummy2 pfet 1 4 1 $x]
 
 # SF1 in its own well, body on its source
 set sf1_start [expr {$row_end + 1.5}]
-set sf1_end [mos_lvt xsf1 pfet 4 1 1 $sf1_start]
+set sf1_end [mos xsf1 pfet 4 1 1 $sf1_start _lvt]
 
 set row_top 5.4
 
@@ -87,12 +75,8 @@ cross $smpb_x [list $a(SMPB) $b(SMPB)]
 strap xload 0
 drain xload 1 $a(source)
 gate xload $b(VBP)
-foreach dummy {xloaddummy1 xloaddummy2} {
-    strap $dummy 0
-    strap $dummy 1
-    set x [stripe $dummy 1]
-    set bottom [gate_bottom $dummy]
-    rect metal1 [expr {$x - 0.245}] 1.3 [expr {$x + 0.115}] [expr {$bottom + 0.23}]
+foreach name {xloaddummy1 xloaddummy2} {
+    dummy $name
 }
 
 # SF1
@@ -136,31 +120,22 @@ set vbp_x [expr {$vdda_x + 1.0}]
 cross $vbp_x [list $b(VBP)] [expr {$plate_bottom + 0.3}]
 
 # tracks
-foreach name [array names span] {
-    lassign $span($name) low high
-    hwire metal1 [track $name] [expr {$low - 0.3}] [expr {$high + 0.3}]
-}
+draw_tracks
 
 # port labels, in the schematic's order
 set ports {VDDA VSSA VINT HOLD SMP VBP}
 set index 1
 foreach name $ports {
     if {$name eq "VDDA"} {
-        box [um [expr {$pfet_start + 0.5}]] [um -0.13] [um [expr {$pfet_start + 1.0}]] [um 0.13]
-        label $name c metal1
+        label_rail $name $pfet_start
     } elseif {$name eq "VSSA"} {
-        box [um [expr {$nfet_start + 0.5}]] [um -0.13] [um [expr {$nfet_start + 1.0}]] [um 0.13]
-        label $name c metal1
+        label_rail $name $nfet_start
     } elseif {$name eq "HOLD"} {
         set y [expr {[track $b(SMP)] + 1.0}]
         box [um [expr {$hold_x - 0.22}]] [um [expr {$y - 0.22}]] [um [expr {$hold_x + 0.22}]] [um [expr {$y + 0.22}]]
         label $name c metal3
     } else {
-        set where $b($name)
-        lassign $span($where) low
-        set y [track $where]
-        box [um [expr {$low - 0.3}]] [um [expr {$y - 0.13}]] [um [expr {$low + 0.2}]] [um [expr {$y + 0.13}]]
-        label $name c metal1
+        label_track $name $b($name)
     }
     port make $index
     incr index
