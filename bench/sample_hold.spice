@@ -43,24 +43,25 @@ vrst rst 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 91u 0 91.002u {vdd} 110u {vdd} 110.00
 + 191u 0 191.002u {vdd})
 vsmp smp 0 pwl(0 0 85u 0 85.002u {vdd} 90u {vdd} 90.002u 0 185u 0 185.002u {vdd} 190u {vdd} 190.002u 0)
 
-* Eight levels 0.25 nA apart. The top one, 1.75 nA, is a little over the 1.6 nA
-* full scale, so that VINT passes 0.74 V even with the high-capacitance corner's C_int.
-x0 vdda vrefsup 0 vrst pd rst smp vint_0 hold_0 level iph=0n iprev=1.75n
-x1 vdda vrefsup 0 vrst pd rst smp vint_1 hold_1 level iph=0.25n iprev=1.5n
-x2 vdda vrefsup 0 vrst pd rst smp vint_2 hold_2 level iph=0.5n iprev=1.25n
-x3 vdda vrefsup 0 vrst pd rst smp vint_3 hold_3 level iph=0.75n iprev=1n
-x4 vdda vrefsup 0 vrst pd rst smp vint_4 hold_4 level iph=1n iprev=0.75n
-x5 vdda vrefsup 0 vrst pd rst smp vint_5 hold_5 level iph=1.25n iprev=0.5n
-x6 vdda vrefsup 0 vrst pd rst smp vint_6 hold_6 level iph=1.5n iprev=0.25n
-x7 vdda vrefsup 0 vrst pd rst smp vint_7 hold_7 level iph=1.75n iprev=0n
+* Nine levels 0.25 nA apart. The top one, 2 nA, is over the 1.6 nA full scale,
+* so that VINT passes 0.74 V even with the high-capacitance corner's C_int.
+x0 vdda vrefsup 0 vrst pd rst smp vint_0 hold_0 level iph=0n iprev=2n
+x1 vdda vrefsup 0 vrst pd rst smp vint_1 hold_1 level iph=0.25n iprev=1.75n
+x2 vdda vrefsup 0 vrst pd rst smp vint_2 hold_2 level iph=0.5n iprev=1.5n
+x3 vdda vrefsup 0 vrst pd rst smp vint_3 hold_3 level iph=0.75n iprev=1.25n
+x4 vdda vrefsup 0 vrst pd rst smp vint_4 hold_4 level iph=1n iprev=1n
+x5 vdda vrefsup 0 vrst pd rst smp vint_5 hold_5 level iph=1.25n iprev=0.75n
+x6 vdda vrefsup 0 vrst pd rst smp vint_6 hold_6 level iph=1.5n iprev=0.5n
+x7 vdda vrefsup 0 vrst pd rst smp vint_7 hold_7 level iph=1.75n iprev=0.25n
+x8 vdda vrefsup 0 vrst pd rst smp vint_8 hold_8 level iph=2n iprev=0n
 
 .control
-save v(smp) v(vint_0) v(vint_1) v(vint_2) v(vint_3) v(vint_4) v(vint_5) v(vint_6) v(vint_7)
-+ v(hold_0) v(hold_1) v(hold_2) v(hold_3) v(hold_4) v(hold_5) v(hold_6) v(hold_7)
+save v(smp) v(vint_0) v(vint_1) v(vint_2) v(vint_3) v(vint_4) v(vint_5) v(vint_6) v(vint_7) v(vint_8)
++ v(hold_0) v(hold_1) v(hold_2) v(hold_3) v(hold_4) v(hold_5) v(hold_6) v(hold_7) v(hold_8)
 tran 20n 200u 0 50n
 set wr_singlescale
 set wr_vecnames
-wrdata sample_hold.dat v(smp) v(vint_0) v(vint_1) v(vint_2) v(vint_3) v(vint_4) v(vint_5) v(vint_6) v(vint_7)
-+ v(hold_0) v(hold_1) v(hold_2) v(hold_3) v(hold_4) v(hold_5) v(hold_6) v(hold_7)
+wrdata sample_hold.dat v(smp) v(vint_0) v(vint_1) v(vint_2) v(vint_3) v(vint_4) v(vint_5) v(vint_6) v(vint_7) v(vint_8)
++ v(hold_0) v(hold_1) v(hold_2) v(hold_3) v(hold_4) v(hold_5) v(hold_6) v(hold_7) v(hold_8)
 .endc
 .end
