@@ -134,15 +134,32 @@ def test_a_drawn_block_run_from_its_schematic_fails():
         crossings.check_netlists(stdout, {"jalir_bias": True, "jalir_input_stage": False})
 
 
+def test_every_block_extracted():
+    crossings.check_netlists("sample_hold tt: inl_pct=0.02\nNot a sign-off. Extracted netlists; runs in build/x\n",
+                             {"jalir_sample_hold": True})
+
+
+def test_drawn_blocks_run_from_their_own_configurations(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    for block, config in crossings.BLOCKS.items():
+        path = crossings.write_configuration(str(tmp_path), config=config)
+        with open(path, "rb") as handle:
+            written = tomllib.load(handle)
+        assert written["include"] == config.replace(".toml", ".limits.toml")
+        assert {corner["name"] for corner in written["corner"]} == {c["name"] for c in crossings.CROSSINGS}
+    assert {bench for _, bench, _, _, config in crossings.BENCHES if config != crossings.CONFIG} == {
+        "sample_hold", "column_buffer", "bias_startup"}
+
+
 def test_no_word_on_netlists_fails():
     with pytest.raises(crossings.RecordError):
         crossings.check_netlists("frame tt: swing_v=0.3\n", DRAWN)
 
 
 def test_hot_benches_run_at_the_hot_crossings_only():
-    hot_only = [bench for _, bench, _, runs_at in crossings.BENCHES if runs_at is crossings.hot]
+    hot_only = [bench for _, bench, _, runs_at, _ in crossings.BENCHES if runs_at is crossings.hot]
     assert sorted(hot_only) == ["noise", "powerdown", "wake"]
     runs = {crossing["name"] for crossing in crossings.CROSSINGS if crossings.hot(crossing)}
     assert runs == {"ff_hot_lowv", "fs_hot"}
-    assert all(runs_at(crossing) for _, bench, _, runs_at in crossings.BENCHES if bench == "inject"
+    assert all(runs_at(crossing) for _, bench, _, runs_at, _ in crossings.BENCHES if bench == "inject"
                for crossing in crossings.CROSSINGS)
