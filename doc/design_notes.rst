@@ -464,6 +464,43 @@ With the kit's junction saturation currents (jss and jsws of the tt model)
 this is about 0.3 pA at 27 C for under 24 ns, under 0.01 aC, and it happens in
 auto-zero, 300 us before integration starts, so it is left as it is.
 
+The sample-and-hold, column buffer and bias drawn
+--------------------------------------------------
+
+Each block is drawn by its own script in layout/, which sources the procedures
+of layout/jalir_draw.tcl (the input stage's, moved there unchanged; the input
+stage's GDS is the same shape for shape). The column buffer and the bias
+passed DRC and LVS at their first drawing. Figures are from
+``signoff sim signoff/NAME.toml BENCH --corner C`` on the branch commits named.
+
+**The decoupling plate broke Magic's MIM spacing.** With the VBP decoupling
+plate 1.0 um from C_sh, its capm sat 1.2 um from C_sh's metal 3 against the
+1.34 um of capm.11, in 111 places. The plates are now 1.5 um apart.
+
+**SMP's complement reached HOLD four times more than SMP.** The complement's
+metal 3 crossing first ran in the ring gap beside the switch's pfet, and the
+extraction gave 265.7 aF from it to HOLD against 89.8 aF from SMP. On a copy
+with the crossing cut, the crossing alone carried about 83 aF and the rest
+came with the part over the gate channel. Moving the crossing one gap further
+(between the load's first dummy and the load) left 89.84 and 89.51 aF, an
+imbalance of 0.33 aF (commit 6df1cf2). It costs 77 aF from the complement to
+VBP, which the 1 pF decoupling absorbs.
+
+**The sample-and-hold bench stopped short of full scale at ss_cold.** Its top
+level of 1.75 nA took VINT to 0.79 V at tt and 0.89 V at ff_hot but only to
+0.709 V at ss_cold, where C_int is largest. A ninth level at 2 nA takes it to
+0.80 V there; the INL over that range reads 0.20% at ss_cold on the
+extraction, against 0.05% before, because SF1's load nears the edge of
+saturation with HOLD at 1.44 V on a 1.7 V supply.
+
+**The low-flux split put every leaf on its schematic.** Its schematic and
+edited-extraction runs used ``--schematic``, which simulates every listed
+block from its schematic, so once the other three were drawn those runs would
+have differed from the extracted run in four blocks rather than one. Each run
+now edits only the [[cell]] entries it names and keeps the other leaves'
+layout keys, and one more run puts the other three leaves on their
+schematics, which is how their drawings are held to those schematics.
+
 Wake, hold, power-down and bias benches
 ---------------------------------------
 
