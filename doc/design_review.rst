@@ -264,9 +264,11 @@ The findings of that review (numbered 14 to 20 there) and what became of each.
        (1.78 mV at ff_hot), make lowflux-split and make lowflux-mismatch.
    * - The assembled column would be judged only on its frame swing.
      - serious
-     - Not built yet: the column is not assembled. The plan now runs every
-       channel row on the column's extraction once it is.
-     - Open with the drawing of the other three blocks.
+     - Not built yet. The four leaves are now drawn and every channel bench
+       simulates their four extractions, but the wiring between them is not:
+       the column is not assembled, so no extraction holds it. The plan runs
+       every channel row on the column's extraction once it is.
+     - Open: the assembled column is on the pending list.
    * - G's leakage is multiplied by (C_in + C_az) / C_az, not C_in / C_az.
      - moderate
      - The model's leakage law uses (C_in + C_az) / C_az, with both read from
@@ -280,11 +282,15 @@ The findings of that review (numbered 14 to 20 there) and what became of each.
      - Rows loop_stability and input_stage_loop_stability at every corner.
    * - Circuit faults in blocks about to be drawn stop reaching a simulation.
      - moderate
-     - Not built yet: the sample-and-hold and column buffer are not drawn,
-       so their faults still reach the simulation through their schematics.
-       The injection device's well stays on IN, so the planted layout fault
-       (well on VDDA) still differs from the drawing.
-     - The [[fault]] entries in CI; open with the drawing of the blocks.
+     - Both circuit faults are now a designer's slip made in the schematic
+       and in the block's layout script together (the sample switch's pfet
+       gated by SMP, drawn so; each SF2 sink stack's top unit strapped to
+       VSSA, drawn so), so LVS still matches and the extracted simulation
+       shows the fault. Their [[fault]] entries rebuild every layout
+       (make layout-gds). The injection device's well stays on IN, so the
+       planted layout fault (well on VDDA) still differs from the drawing.
+     - The [[fault]] entries sample_pfet_on_smp (hold_droop) and
+       sf2_sink_unstacked (active_power) in CI.
    * - The sequencer's reach was judged at 100 C.
      - moderate
      - Not closed: a transistor-level bench of the routed netlist at 70 C was

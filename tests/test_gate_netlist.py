@@ -72,3 +72,13 @@ def test_empty_library_fails(tmp_path):
     path.write_text("* nothing\n")
     with pytest.raises(NetlistError):
         gate_netlist.read_cells(str(path))
+
+
+def test_port_directions(verilog):
+    assert gate_netlist.port_directions(verilog) == [
+        ("clk", "input"), ("rst_n", "input"), ("q_1", "output"), ("q_0", "output")]
+
+
+def test_an_undeclared_port_fails(verilog):
+    with pytest.raises(NetlistError):
+        gate_netlist.port_directions(verilog.replace(" input rst_n;", ""))

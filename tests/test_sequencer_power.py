@@ -64,3 +64,18 @@ def test_the_deck_names_the_corner():
     edges, _ = power.clock_edges()
     for time in (power.RESET_END, power.RUN_START):
         assert min(abs(edge - time) for edge in edges) > 10e-9
+
+
+def test_the_deck_follows_the_routed_port_order_and_ties_spare_inputs():
+    ports = [("az", "output"), ("cds", "input"), ("clk", "input"), ("pd", "output"),
+             ("rst_n", "input"), ("run", "input")]
+    text = power.deck("seq.spice", "cells.spice", "models.lib", "tt", 1.8, 27, ports)
+    assert "xsequencer vddd 0 az cds clk pd rst_n run jalir_sequencer_routed" in text
+    assert "rtie_cds cds 0 1k" in text
+    assert "xload_az az 0 0 vbuf vbuf load_az sky130_fd_sc_hd__buf_2" in text
+    assert "xload_clk" not in text and "rtie_clk" not in text
+
+
+def test_a_sequencer_without_its_clock_fails():
+    with pytest.raises(power.PowerError):
+        power.deck("seq.spice", "cells.spice", "models.lib", "tt", 1.8, 27, [("pd", "output"), ("run", "input")])

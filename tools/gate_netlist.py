@@ -53,6 +53,33 @@ def statements(text):
     return [part.strip() for part in re.split(r";", text) if part.strip()]
 
 
+def port_directions(verilog):
+    """Each port bit of the module as its SPICE node name, with input or output, in port order."""
+    parts = statements(verilog)
+    header = MODULE.match(parts[0]) if parts else None
+    if not header:
+        raise NetlistError("the netlist does not begin with a module header")
+    ports = [port.strip() for port in header.group(2).split(",") if port.strip()]
+    declared = {}
+    for part in parts[1:]:
+        declaration = DECLARATION.match(part)
+        if declaration and declaration.group(1) in ("input", "output"):
+            kind, high, low, names = declaration.groups()
+            for name in names.split(","):
+                declared[name.strip()] = (kind, high, low)
+    found = []
+    for port in ports:
+        if port not in declared:
+            raise NetlistError(f"port {port} has no input or output declaration")
+        kind, high, low = declared[port]
+        if high is None:
+            found.append((spice_name(port), kind))
+        else:
+            step = -1 if int(high) >= int(low) else 1
+            found += [(f"{port}_{bit}", kind) for bit in range(int(high), int(low) + step, step)]
+    return found
+
+
 def convert(verilog, cells, subckt=None):
     """SPICE text of the one module in verilog, its ports first after VDDD and VSSD."""
     parts = statements(verilog)

@@ -29,6 +29,7 @@ WINDOW_CYCLES = 10
 POWERDOWN_CYCLE = 430
 EDGE = 2e-9
 
+DRIVEN = ["clk", "rst_n", "run"]
 OUTPUTS = ["pd", "ref_phase", "az", "rst", "smp", "valid"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 TIMEOUT = 1800
@@ -66,11 +67,20 @@ def window():
     return start, end, quiet
 
 
-def deck(netlist, library, models, process, vdd, temp):
+def deck(netlist, library, models, process, vdd, temp, ports=None):
+    """The deck of one condition; ports are the routed module's (node, direction) in its order."""
+    ports = ports or [(name, "input") for name in DRIVEN] + [(name, "output") for name in OUTPUTS]
+    names = [name for name, _ in ports]
+    missing = [name for name in DRIVEN + ["pd"] if name not in names]
+    if missing:
+        raise PowerError(f"the routed sequencer has no port {', '.join(missing)}")
     start, end, (quiet_start, quiet_end) = window()
-    fast_frame = POWERDOWN_CYCLE * FAST_PERIOD
+
+    # every output drives a phase buffer, and an input that the bench does not drive is tied low
     loads = "\n".join(f"xload_{name} {name} 0 0 vbuf vbuf load_{name} sky130_fd_sc_hd__buf_2"
-                      for name in OUTPUTS)
+                      for name, direction in ports if direction == "output")
+    ties = "\n".join(f"rtie_{name} {name} 0 1k" for name, direction in ports
+                     if direction == "input" and name not in DRIVEN)
     return f"""* JALIR sequencer, routed, in power-down on its transistors
 .lib {models} {process}
 .include {library}
@@ -90,8 +100,9 @@ rrst rst_source rst_n 1k
 vrun run_source 0 pwl(0 0 {RUN_START:g} 0 {RUN_START + EDGE:g} {vdd})
 rrun run_source run 1k
 
-xsequencer vddd 0 clk rst_n run {' '.join(OUTPUTS)} jalir_sequencer_routed
+xsequencer vddd 0 {' '.join(names)} jalir_sequencer_routed
 {loads}
+{ties}
 
 .control
 set num_threads=1
@@ -141,10 +152,10 @@ def read_figures(text):
     return found
 
 
-def run_condition(folder, netlist, library, models, condition):
+def run_condition(folder, netlist, library, models, ports, condition):
     name, process, vdd, temp = condition
     path = folder / f"sequencer_power_{name}.spice"
-    path.write_text(deck(netlist, library, models, process, vdd, temp))
+    path.write_text(deck(netlist, library, models, process, vdd, temp, ports))
     try:
         ran = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
@@ -174,11 +185,12 @@ def main(argv):
             if not path.is_file():
                 raise PowerError(f"no {path}")
         with open(argv[1]) as source:
-            netlist.write_text(gate_netlist.convert(source.read(), gate_netlist.read_cells(library),
-                                                    "jalir_sequencer_routed"))
+            verilog = source.read()
+        netlist.write_text(gate_netlist.convert(verilog, gate_netlist.read_cells(library), "jalir_sequencer_routed"))
+        ports = gate_netlist.port_directions(verilog)
         with ThreadPoolExecutor(len(CONDITIONS)) as pool:
-            results = dict(pool.map(lambda condition: run_condition(folder, netlist, library, models, condition),
-                                    CONDITIONS))
+            results = dict(pool.map(
+                lambda condition: run_condition(folder, netlist, library, models, ports, condition), CONDITIONS))
     except (OSError, PowerError, gate_netlist.NetlistError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         return 1
