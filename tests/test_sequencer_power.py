@@ -32,6 +32,26 @@ def test_a_run_that_did_not_reach_power_down_or_reads_wrong_fails(old, new):
         power.read_figures(GOOD.replace(old, new))
 
 
+HELD = GOOD.replace("frame_cycles = 430.02\n", "")
+
+
+def test_a_held_run_needs_no_frame_and_refuses_one():
+    assert power.read_figures(HELD, "held")["supply_na"] == 512.5
+    with pytest.raises(power.PowerError):
+        power.read_figures(GOOD, "held")
+    with pytest.raises(power.PowerError):
+        power.read_figures(HELD, "frame")
+
+
+def test_a_held_run_keeps_run_low_and_the_clock_at_1_mhz():
+    edges, slow_start = power.clock_edges("held")
+    assert slow_start == power.CLOCK_START
+    assert all(b - a == pytest.approx(1e-6) for a, b in zip(edges, edges[1:]))
+    text = power.deck("seq.spice", "cells.spice", "models.lib", "tt", 1.8, 27, mode="held")
+    assert f"vrun run_source 0 pwl(0 0 {power.RUN_START:g} 0 {power.RUN_START + power.EDGE:g} 0)" in text
+    assert "pd_fall" not in text
+
+
 def test_the_clock_runs_fast_into_power_down_and_then_at_1_mhz():
     edges, slow_start = power.clock_edges()
     fast = [b - a for a, b in zip(edges, edges[1:]) if b <= slow_start]

@@ -1,6 +1,6 @@
 """Power-down current of the routed sequencer on VDDD, from its transistors in ngspice.
 
-Usage: sequencer_power.py ROUTED_VERILOG FOLDER
+Usage: sequencer_power.py ROUTED_VERILOG FOLDER [held|frame]
 """
 
 import os
@@ -16,40 +16,45 @@ import gate_netlist
 # corner, and the fast Liberty's own conditions for a check against its estimate
 CONDITIONS = [("ff_70c", "ff", 1.9, 70), ("tt_27c", "tt", 1.8, 27), ("ff_100c", "ff", 1.95, 100)]
 
-# A fast clock takes the frame to power-down, then the product's 1 MHz clock
-# runs it there. The power-down cycles are counted from the frame's cycle 430.
+# Two runs of the 1 MHz power-down clock. With run held low the sequencer sits
+# in its power-down state from reset on, and a short run reads it. In the
+# product's frame it counts through cycles 430 to 999 instead, so a fast clock
+# first takes a frame to power-down; that run lasts about an hour on one core,
+# because every edge of its 500 fast cycles costs the 1500 transistors some 30 steps.
 CLOCK_START = 0.2e-6
 RESET_END = 2.125e-6
 RUN_START = 2.525e-6
 FAST_PERIOD = 50e-9
-FAST_CYCLES = 500
+FAST_CYCLES = {"held": 0, "frame": 500}
 SLOW_PERIOD = 1e-6
 SLOW_CYCLES = 16
 WINDOW_CYCLES = 10
 POWERDOWN_CYCLE = 430
 EDGE = 2e-9
+MODES = ("held", "frame")
 
 DRIVEN = ["clk", "rst_n", "run"]
 OUTPUTS = ["pd", "ref_phase", "az", "rst", "smp", "valid"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-TIMEOUT = 1800
+TIMEOUT = {"held": 1800, "frame": 4 * 3600}
 
 
 class PowerError(Exception):
     pass
 
 
-def clock_edges():
-    """Times of the clock's rising edges: fast ones into power-down, then 1 MHz."""
-    edges = [CLOCK_START + FAST_PERIOD * index for index in range(FAST_CYCLES)]
-    slow_start = edges[-1] + FAST_PERIOD
+def clock_edges(mode="frame"):
+    """Times of the clock's rising edges: any fast ones into power-down, then 1 MHz."""
+    fast = FAST_CYCLES[mode]
+    edges = [CLOCK_START + FAST_PERIOD * index for index in range(fast)]
+    slow_start = edges[-1] + FAST_PERIOD if edges else CLOCK_START
     edges += [slow_start + SLOW_PERIOD * index for index in range(SLOW_CYCLES + 1)]
     return edges, slow_start
 
 
-def clock_pwl(vdd):
+def clock_pwl(vdd, mode="frame"):
     """The clock as PWL points, high for the first half of every period."""
-    edges, slow_start = clock_edges()
+    edges, slow_start = clock_edges(mode)
     points = [(0.0, 0.0)]
     for index, rise in enumerate(edges[:-1]):
         period = edges[index + 1] - rise
@@ -58,23 +63,30 @@ def clock_pwl(vdd):
     return " ".join(f"{time:.12g} {level:g}" for time, level in points)
 
 
-def window():
+def window(mode="frame"):
     """The last WINDOW_CYCLES whole 1 MHz periods, and a quiet stretch of the last one."""
-    edges, _ = clock_edges()
+    edges, _ = clock_edges(mode)
     end = edges[-1]
     start = end - WINDOW_CYCLES * SLOW_PERIOD
     quiet = (end - SLOW_PERIOD + 0.25 * SLOW_PERIOD, end - SLOW_PERIOD + 0.49 * SLOW_PERIOD)
     return start, end, quiet
 
 
-def deck(netlist, library, models, process, vdd, temp, ports=None):
-    """The deck of one condition; ports are the routed module's (node, direction) in its order."""
+def deck(netlist, library, models, process, vdd, temp, ports=None, mode="frame"):
+    """The deck of one condition and mode; ports are the routed module's (node, direction) in its order."""
     ports = ports or [(name, "input") for name in DRIVEN] + [(name, "output") for name in OUTPUTS]
     names = [name for name, _ in ports]
     missing = [name for name in DRIVEN + ["pd"] if name not in names]
     if missing:
         raise PowerError(f"the routed sequencer has no port {', '.join(missing)}")
-    start, end, (quiet_start, quiet_end) = window()
+    start, end, (quiet_start, quiet_end) = window(mode)
+    run_level = vdd if mode == "frame" else 0
+    frame_measures = "* run stays low, so PD never falls"
+    if mode == "frame":
+        frame_measures = "\n".join([f"meas tran pd_fall when v(pd)={vdd / 2} fall=1",
+                                    f"meas tran pd_rise when v(pd)={vdd / 2} rise=1",
+                                    f"let frame_cycles = (pd_rise - pd_fall) / {FAST_PERIOD:g}",
+                                    'echo "frame_cycles = $&frame_cycles"'])
 
     # every output drives a phase buffer, and an input that the bench does not drive is tied low
     loads = "\n".join(f"xload_{name} {name} 0 0 vbuf vbuf load_{name} sky130_fd_sc_hd__buf_2"
@@ -93,11 +105,11 @@ vddd vddd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * clock, reset and run through 1 kOhm with 2 ns edges
-vclk clk_source 0 pwl({clock_pwl(vdd)})
+vclk clk_source 0 pwl({clock_pwl(vdd, mode)})
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + EDGE:g} {vdd})
 rrst rst_source rst_n 1k
-vrun run_source 0 pwl(0 0 {RUN_START:g} 0 {RUN_START + EDGE:g} {vdd})
+vrun run_source 0 pwl(0 0 {RUN_START:g} 0 {RUN_START + EDGE:g} {run_level})
 rrun run_source run 1k
 
 xsequencer vddd 0 {' '.join(names)} jalir_sequencer_routed
@@ -107,17 +119,14 @@ xsequencer vddd 0 {' '.join(names)} jalir_sequencer_routed
 .control
 set num_threads=1
 save v(pd) i(vddd)
-tran 2n {end:.9g} 0 2n
-meas tran pd_fall when v(pd)={vdd / 2} fall=1
-meas tran pd_rise when v(pd)={vdd / 2} rise=1
-meas tran pd_least min v(pd) from={start:.9g} to={end:.9g}
+tran 2n {end:.9g}
+{frame_measures}
+meas tran pd_least min v(pd) from={start if mode == "frame" else RESET_END:.9g} to={end:.9g}
 meas tran supply avg i(vddd) from={start:.9g} to={end:.9g}
 meas tran static avg i(vddd) from={quiet_start:.9g} to={quiet_end:.9g}
-let frame_cycles = (pd_rise - pd_fall) / {FAST_PERIOD:g}
 let supply_na = -supply * 1e9
 let static_na = -static * 1e9
 let pd_least_share = pd_least / {vdd}
-echo "frame_cycles = $&frame_cycles"
 echo "pd_least_share = $&pd_least_share"
 echo "supply_na = $&supply_na"
 echo "static_na = $&static_na"
@@ -126,12 +135,13 @@ echo "static_na = $&static_na"
 """
 
 
-def read_figures(text):
-    """The run's figures, each once, and a check that it went through a frame into power-down."""
+def read_figures(text, mode="frame"):
+    """The run's figures, each once, and a check that it reached power-down and stayed there."""
+    names = ["pd_least_share", "supply_na", "static_na"] + (["frame_cycles"] if mode == "frame" else [])
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
-        if match and match.group(1) in ("frame_cycles", "pd_least_share", "supply_na", "static_na"):
+        if match and match.group(1) in names + ["frame_cycles"]:
             name, value = match.groups()
             if name in found:
                 raise PowerError(f"{name} is printed twice")
@@ -139,11 +149,13 @@ def read_figures(text):
                 found[name] = float(value)
             except ValueError:
                 raise PowerError(f"unreadable {name}: {value!r}") from None
-    for name in ("frame_cycles", "pd_least_share", "supply_na", "static_na"):
+    for name in names:
         if name not in found:
             raise PowerError(f"no {name} in the run")
-    if abs(found["frame_cycles"] - POWERDOWN_CYCLE) > 1.5:
+    if mode == "frame" and abs(found["frame_cycles"] - POWERDOWN_CYCLE) > 1.5:
         raise PowerError(f"PD stayed low for {found['frame_cycles']:.1f} cycles, not {POWERDOWN_CYCLE}")
+    if mode == "held" and "frame_cycles" in found:
+        raise PowerError("a run with run held low printed a frame")
     if found["pd_least_share"] < 0.9:
         raise PowerError("PD left the power-down state inside the window")
     if not found["static_na"] > 0 or found["supply_na"] < found["static_na"]:
@@ -152,24 +164,25 @@ def read_figures(text):
     return found
 
 
-def run_condition(folder, netlist, library, models, ports, condition):
-    name, process, vdd, temp = condition
-    path = folder / f"sequencer_power_{name}.spice"
-    path.write_text(deck(netlist, library, models, process, vdd, temp, ports))
+def run_condition(folder, netlist, library, models, ports, job):
+    (name, process, vdd, temp), mode = job
+    path = folder / f"sequencer_power_{mode}_{name}.spice"
+    path.write_text(deck(netlist, library, models, process, vdd, temp, ports, mode))
     try:
-        ran = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=TIMEOUT)
+        ran = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=TIMEOUT[mode])
     except subprocess.TimeoutExpired:
-        raise PowerError(f"ngspice ran past {TIMEOUT} s on {path}") from None
-    (folder / f"sequencer_power_{name}.log").write_text(ran.stdout + ran.stderr)
+        raise PowerError(f"ngspice ran past {TIMEOUT[mode]} s on {path}") from None
+    (folder / f"sequencer_power_{mode}_{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise PowerError(f"ngspice failed on {path} (exit {ran.returncode})")
-    return name, read_figures(ran.stdout)
+    return (name, mode), read_figures(ran.stdout, mode)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+    if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] not in MODES):
+        print("usage: sequencer_power.py ROUTED_VERILOG FOLDER [held|frame]", file=sys.stderr)
         return 2
+    modes = [argv[3]] if len(argv) == 4 else list(MODES)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         print("sequencer_power: PDK_ROOT is not set", file=sys.stderr)
@@ -179,6 +192,7 @@ def main(argv):
     folder = Path(argv[2])
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "jalir_sequencer_routed.spice"
+    jobs = [(condition, mode) for mode in modes for condition in CONDITIONS]
 
     try:
         for path in (library, models):
@@ -188,17 +202,17 @@ def main(argv):
             verilog = source.read()
         netlist.write_text(gate_netlist.convert(verilog, gate_netlist.read_cells(library), "jalir_sequencer_routed"))
         ports = gate_netlist.port_directions(verilog)
-        with ThreadPoolExecutor(len(CONDITIONS)) as pool:
-            results = dict(pool.map(
-                lambda condition: run_condition(folder, netlist, library, models, ports, condition), CONDITIONS))
+        with ThreadPoolExecutor(len(jobs)) as pool:
+            results = dict(pool.map(lambda job: run_condition(folder, netlist, library, models, ports, job), jobs))
     except (OSError, PowerError, gate_netlist.NetlistError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         return 1
 
-    for name, _, vdd, temp in CONDITIONS:
-        print(f"# {name}: {vdd} V, {temp} C, {WINDOW_CYCLES} power-down cycles of the 1 MHz clock")
-        print(f"powerdown_{name}_na = {results[name]['supply_na']:.6g}")
-        print(f"powerdown_{name}_static_na = {results[name]['static_na']:.6g}")
+    for (name, _, vdd, temp), mode in jobs:
+        state = "run held low" if mode == "held" else "counting through the frame's power-down"
+        print(f"# {name}, {state}: {vdd} V, {temp} C, {WINDOW_CYCLES} cycles of the 1 MHz clock")
+        print(f"powerdown_{mode}_{name}_na = {results[name, mode]['supply_na']:.6g}")
+        print(f"powerdown_{mode}_{name}_static_na = {results[name, mode]['static_na']:.6g}")
     return 0
 
 
