@@ -5,7 +5,7 @@ RTL_DIR := build/rtl
 SEQUENCER := rtl/jalir_sequencer.sv bench/cosim/jalir_sequencer_cosim.sv
 COSIM_TOP := jalir_sequencer_cosim
 
-.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag lowflux-split lowflux-mismatch
+.PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag lowflux-split lowflux-mismatch sequencer-power
 
 all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
 
@@ -104,12 +104,18 @@ flow:
 
 # the datasheet's picture of the routed sequencer, from the last flow run
 FLOW_GDS := build/flow/work/results/sky130hd/jalir_sequencer/base/6_final.gds
+FLOW_NETLIST := build/flow/work/results/sky130hd/jalir_sequencer/base/6_final.v
 
 $(FLOW_GDS): rtl/jalir_sequencer.sv $(wildcard flow/*) tools/flow.py
 	python3 tools/flow.py build/flow
 
 flow-plot: $(FLOW_GDS)
 	$(PYTHON_EXE) tools/plot_layout.py --width 560 --height 560 $(FLOW_GDS) doc/jalir_sequencer.png
+
+# the routed sequencer's power-down current on its transistors, recorded in doc/records
+# (the frame's run lasts about an hour)
+sequencer-power: $(FLOW_GDS)
+	python3 tools/sequencer_power.py $(FLOW_NETLIST) build/sequencer_power --record doc/records/sequencer_power.csv
 
 # measurement tests
 test:
