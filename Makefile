@@ -7,7 +7,7 @@ COSIM_TOP := jalir_sequencer_cosim
 
 .PHONY: all clean test frame settle-sweep bias-corners plots layout layout-gds layout-plot crossings saturation logic flow flow-plot lag model-fit model-sweep model-lag lowflux-split lowflux-mismatch
 
-all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp layout
+all: $(RTL_DIR)/jalir_sequencer.vvp $(RTL_DIR)/jalir_wake.vvp $(RTL_DIR)/jalir_select.vvp layout
 
 $(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
 	$(IVERILOG) -g2012 -s $(COSIM_TOP) -o $@ $(SEQUENCER)
@@ -15,6 +15,16 @@ $(RTL_DIR)/jalir_sequencer.vvp: $(SEQUENCER) | $(RTL_DIR)
 # the wake-up bench's product and short frames in one Icarus run
 $(RTL_DIR)/jalir_wake.vvp: rtl/jalir_sequencer.sv bench/cosim/jalir_wake_cosim.sv | $(RTL_DIR)
 	$(IVERILOG) -g2012 -s jalir_wake_cosim -o $@ $^
+
+# the select and CDS benches: two columns on one bus, 2-cycle slots, cds from the bench
+SELECT := rtl/jalir_sequencer.sv bench/cosim/jalir_select_cosim.sv
+
+$(RTL_DIR)/jalir_select.vvp: $(SELECT) | $(RTL_DIR)
+	$(IVERILOG) -g2012 -s jalir_select_cosim -o $@ $(SELECT)
+
+# the last two columns of a longer bus, e.g. build/rtl/jalir_select_n64.vvp
+$(RTL_DIR)/jalir_select_n%.vvp: $(SELECT) | $(RTL_DIR)
+	$(IVERILOG) -g2012 -s jalir_select_cosim -P jalir_select_cosim.N_COLUMNS=$* -o $@ $(SELECT)
 
 # another settle length, e.g. build/rtl/jalir_sequencer_settle100.vvp
 $(RTL_DIR)/jalir_sequencer_settle%.vvp: $(SEQUENCER) | $(RTL_DIR)

@@ -8,6 +8,9 @@ export DESIGN_NICKNAME = jalir_sequencer
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/jalir_sequencer.sv
+
+# the sequencer of an 8-column bus; tools/flow.py reads the same line for the power window
+export VERILOG_TOP_PARAMS = N_COLUMNS 8
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # The SDC is sourced again after the tree is built, when SDC_FILE is no longer set.

@@ -13,7 +13,7 @@ set_load 0.005 [all_outputs]
 # port budgets from the mean clock arrival at the registers
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {run rst_n}]
+set inputs [get_ports {run rst_n cds}]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]

@@ -18,12 +18,13 @@ def figures(module, path):
 
 # frame
 
-def frame_columns(droop_mv=0.0, pedestal_mv=0.0):
-    """1 nA frame: lit ramps 0.31 V from 340 to 420 us, then moves droop_mv from 421 to 429 us."""
+def frame_columns(droop_mv=0.0, pedestal_mv=0.0, rst_step_mv=0.0):
+    """1 nA frame: lit ramps 0.31 V from 340 to 420 us, steps at RST's rise (421 us), then moves droop_mv from 422 to 429 us."""
     t = time_axis(440)
     ramp = np.clip((t - 340 * US) / (80 * US), 0, 1)
     hold = np.where(t > 420 * US, pedestal_mv * 1e-3, 0.0)
-    hold = hold + droop_mv * 1e-3 * np.clip((t - 421 * US) / (8 * US), 0, None)
+    hold = hold + np.where(t > 421.01 * US, rst_step_mv * 1e-3, 0.0)
+    hold = hold + droop_mv * 1e-3 * np.clip((t - 422 * US) / (7 * US), 0, None)
     lit = np.where(t < 430 * US, 0.5 + 0.31 * ramp + hold, 0.2)
     current = np.where((t >= 10 * US) & (t < 430 * US), -10e-6, -0.1e-6)
     return {
@@ -57,9 +58,11 @@ def test_frame_droop_is_a_magnitude_either_way(tmp_path):
     assert result["hold_droop_mv"] == pytest.approx(0.3, abs=0.01)
 
 
-def test_frame_droop_starts_at_cycle_421_not_at_the_sample(tmp_path):
-    result = figures(frame, write(tmp_path / "frame.dat", frame_columns(droop_mv=0.5, pedestal_mv=3.0)))
+def test_frame_droop_starts_after_the_rst_edge_not_at_the_sample(tmp_path):
+    columns = frame_columns(droop_mv=0.5, pedestal_mv=3.0, rst_step_mv=-0.1)
+    result = figures(frame, write(tmp_path / "frame.dat", columns))
     assert result["hold_droop_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["swing_v"] == pytest.approx(0.31 + 0.0034, abs=1e-5)
 
 
 def test_frame_takes_the_fall_of_smp_not_its_rise(tmp_path):

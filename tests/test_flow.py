@@ -179,6 +179,57 @@ def test_empty_or_missing_vcd_fails(tmp_path):
         flow.check_vcd(tmp_path / "none.vcd")
 
 
+# sequencer parameters and the power-down window
+
+def flow_config(tmp_path, line):
+    config = tmp_path / "config.mk"
+    config.write_text("export DESIGN_NAME = jalir_sequencer\n" + line + "\nexport CORE_UTILIZATION = 30\n")
+    return config
+
+
+def test_parameters_of_the_project_config():
+    config = os.path.join(os.path.dirname(__file__), "..", "flow", "config.mk")
+    assert flow.top_parameters(config) == {"N_COLUMNS": 8, "SLOT_CYCLES": 10}
+
+
+def test_parameters_override_the_defaults(tmp_path):
+    config = flow_config(tmp_path, "export VERILOG_TOP_PARAMS = SLOT_CYCLES 2 N_COLUMNS 3")
+    assert flow.top_parameters(config) == {"N_COLUMNS": 3, "SLOT_CYCLES": 2}
+
+
+def test_window_known_answers():
+    # the default frame's PD rises at 430, so cycles 431 to 999
+    assert flow.powerdown_window({"N_COLUMNS": 1, "SLOT_CYCLES": 10}) == 569
+    assert flow.powerdown_window({"N_COLUMNS": 8, "SLOT_CYCLES": 10}) == 499
+    assert flow.powerdown_window({"N_COLUMNS": 8, "SLOT_CYCLES": 2}) == 563
+    assert flow.powerdown_window({"N_COLUMNS": 2, "SLOT_CYCLES": 8}) == 563
+
+
+def test_window_that_leaves_no_power_down_fails():
+    assert flow.powerdown_window({"N_COLUMNS": 57, "SLOT_CYCLES": 10}) == 9
+    with pytest.raises(flow.FlowError, match="no power-down window"):
+        flow.powerdown_window({"N_COLUMNS": 58, "SLOT_CYCLES": 10})
+
+
+@pytest.mark.parametrize("line, words", [
+    ("", "0 times"),
+    ("export VERILOG_TOP_PARAMS = N_COLUMNS 8\nexport VERILOG_TOP_PARAMS = N_COLUMNS 4", "2 times"),
+    ("export VERILOG_TOP_PARAMS = N_COLUMNS", "pairs"),
+    ("export VERILOG_TOP_PARAMS =", "pairs"),
+    ("export VERILOG_TOP_PARAMS = N_COLUMN 8", "no parameter N_COLUMN"),
+    ("export VERILOG_TOP_PARAMS = N_COLUMNS eight", "not a whole number"),
+    ("export VERILOG_TOP_PARAMS = N_COLUMNS 0", "not a whole number"),
+])
+def test_garbled_parameters_fail(tmp_path, line, words):
+    with pytest.raises(flow.FlowError, match=words):
+        flow.top_parameters(flow_config(tmp_path, line))
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no flow config"):
+        flow.top_parameters(tmp_path / "config.mk")
+
+
 # the script itself
 
 def test_script_without_flow_prints_no_figure(tmp_path):

@@ -124,10 +124,23 @@ def test_planted_fault(tmp_path):
     assert "REF fell at 41, not after RST rose at 41" in stdout
 
 
+def test_select_fault(tmp_path):
+    folder = project_copy(tmp_path, patch=os.path.join(ROOT, "tests", "faults", "select_gap_late.patch"))
+    code, stdout = run_bench(folder, "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert re.search(r"8 columns, clock \d+, frame cycle 421: sel is 00000000, the table has 00000001", stdout)
+    assert "adc_go rose 16 times, 16 of them not in the last cycle of SEL" in stdout
+
+    # the default frame has no gap to misplace
+    assert ", default, " not in stdout
+    assert stdout.count("frame at ") == 8
+
+
 def test_integration_window_one_cycle_short(tmp_path):
     edit = ("rtl/jalir_sequencer.sv",
-            "cycle_next < 10'(INTEGRATE_START)),",
-            "cycle_next < 10'(INTEGRATE_START + 1)),")
+            "(cycle_next >= 10'(RESET_AGAIN) && cycle_next < 10'(INTEGRATE_START))",
+            "(cycle_next >= 10'(RESET_AGAIN) && cycle_next < 10'(INTEGRATE_START + 1))")
     code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
     assert code == 0
     assert figures(stdout)["errors"] > 0
@@ -143,11 +156,83 @@ def test_integration_window_one_cycle_short(tmp_path):
 
 def test_outputs_without_reset(tmp_path):
     edit = ("rtl/jalir_sequencer.sv",
-            "        if (!rst_n)\n            {pd, ref_phase, az, rst, smp, valid} <= POWERDOWN_PHASES;\n        else\n",
+            "        if (!rst_n)\n            {pd, ref_phase, az, rst, smp, valid, smpr} <= POWERDOWN_PHASES;\n        else\n",
             "")
     code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
     assert code == 0
     assert figures(stdout)["unknown_outputs"] > 0
+
+
+def test_rdr_without_reset(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv", "        if (!rst_n)\n            rdr <= 1'b0;\n        else\n", "")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["unknown_outputs"] > 0
+    assert "8 columns: rdr is x" in stdout
+
+
+def test_rdr_on_the_rising_edge(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv", "always_ff @(negedge clk or negedge rst_n) begin",
+            "always_ff @(posedge clk or negedge rst_n) begin")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert "RDR moved off the falling clock edge" in stdout
+    assert "RDR moved 0 ns after SEL" in stdout
+
+
+def test_rst_released_in_the_read(tmp_path):
+    # the frame before the RST edge moved: RST low from SMP's fall to PD's rise
+    edit = ("rtl/jalir_sequencer.sv", "|| cycle_next >= 10'(HOLD_RESET_START),", ",")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert "SMP fell at 420 and RST rose at 430, one cycle later is due" in stdout
+    assert "frame cycle 421: rst is 0, the table has 1" in stdout
+
+
+def test_cds_taken_mid_frame(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv", "assign cds_next = cycle_next == '0 ? cds : cds_frame;",
+            "assign cds_next = cds;")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert ", default, " not in stdout
+
+
+def test_signal_level_read_first(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv", "rdr <= valid && cds_frame && !slot[0];",
+            "rdr <= valid && cds_frame && slot[0];")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert "column 7: the reset level was not read first" in stdout
+
+
+def test_reset_sample_opens_with_rst(tmp_path):
+    edit = ("rtl/jalir_sequencer.sv", "RESET_SAMPLE_END   = INTEGRATE_START + 1;",
+            "RESET_SAMPLE_END   = INTEGRATE_START;")
+    code, stdout = run_bench(project_copy(tmp_path, edit=edit), "out")
+    assert code == 0
+    assert figures(stdout)["errors"] > 0
+    assert "SMPR rose at 335 and fell at 340, RST fell at 340" in stdout
+
+
+@pytest.mark.parametrize("columns, slot_cycles, refusal", [
+    (28, 10, None),  # a CDS read of 560 cycles ends at 980
+    (29, 10, "leaves no power-down"),  # 580 cycles would end at 1000
+    (64, 2, None),
+    (1, 1, "SLOT_CYCLES at least 2"),  # a slot needs its gap and one cycle of SEL high
+])
+def test_read_length_checked_at_elaboration(tmp_path, columns, slot_cycles, refusal):
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-s", "jalir_sequencer", f"-Pjalir_sequencer.N_COLUMNS={columns}",
+         f"-Pjalir_sequencer.SLOT_CYCLES={slot_cycles}", "-o", str(tmp_path / "sequencer.vvp"),
+         os.path.join(ROOT, "rtl", "jalir_sequencer.sv")],
+        capture_output=True, text=True)
+    assert (compiled.returncode != 0) == (refusal is not None)
+    if refusal:
+        assert refusal in compiled.stdout + compiled.stderr
 
 
 def assert_failed_quietly(code, stdout):

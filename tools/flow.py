@@ -25,8 +25,11 @@ STEP_TIMEOUT = 300
 # ORFS runs its own steps in parallel; two cores leave room for the simulations beside it.
 FLOW_CORES = 2
 
-# power-down window of the product frame, cycles 431 to 999 counted on rising edges
-WINDOW_CYCLES = 569
+# The power-down window runs from the cycle after PD rises to cycle 999, counted on
+# rising edges; PD rises when the read of N_COLUMNS slots ends (cds low).
+FRAME_CYCLES = 1000
+READ_START = 420
+SEQUENCER_DEFAULTS = {"N_COLUMNS": 1, "SLOT_CYCLES": 10}
 
 
 class FlowError(Exception):
@@ -171,6 +174,39 @@ def check_vcd(path):
         raise FlowError(f"{path} holds no value changes")
 
 
+# sequencer parameters
+
+def top_parameters(config):
+    """The sequencer's parameters: its defaults, overridden by VERILOG_TOP_PARAMS in the flow config."""
+    config = Path(config)
+    if not config.is_file():
+        raise FlowError(f"no flow config at {config}")
+    lines = re.findall(r"^\s*export\s+VERILOG_TOP_PARAMS\s*=(.*)$", config.read_text(), re.M)
+    if len(lines) != 1:
+        raise FlowError(f"{config} sets VERILOG_TOP_PARAMS {len(lines)} times, not once")
+    words = lines[0].split()
+    if not words or len(words) % 2:
+        raise FlowError(f"{config}: VERILOG_TOP_PARAMS is not name and value pairs: {lines[0].strip()!r}")
+    parameters = dict(SEQUENCER_DEFAULTS)
+    for name, value in zip(words[::2], words[1::2]):
+        if name not in SEQUENCER_DEFAULTS:
+            raise FlowError(f"{config}: the sequencer has no parameter {name}")
+        if not re.fullmatch(r"[1-9][0-9]*", value):
+            raise FlowError(f"{config}: {name} is {value!r}, not a whole number")
+        parameters[name] = int(value)
+    return parameters
+
+
+def powerdown_window(parameters):
+    """Rising edges from the cycle after PD rises to the frame's last cycle, in a frame without CDS."""
+    powerdown_start = READ_START + parameters["N_COLUMNS"] * parameters["SLOT_CYCLES"]
+    window = FRAME_CYCLES - 1 - powerdown_start
+    if window < 1:
+        raise FlowError(f"a read of {parameters['N_COLUMNS']} x {parameters['SLOT_CYCLES']} cycles "
+                        "leaves no power-down window")
+    return window
+
+
 # steps
 
 def run(command, log, timeout, env=None):
@@ -205,6 +241,9 @@ def main(argv):
     for path in (*liberty.values(), typical):
         if not path.is_file():
             raise FlowError(f"no Liberty at {path}")
+
+    parameters = top_parameters(FLOW_SOURCES / "config.mk")
+    window_cycles = powerdown_window(parameters)
 
     # a fresh run, so that every report comes from this RTL
     work = out / "work"
@@ -249,13 +288,14 @@ def main(argv):
         simulation = out / f"power_tb_{label}.vvp"
         vcd = out / f"powerdown_{label}.vcd"
         run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "power_tb",
-             f"-Ppower_tb.RUN={run_level}", f"-Ppower_tb.WINDOW_CYCLES={WINDOW_CYCLES}",
+             f"-Ppower_tb.RUN={run_level}", f"-Ppower_tb.WINDOW_CYCLES={window_cycles}",
+             f"-Ppower_tb.N_COLUMNS={parameters['N_COLUMNS']}",
              "-o", str(simulation), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"),
              str(results / "6_final.v"), str(FLOW_SOURCES / "power_tb.v")],
             out / f"iverilog_{label}.log", STEP_TIMEOUT)
         log = out / f"vvp_{label}.log"
         run(["vvp", "-n", str(simulation), f"+vcd={vcd}"], log, STEP_TIMEOUT)
-        if f"power_tb: window of {WINDOW_CYCLES} cycles" not in log.read_text():
+        if f"power_tb: window of {window_cycles} cycles" not in log.read_text():
             raise FlowError(f"the power simulation did not finish its window (log {log})")
         check_vcd(vcd)
 

@@ -6,8 +6,10 @@ import waveform as wf
 
 COLUMNS = ("pd", "smp", "col_dark", "col_lit", "vdda_lit", "i(vdda_lit)")
 
-# the droop runs from the first read cycle after the sample (421) to the last (429)
-DROOP_FROM_CYCLES = 1
+# The droop runs from cycle 422 to the last read cycle (429). RST rises at the
+# start of 421 and VINT's fall steps HOLD by about 0.1 mV through the open
+# sample switch, which is a held offset and not droop.
+DROOP_FROM_CYCLES = 2
 
 
 def measure(argv):

@@ -16,7 +16,8 @@ BENCHES = [
      ["rtl/jalir_sequencer.sv", "bench/logic/jalir_sequencer_reset_tb.sv"],
      ["unknown_outputs"]),
     ("jalir_sequencer_tb",
-     ["rtl/jalir_sequencer.sv", "rtl/jalir_model.sv", "bench/logic/jalir_sequencer_tb.sv"],
+     ["rtl/jalir_sequencer.sv", "rtl/jalir_model.sv", "bench/logic/jalir_frame_checker.sv",
+      "bench/logic/jalir_sequencer_tb.sv"],
      ["errors", "checks"]),
 ]
 

@@ -32,7 +32,8 @@ module jalir_wake_cosim (
     endfunction
 
     for (genvar k = 0; k < FRAMES; k++) begin : frame
-        logic valid;
+        logic valid, smpr, rdr, adc_go;
+        logic [0:0] sel;
 
         jalir_sequencer #(
             .WAKE_CYCLES  (wake_cycles(k)),
@@ -41,12 +42,17 @@ module jalir_wake_cosim (
             .clk      (inputs[2]),
             .rst_n    (inputs[1]),
             .run      (inputs[0]),
+            .cds      (1'b0),
             .pd       (outputs[29 - 5*k]),
             .ref_phase(outputs[28 - 5*k]),
             .az       (outputs[27 - 5*k]),
             .rst      (outputs[26 - 5*k]),
             .smp      (outputs[25 - 5*k]),
-            .valid    (valid)
+            .valid    (valid),
+            .smpr     (smpr),
+            .rdr      (rdr),
+            .sel      (sel),
+            .adc_go   (adc_go)
         );
     end
 

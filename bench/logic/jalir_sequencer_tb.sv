@@ -2,10 +2,12 @@
 //
 // We run the sequencer over several frames with a different photocurrent in
 // each, drop run and assert rst_n in the middle of frames, and keep our own
-// frame counter beside it. Every cycle each output is compared with the frame
-// table below, and in every whole frame we check the hand-over order, the
-// valid window and the model's COL against the integration law worked out
-// here from the model's parameters.
+// frame counter beside it. A frame checker compares every output with the
+// frame table each cycle, and in every whole frame we check the hand-over
+// order, the valid window and the model's COL against the integration law
+// worked out here from the model's parameters. Two more sequencers run beside
+// it under the same clock, reset and run, each with its own checker: an array
+// of 8 columns with 2-cycle slots and a lone column, both with cds mostly high.
 
 `timescale 1ns / 1ps
 
@@ -14,6 +16,8 @@ module jalir_sequencer_tb;
     localparam real CLOCK_PERIOD = 1000.0;   // ns, 1 MHz
     localparam int  FRAME_CYCLES = 1000;
     localparam int  MOST_MESSAGES = 200;
+    localparam int  ARRAY_COLUMNS = 8;
+    localparam int  ARRAY_SLOT_CYCLES = 2;
 
     // COL tolerance. The first-cut model lands within 0.04 mV of our law, and
     // a window one cycle short moves COL by 4.3 mV at 1 nA and 6.9 mV at 1.6 nA.
@@ -24,21 +28,29 @@ module jalir_sequencer_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic run;
+    logic array_cds;
     real  iph;
 
-    wire pd, ref_phase, az, rst, smp, valid;
+    // default sequencer and the model
+    wire pd, ref_phase, az, rst, smp, valid, smpr, rdr, adc_go;
+    wire [0:0] sel;
     real col;
 
     jalir_sequencer sequencer (
         .clk      (clk),
         .rst_n    (rst_n),
         .run      (run),
+        .cds      (1'b0),
         .pd       (pd),
         .ref_phase(ref_phase),
         .az       (az),
         .rst      (rst),
         .smp      (smp),
-        .valid    (valid)
+        .valid    (valid),
+        .smpr     (smpr),
+        .rdr      (rdr),
+        .sel      (sel),
+        .adc_go   (adc_go)
     );
 
     jalir_model model (
@@ -51,37 +63,57 @@ module jalir_sequencer_tb;
         .col      (col)
     );
 
+    jalir_frame_checker #(.NAME("default")) default_checker (
+        .clk(clk), .rst_n(rst_n), .run(run), .cds(1'b0),
+        .pd(pd), .ref_phase(ref_phase), .az(az), .rst(rst), .smp(smp), .valid(valid),
+        .smpr(smpr), .rdr(rdr), .sel(sel), .adc_go(adc_go)
+    );
+
+    // array of 8 columns
+    wire array_pd, array_ref, array_az, array_rst, array_smp, array_valid, array_smpr, array_rdr, array_adc_go;
+    wire [ARRAY_COLUMNS-1:0] array_sel;
+
+    jalir_sequencer #(
+        .N_COLUMNS  (ARRAY_COLUMNS),
+        .SLOT_CYCLES(ARRAY_SLOT_CYCLES)
+    ) array_sequencer (
+        .clk(clk), .rst_n(rst_n), .run(run), .cds(array_cds),
+        .pd(array_pd), .ref_phase(array_ref), .az(array_az), .rst(array_rst), .smp(array_smp),
+        .valid(array_valid), .smpr(array_smpr), .rdr(array_rdr), .sel(array_sel), .adc_go(array_adc_go)
+    );
+
+    jalir_frame_checker #(
+        .N_COLUMNS  (ARRAY_COLUMNS),
+        .SLOT_CYCLES(ARRAY_SLOT_CYCLES),
+        .NAME       ("8 columns")
+    ) array_checker (
+        .clk(clk), .rst_n(rst_n), .run(run), .cds(array_cds),
+        .pd(array_pd), .ref_phase(array_ref), .az(array_az), .rst(array_rst), .smp(array_smp),
+        .valid(array_valid), .smpr(array_smpr), .rdr(array_rdr), .sel(array_sel), .adc_go(array_adc_go)
+    );
+
+    // a lone column, whose CDS read has a gap before each level
+    wire lone_pd, lone_ref, lone_az, lone_rst, lone_smp, lone_valid, lone_smpr, lone_rdr, lone_adc_go;
+    wire [0:0] lone_sel;
+
+    jalir_sequencer lone_sequencer (
+        .clk(clk), .rst_n(rst_n), .run(run), .cds(array_cds),
+        .pd(lone_pd), .ref_phase(lone_ref), .az(lone_az), .rst(lone_rst), .smp(lone_smp),
+        .valid(lone_valid), .smpr(lone_smpr), .rdr(lone_rdr), .sel(lone_sel), .adc_go(lone_adc_go)
+    );
+
+    jalir_frame_checker #(.NAME("one column")) lone_checker (
+        .clk(clk), .rst_n(rst_n), .run(run), .cds(array_cds),
+        .pd(lone_pd), .ref_phase(lone_ref), .az(lone_az), .rst(lone_rst), .smp(lone_smp),
+        .valid(lone_valid), .smpr(lone_smpr), .rdr(lone_rdr), .sel(lone_sel), .adc_go(lone_adc_go)
+    );
+
     // The clock is offset by 5 ns so that its edges never share a time with
     // the model's 10 ns steps, which would leave the step order to the simulator.
     initial begin
         #5;
         forever #(CLOCK_PERIOD / 2) clk = ~clk;
     end
-
-    // frame table, {pd, ref, az, rst, smp, valid}; cycle -1 is power-down outside a frame
-    function automatic logic [5:0] table_phases(input int cycle);
-        if (cycle < 0)    return 6'b110100;  // run low or in reset
-        if (cycle <= 29)  return 6'b010100;  // wake-up
-        if (cycle <= 39)  return 6'b011000;  // auto-zero
-        if (cycle == 40)  return 6'b010000;  // AZ falls
-        if (cycle == 41)  return 6'b010100;  // RST rises
-        if (cycle <= 339) return 6'b000100;  // REF falls, settle
-        if (cycle <= 414) return 6'b000000;  // integrate
-        if (cycle <= 419) return 6'b000010;  // integrate, SMP high
-        if (cycle <= 429) return 6'b000001;  // read, COL valid
-        return 6'b110100;                    // power-down
-    endfunction
-
-    function automatic string output_name(input int index);
-        case (index)
-            5: return "pd";
-            4: return "ref";
-            3: return "az";
-            2: return "rst";
-            1: return "smp";
-            default: return "valid";
-        endcase
-    endfunction
 
     // our own frame counter, -1 while powered down
     int frame_cycle = -1;
@@ -118,25 +150,6 @@ module jalir_sequencer_tb;
                 $display("further failures are counted but not printed");
         end
     endtask
-
-    // outputs move only on a clock edge or on the fall of rst_n
-    realtime last_clock_edge = 0.0;
-    realtime last_reset_fall = 0.0;
-
-    always @(posedge clk) last_clock_edge = $realtime;
-    always @(negedge rst_n) last_reset_fall = $realtime;
-
-    always @(pd, ref_phase, az, rst, smp, valid)
-        check($realtime == last_clock_edge || $realtime == last_reset_fall,
-              "an output moved between clock edges");
-
-    // power-down state straight after rst_n falls, before any clock edge
-    always @(negedge rst_n) begin
-        #1;
-        check({pd, ref_phase, az, rst, smp, valid} === table_phases(-1),
-              $sformatf("outputs %b 1 ns after rst_n fell, power-down is %b",
-                        {pd, ref_phase, az, rst, smp, valid}, table_phases(-1)));
-    end
 
     // expected COL from the model's parameters
     localparam int SETTLE_FIRST    = 42;   // REF falls
@@ -194,17 +207,10 @@ module jalir_sequencer_tb;
     real frame_photo, wanted_col, worst_col_error;
 
     always @(posedge clk) begin
-        logic [5:0] seen, wanted;
+        logic [5:0] seen;
 
         #(CLOCK_PERIOD / 4);
         seen = {pd, ref_phase, az, rst, smp, valid};
-        wanted = table_phases(frame_cycle);
-
-        // phase levels against the table
-        for (int index = 5; index >= 0; index--)
-            check(seen[index] === wanted[index],
-                  $sformatf("%s is %b, the table has %b", output_name(index),
-                            seen[index], wanted[index]));
 
         // hand-over edges, as first seen after auto-zero starts
         if (frame_cycle == 0) begin
@@ -299,6 +305,7 @@ module jalir_sequencer_tb;
         // reset, then idle with run low
         rst_n = 1'b0;
         run = 1'b0;
+        array_cds = 1'b1;
         iph = photo[0];
         wait_clocks(5);
         rst_n = 1'b1;
@@ -309,7 +316,15 @@ module jalir_sequencer_tb;
         for (int index = 1; index < PHOTO_COUNT; index++) begin
             wait_for_cycle(500);
             iph = photo[index];
+            if (index == 2) array_cds = 1'b0;
+            if (index == 3) array_cds = 1'b1;
         end
+
+        // cds low for part of a frame, which must keep the mode it started with
+        wait_for_cycle(300);
+        array_cds = 1'b0;
+        wait_for_cycle(445);
+        array_cds = 1'b1;
         wait_for_cycle(500);
         iph = 1e-9;
 
@@ -357,9 +372,16 @@ module jalir_sequencer_tb;
 
         check(whole_frames == 8, $sformatf("%0d whole frames ran, the stimulus makes 8", whole_frames));
         check(col_frames == 8, $sformatf("COL was checked in %0d frames, the stimulus makes 8", col_frames));
+        check(default_checker.whole_frames == 8 && array_checker.whole_frames == 8 && lone_checker.whole_frames == 8,
+              "a checker saw other than the 8 whole frames that the stimulus makes");
+        check(array_checker.cds_frames == 7 && lone_checker.cds_frames == 7,
+              "the array and the lone column did not read 7 whole frames with CDS");
+        $display("default: %0d whole frames; 8 columns: %0d whole frames, %0d with CDS; one column: %0d whole frames, %0d with CDS",
+                 default_checker.whole_frames, array_checker.whole_frames, array_checker.cds_frames,
+                 lone_checker.whole_frames, lone_checker.cds_frames);
 
-        $display("errors = %0d", errors);
-        $display("checks = %0d", checks);
+        $display("errors = %0d", errors + default_checker.errors + array_checker.errors + lone_checker.errors);
+        $display("checks = %0d", checks + default_checker.checks + array_checker.checks + lone_checker.checks);
         $finish;
     end
 
