@@ -29,7 +29,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# The tree serves 17 registers at 1 MHz, so it needs little drive and no
+# The tree serves 37 registers at 1 MHz (N_COLUMNS = 8), so it needs little drive and no
 # dummy load. The stock tree of clkbuf_16 drew a fifth of the power-down
 # current.
 export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -sink_clustering_enable -dont_use_dummy_load -repair_clock_nets

@@ -1,13 +1,10 @@
 // Frame checker: one sequencer's outputs against the frame table, every cycle.
 //
-// We keep our own frame counter and take the mode (cds) on the edge that starts
-// each frame, as the sequencer must. Every cycle the outputs are compared with
-// the table below, a quarter period after the rising edge, and RDR three
-// quarters of a period after it, past the falling edge that retimes it. Beside
-// the table, each whole frame is read back for the properties that the column
-// needs: SEL one-hot and low between slots, the length of each slot, adc_go at
-// each slot's end, RST held from one cycle after SMP falls until PD rises, the
-// CDS order, and RDR moving only while every SEL is low.
+// We keep our own frame counter and take cds on the edge that starts each
+// frame, as the sequencer must. Outputs are compared a quarter period after the
+// rising edge, and RDR three quarters after it, past the falling edge that
+// retimes it. Each whole frame is then read back for what the columns rely on:
+// the select order and gaps, adc_go, RST through the read and the CDS order.
 
 `timescale 1ns / 1ps
 
