@@ -8,6 +8,9 @@ export DESIGN_NICKNAME = jalir_sequencer
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/jalir_sequencer.sv
+
+# the sequencer of an 8-column bus; tools/flow.py reads the same line for the power window
+export VERILOG_TOP_PARAMS = N_COLUMNS 8
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # The SDC is sourced again after the tree is built, when SDC_FILE is no longer set.
@@ -26,7 +29,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# The tree serves 17 registers at 1 MHz, so it needs little drive and no
+# The tree serves 37 registers at 1 MHz (N_COLUMNS = 8), so it needs little drive and no
 # dummy load. The stock tree of clkbuf_16 drew a fifth of the power-down
 # current.
 export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -sink_clustering_enable -dont_use_dummy_load -repair_clock_nets
