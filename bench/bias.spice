@@ -9,7 +9,17 @@
 xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
 
 vdda vdda 0 {vdd}
-xcolumn vdda vrefsup 0 detcom vrst pd az ref rst smp col jalir_fixture iph=20p
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vddd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vddd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+
+xcolumn vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col jalir_fixture iph=20p
 
 .control
 save v(rst) v(smp) v(detcom) v(vdda) v(vddd) v(xcolumn.in) v(xcolumn.xchannel.gate)

@@ -18,11 +18,14 @@ xswp SOURCE smpb HOLD VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xhold HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends held_level
 
-* one column: its own reference and bias, the block and the bus
-.subckt buffer_column VDDA VREFSUP VSSA PD HOLD COL
+* one column: its own reference and bias, the block in the default mode and the bus
+.subckt buffer_column VDDA VREFSUP VSSA PD HIGH LOW HOLD HOLDR COL
 xreference VDDA VREFSUP VSSA ibias jalir_reference
 xbias VDDA VSSA ibias PD vbn vbp vcasn jalir_bias
-xbuffer VDDA VSSA HOLD COL vbn jalir_column_buffer
+rsel HIGH sel 1k
+rsink HIGH sink 1k
+rrdr LOW rdr 1k
+xbuffer VDDA VSSA HOLD HOLDR COL vbn sel rdr sink jalir_column_buffer
 xbus COL VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends buffer_column
 
@@ -31,6 +34,8 @@ vdda vdda 0 {vdd}
 vrefsup vrefsup 0 {vdd}
 vpd pd_source 0 0
 rpd pd_source pd 1k
+vhigh high 0 {vdd}
+vlow low 0 0
 
 * sample phase: tracking from the start, opened at 5 us with a 2 ns edge
 vsmp smp_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
@@ -43,8 +48,9 @@ vint_high vint_high_source 0 0.74
 rint_high vint_high_source vint_high 1k
 vtrack track_source 0 {vdd}
 rtrack track_source track 1k
-xsf1_low vdda 0 vint_low sf1_low track sf1_vbp jalir_sample_hold
-xsf1_high vdda 0 vint_high sf1_high track sf1_vbp jalir_sample_hold
+rtrack_off low track_off 1k
+xsf1_low vdda 0 vint_low sf1_low sf1_low_reset track track_off sf1_vbp jalir_sample_hold
+xsf1_high vdda 0 vint_high sf1_high sf1_high_reset track track_off sf1_vbp jalir_sample_hold
 xsf1_reference vdda vrefsup 0 sf1_ibias jalir_reference
 xsf1_bias vdda 0 sf1_ibias pd sf1_vbn sf1_vbp sf1_vcasn jalir_bias
 
@@ -64,21 +70,29 @@ rlevel5 level5_source level5 1k
 rlevel6 level6_source level6 1k
 rlevel7 level7_source level7 1k
 
+* HOLD and HOLDR of each column sampled from one level
 xheld1 vdda 0 level1 hold_1 smp held_level
+xheldr1 vdda 0 level1 holdr_1 smp held_level
 xheld2 vdda 0 level2 hold_2 smp held_level
+xheldr2 vdda 0 level2 holdr_2 smp held_level
 xheld3 vdda 0 level3 hold_3 smp held_level
+xheldr3 vdda 0 level3 holdr_3 smp held_level
 xheld4 vdda 0 level4 hold_4 smp held_level
+xheldr4 vdda 0 level4 holdr_4 smp held_level
 xheld5 vdda 0 level5 hold_5 smp held_level
+xheldr5 vdda 0 level5 holdr_5 smp held_level
 xheld6 vdda 0 level6 hold_6 smp held_level
+xheldr6 vdda 0 level6 holdr_6 smp held_level
 xheld7 vdda 0 level7 hold_7 smp held_level
+xheldr7 vdda 0 level7 holdr_7 smp held_level
 
-xcolumn1 vdda vrefsup 0 pd hold_1 col_1 buffer_column
-xcolumn2 vdda vrefsup 0 pd hold_2 col_2 buffer_column
-xcolumn3 vdda vrefsup 0 pd hold_3 col_3 buffer_column
-xcolumn4 vdda vrefsup 0 pd hold_4 col_4 buffer_column
-xcolumn5 vdda vrefsup 0 pd hold_5 col_5 buffer_column
-xcolumn6 vdda vrefsup 0 pd hold_6 col_6 buffer_column
-xcolumn7 vdda vrefsup 0 pd hold_7 col_7 buffer_column
+xcolumn1 vdda vrefsup 0 pd high low hold_1 holdr_1 col_1 buffer_column
+xcolumn2 vdda vrefsup 0 pd high low hold_2 holdr_2 col_2 buffer_column
+xcolumn3 vdda vrefsup 0 pd high low hold_3 holdr_3 col_3 buffer_column
+xcolumn4 vdda vrefsup 0 pd high low hold_4 holdr_4 col_4 buffer_column
+xcolumn5 vdda vrefsup 0 pd high low hold_5 holdr_5 col_5 buffer_column
+xcolumn6 vdda vrefsup 0 pd high low hold_6 holdr_6 col_6 buffer_column
+xcolumn7 vdda vrefsup 0 pd high low hold_7 holdr_7 col_7 buffer_column
 
 .control
 * HOLD's range from SF1 at this corner, then the run with those levels

@@ -11,8 +11,18 @@ xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
 * columns, each on its own VDDA so that its current can be read
 vdda_dark vdda_dark 0 {vdd}
 vdda_lit vdda_lit 0 {vdd}
-xdark vdda_dark vrefsup 0 detcom vrst pd az ref rst smp col_dark jalir_fixture iph=0
-xlit vdda_lit vrefsup 0 detcom vrst pd az ref rst smp col_lit jalir_fixture iph=1n
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vddd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vddd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+
+xdark vdda_dark vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_dark jalir_fixture iph=0
+xlit vdda_lit vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_lit jalir_fixture iph=1n
 
 .control
 save v(pd) v(smp) v(col_dark) v(col_lit) v(vdda_lit) i(vdda_lit)

@@ -9,10 +9,20 @@
 xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
 
 vdda vdda 0 {vdd}
-x0p vdda vrefsup 0 detcom vrst pd az ref rst smp col_0p jalir_fixture iph=0
-x5p vdda vrefsup 0 detcom vrst pd az ref rst smp col_5p jalir_fixture iph=5p
-x20p vdda vrefsup 0 detcom vrst pd az ref rst smp col_20p jalir_fixture iph=20p
-x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vddd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vddd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+
+x0p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_0p jalir_fixture iph=0
+x5p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_5p jalir_fixture iph=5p
+x20p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_20p jalir_fixture iph=20p
+x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_1600p jalir_fixture iph=1.6n
 
 .control
 * two frames, because the measurement reads the second

@@ -79,13 +79,22 @@ hsense injected 0 vsense 1
 * SMP is on for the operating point and the sampled terms, and off for the integration window
 vsmp smp_source 0 {vdd}
 rsmp smp_source smp 1k
-xsample vdda 0 vint hold smp vbp jalir_sample_hold
-xbuffer vdda 0 hold col vbn jalir_column_buffer
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vdd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vdd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+xsample vdda 0 vint hold holdr smp smpr vbp jalir_sample_hold
+xbuffer vdda 0 hold holdr col vbn sel rdr sink jalir_column_buffer
 xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * read phase: a second buffer with its gate at the held level, on its own bus
 vheld held 0 0.6
-xbuffer_read vdda 0 held col_read vbn jalir_column_buffer
+xbuffer_read vdda 0 held held col_read vbn sel rdr sink jalir_column_buffer
 xbus_read col_read 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control

@@ -29,8 +29,17 @@ rsmp smp_source smp 1k
 vinput vint vint_sample 0
 vdda_sample vdda_sample 0 {vdd}
 vdda_buffer vdda_buffer 0 {vdd}
-xsample vdda_sample 0 vint_sample hold smp vbp jalir_sample_hold
-xbuffer vdda_buffer 0 hold col vbn jalir_column_buffer
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vdd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vdd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+xsample vdda_sample 0 vint_sample hold holdr smp smpr vbp jalir_sample_hold
+xbuffer vdda_buffer 0 hold holdr col vbn sel rdr sink jalir_column_buffer
 xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control

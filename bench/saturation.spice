@@ -40,8 +40,8 @@ rdetector in detcom 1g
 xcdetector in detcom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 iphoto detcom in 20p
 xinput vdda 0 in g detcom vrst vint gate gate low low low low vbp vcasn jalir_input_stage
-xsample vdda 0 vint hold high vbp jalir_sample_hold
-xbuffer vdda 0 hold col vbn jalir_column_buffer
+xsample vdda 0 vint hold holdr high low vbp jalir_sample_hold
+xbuffer vdda 0 hold holdr col vbn high low high jalir_column_buffer
 xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * G at the auto-zero level of IN less G, set before the operating point of this copy

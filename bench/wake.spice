@@ -55,6 +55,16 @@ xdrive_short3 vddd 0 pd_short3_a ref_short3_a az_short3_a rst_short3_a smp_short
 xdrive_short4 vddd 0 pd_short4_a ref_short4_a az_short4_a rst_short4_a smp_short4_a pd_short4 ref_short4 az_short4 rst_short4 smp_short4 phase_drivers
 xdrive_short5 vddd 0 pd_short5_a ref_short5_a az_short5_a rst_short5_a smp_short5_a pd_short5 ref_short5 az_short5 rst_short5 smp_short5 phase_drivers
 
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vddd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vddd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+
 * a lit column and its dark twin in each frame
 * Each frame gets its own detector common and reset level, each through 1 kOhm.
 * Shared, they let the product frame's auto-zero (every VINT charged up to IN
@@ -65,38 +75,38 @@ vdetcom_product detcom_source_product 0 1.0
 rdetcom_product detcom_source_product detcom_product 1k
 vreset_product vrst_source_product 0 0.1
 rreset_product vrst_source_product vrst_product 1k
-xlit_product vdda vrefsup 0 detcom_product vrst_product pd_product az_product ref_product rst_product smp_product col_product jalir_fixture iph=500p
-xdark_product vdda vrefsup 0 detcom_product vrst_product pd_product az_product ref_product rst_product smp_product dark_product jalir_fixture iph=0
+xlit_product vdda vrefsup 0 detcom_product vrst_product pd_product az_product ref_product rst_product smp_product smpr rdr sel sink col_product jalir_fixture iph=500p
+xdark_product vdda vrefsup 0 detcom_product vrst_product pd_product az_product ref_product rst_product smp_product smpr rdr sel sink dark_product jalir_fixture iph=0
 vdetcom_short1 detcom_source_short1 0 1.0
 rdetcom_short1 detcom_source_short1 detcom_short1 1k
 vreset_short1 vrst_source_short1 0 0.1
 rreset_short1 vrst_source_short1 vrst_short1 1k
-xlit_short1 vdda vrefsup 0 detcom_short1 vrst_short1 pd_short1 az_short1 ref_short1 rst_short1 smp_short1 col_short1 jalir_fixture iph=500p
-xdark_short1 vdda vrefsup 0 detcom_short1 vrst_short1 pd_short1 az_short1 ref_short1 rst_short1 smp_short1 dark_short1 jalir_fixture iph=0
+xlit_short1 vdda vrefsup 0 detcom_short1 vrst_short1 pd_short1 az_short1 ref_short1 rst_short1 smp_short1 smpr rdr sel sink col_short1 jalir_fixture iph=500p
+xdark_short1 vdda vrefsup 0 detcom_short1 vrst_short1 pd_short1 az_short1 ref_short1 rst_short1 smp_short1 smpr rdr sel sink dark_short1 jalir_fixture iph=0
 vdetcom_short2 detcom_source_short2 0 1.0
 rdetcom_short2 detcom_source_short2 detcom_short2 1k
 vreset_short2 vrst_source_short2 0 0.1
 rreset_short2 vrst_source_short2 vrst_short2 1k
-xlit_short2 vdda vrefsup 0 detcom_short2 vrst_short2 pd_short2 az_short2 ref_short2 rst_short2 smp_short2 col_short2 jalir_fixture iph=500p
-xdark_short2 vdda vrefsup 0 detcom_short2 vrst_short2 pd_short2 az_short2 ref_short2 rst_short2 smp_short2 dark_short2 jalir_fixture iph=0
+xlit_short2 vdda vrefsup 0 detcom_short2 vrst_short2 pd_short2 az_short2 ref_short2 rst_short2 smp_short2 smpr rdr sel sink col_short2 jalir_fixture iph=500p
+xdark_short2 vdda vrefsup 0 detcom_short2 vrst_short2 pd_short2 az_short2 ref_short2 rst_short2 smp_short2 smpr rdr sel sink dark_short2 jalir_fixture iph=0
 vdetcom_short3 detcom_source_short3 0 1.0
 rdetcom_short3 detcom_source_short3 detcom_short3 1k
 vreset_short3 vrst_source_short3 0 0.1
 rreset_short3 vrst_source_short3 vrst_short3 1k
-xlit_short3 vdda vrefsup 0 detcom_short3 vrst_short3 pd_short3 az_short3 ref_short3 rst_short3 smp_short3 col_short3 jalir_fixture iph=500p
-xdark_short3 vdda vrefsup 0 detcom_short3 vrst_short3 pd_short3 az_short3 ref_short3 rst_short3 smp_short3 dark_short3 jalir_fixture iph=0
+xlit_short3 vdda vrefsup 0 detcom_short3 vrst_short3 pd_short3 az_short3 ref_short3 rst_short3 smp_short3 smpr rdr sel sink col_short3 jalir_fixture iph=500p
+xdark_short3 vdda vrefsup 0 detcom_short3 vrst_short3 pd_short3 az_short3 ref_short3 rst_short3 smp_short3 smpr rdr sel sink dark_short3 jalir_fixture iph=0
 vdetcom_short4 detcom_source_short4 0 1.0
 rdetcom_short4 detcom_source_short4 detcom_short4 1k
 vreset_short4 vrst_source_short4 0 0.1
 rreset_short4 vrst_source_short4 vrst_short4 1k
-xlit_short4 vdda vrefsup 0 detcom_short4 vrst_short4 pd_short4 az_short4 ref_short4 rst_short4 smp_short4 col_short4 jalir_fixture iph=500p
-xdark_short4 vdda vrefsup 0 detcom_short4 vrst_short4 pd_short4 az_short4 ref_short4 rst_short4 smp_short4 dark_short4 jalir_fixture iph=0
+xlit_short4 vdda vrefsup 0 detcom_short4 vrst_short4 pd_short4 az_short4 ref_short4 rst_short4 smp_short4 smpr rdr sel sink col_short4 jalir_fixture iph=500p
+xdark_short4 vdda vrefsup 0 detcom_short4 vrst_short4 pd_short4 az_short4 ref_short4 rst_short4 smp_short4 smpr rdr sel sink dark_short4 jalir_fixture iph=0
 vdetcom_short5 detcom_source_short5 0 1.0
 rdetcom_short5 detcom_source_short5 detcom_short5 1k
 vreset_short5 vrst_source_short5 0 0.1
 rreset_short5 vrst_source_short5 vrst_short5 1k
-xlit_short5 vdda vrefsup 0 detcom_short5 vrst_short5 pd_short5 az_short5 ref_short5 rst_short5 smp_short5 col_short5 jalir_fixture iph=500p
-xdark_short5 vdda vrefsup 0 detcom_short5 vrst_short5 pd_short5 az_short5 ref_short5 rst_short5 smp_short5 dark_short5 jalir_fixture iph=0
+xlit_short5 vdda vrefsup 0 detcom_short5 vrst_short5 pd_short5 az_short5 ref_short5 rst_short5 smp_short5 smpr rdr sel sink col_short5 jalir_fixture iph=500p
+xdark_short5 vdda vrefsup 0 detcom_short5 vrst_short5 pd_short5 az_short5 ref_short5 rst_short5 smp_short5 smpr rdr sel sink dark_short5 jalir_fixture iph=0
 
 .control
 save v(pd_product) v(rst_product) v(smp_product) v(col_product) v(dark_product) v(pd_short1) v(rst_short1) v(smp_short1) v(col_short1) v(dark_short1) v(pd_short2) v(rst_short2) v(smp_short2) v(col_short2) v(dark_short2) v(pd_short3) v(rst_short3) v(smp_short3) v(col_short3) v(dark_short3) v(pd_short4) v(rst_short4) v(smp_short4) v(col_short4) v(dark_short4) v(pd_short5) v(rst_short5) v(smp_short5) v(col_short5) v(dark_short5)

@@ -4,7 +4,7 @@
 .include jalir_column_buffer.spice
 .include jalir_bias.spice
 
-.subckt jalir_channel VDDA VSSA IN VDETCOM VRST IBIAS PD AZ REF RST SMP COL
+.subckt jalir_channel VDDA VSSA IN VDETCOM VRST IBIAS PD AZ REF RST SMP SMPR RDR SEL SINK COL
 
 * bias
 xbias VDDA VSSA IBIAS PD vbn vbp vcasn jalir_bias
@@ -13,7 +13,7 @@ xbias VDDA VSSA IBIAS PD vbn vbp vcasn jalir_bias
 xinput VDDA VSSA IN g VDETCOM VRST vint gate gate AZ REF RST PD vbp vcasn jalir_input_stage
 
 * readout
-xsample VDDA VSSA vint hold SMP vbp jalir_sample_hold
-xbuffer VDDA VSSA hold COL vbn jalir_column_buffer
+xsample VDDA VSSA vint hold holdr SMP SMPR vbp jalir_sample_hold
+xbuffer VDDA VSSA hold holdr COL vbn SEL RDR SINK jalir_column_buffer
 
 .ends jalir_channel

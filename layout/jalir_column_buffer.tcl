@@ -24,15 +24,60 @@ proc native_gate {name track} {
     gate_riser $center [expr {$w + 0.815}] $track
 }
 
+# a ring's rail down to a channel a track on metal 2
+proc rail_to_track {x track} {
+    via1 $x 0
+    vwire metal2 $x [expr {[track $track] - 0.16}] 0.16
+    via1 $x [track $track]
+    reach $track $x
+}
+
+# A link between two neighbours' stripes risen on metal 3 to a channel b
+# track, from the gap at x between their rings.
+proc link_to_track {x track} {
+    stack $x 0.685
+    cross $x [list $track] 0.685
+}
+
+# A logic device or switch at x. Each stripe's net is a channel a track,
+# "rail" for the ring's rail, or "" where a link joins it, and there is one
+# finger fewer than stripes.
+proc small {type name w x stripes gate_track {flavour ""} {l 0.15}} {
+    set end [mos $name $type $w $l [expr {[llength $stripes] - 1}] $x $flavour]
+    set i 0
+    foreach net $stripes {
+        if {$net eq "rail"} {
+            strap $name $i
+        } elseif {$net ne ""} {
+            drain $name $i $net
+        }
+        incr i
+    }
+    gate $name $gate_track
+    return $end
+}
+
 # channel a: sources and drains
-array set a {COL a:0:COL VDDA a:1:VDDA}
+# HOLD and HOLDR lie away from the logic outputs, with the static sinkb
+# between them. Side by side they coupled 1.3 fF.
+array set a {
+    COL a:0:COL sf2_source a:1:sf2_source vbn_pass a:1:VBN sf2_gate a:2:sf2_gate
+    HOLD a:3:HOLD sinkb a:4:sinkb HOLDR a:5:HOLDR VDDA a:6:VDDA selb a:7:selb
+    read_reset a:8:read_reset read_resetb a:9:read_resetb
+}
 # channel b: gates
-array set b {HOLD b:0:HOLD VBN b:1:VBN}
+array set b {
+    sink_gate b:0:sink_gate sf2_gate b:0:sf2_gate VBN b:1:VBN SINK b:2:SINK
+    sinkb b:3:sinkb SEL b:4:SEL RDR b:5:RDR read_resetb b:6:read_resetb
+    read_reset b:7:read_reset selb b:8:selb
+}
 
 # The twelve sink units sit in one orientation, each between two ringed
-# neighbours, with a dummy at each row end. SF2 ends the row on the right,
-# under the free area east of the plate, and its thick-oxide ring keeps 2 um
-# from the thin devices.
+# neighbours, with a dummy at each row end. The switches and local logic
+# follow on the right: nfets on the VSSA rail, SF2 in its thick-oxide ring
+# 2 um from the thin devices on either side, then the pfets on VDDA. The lvt
+# select nfet keeps 1 um more from the standard nfets, while the lvt pfet
+# abuts the others, because a gap under 1.27 um between two n-wells fails.
 set x [mos xsinkdummy1 nfet 3 4 1 0]
 foreach stack {1 2 3 4} {
     foreach unit {a b c} {
@@ -40,20 +85,53 @@ foreach stack {1 2 3 4} {
     }
 }
 set x [mos xsinkdummy2 nfet 3 4 1 $x]
-set sf2_start [expr {$x - 0.5 + 2.0}]
-set row_end [native xsf2 4 0.9 $sf2_start]
 
-set row_top 5.3
+set row_top 5.4
 
-# VSSA rail on the rings' bottom sides, out to the crossings left of the row
-set vssa_x -1.6
-set vbn_x -0.6
-hwire metal1 0 [expr {$vssa_x - 0.3}] [expr {$row_end - 0.5}]
+# sink enable: park, pass and the SINK inverter
+set x [small nfet xsinkpark 0.42 $x [list rail {}] $b(sinkb)]
+set x [small nfet xsinkpass 2 $x [list {} $a(vbn_pass)] $b(SINK)]
+set x [small nfet xsinkinvn 0.42 $x [list $a(sinkb) rail] $b(SINK)]
+
+# SEL inverter, reset-read gate (RDR nand SEL, then its inverter)
+set x [small nfet xselinvn 0.42 $x [list $a(selb) rail] $b(SEL)]
+set x [small nfet xreadinvn 0.42 $x [list $a(read_reset) rail] $b(read_resetb)]
+set x [small nfet xreadnandn1 0.42 $x [list $a(read_resetb) {}] $b(RDR)]
+set x [small nfet xreadnandn2 0.42 $x [list {} rail] $b(SEL)]
+
+# two-way switch at SF2's gate, nfet halves
+set x [small nfet xholdn 0.42 $x [list $a(HOLD) $a(sf2_gate)] $b(read_resetb)]
+set x [small nfet xholdrn 0.42 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_reset)]
+
+# select switch, nfet half
+set x [small nfet xseln 4 [expr {$x + 1.0}] [list $a(COL) $a(sf2_source)] $b(SEL) _lvt]
+set nfet_end $x
 
 # SF2
-drain xsf2 0 $a(COL)
+set sf2_start [expr {$nfet_end - 0.5 + 2.0}]
+set sf2_end [native xsf2 4 0.9 $sf2_start]
+drain xsf2 0 $a(sf2_source)
 drain xsf2 1 $a(VDDA)
-native_gate xsf2 $b(HOLD)
+native_gate xsf2 $b(sf2_gate)
+
+# pfets: select switch, the two-way switch, the nand and the inverters
+set pfet_start [expr {$sf2_end - 0.5 + 2.0}]
+set x [small pfet xselp 4 $pfet_start [list $a(COL) $a(sf2_source) $a(COL)] $b(selb) _lvt 0.35]
+set x [small pfet xholdrp 0.84 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_resetb)]
+set x [small pfet xholdp 0.84 $x [list $a(HOLD) $a(sf2_gate)] $b(read_reset)]
+set x [small pfet xreadnandp2 0.84 $x [list rail $a(read_resetb)] $b(SEL)]
+set x [small pfet xreadnandp1 0.84 $x [list $a(read_resetb) rail] $b(RDR)]
+set x [small pfet xreadinvp 0.84 $x [list $a(read_reset) rail] $b(read_resetb)]
+set x [small pfet xselinvp 0.84 $x [list $a(selb) rail] $b(SEL)]
+set row_end [small pfet xsinkinvp 0.84 $x [list $a(sinkb) rail] $b(SINK)]
+
+# rails: VSSA under the nfets and SF2 from the crossings left of the row,
+# VDDA under the pfets
+set vssa_x -1.6
+set vbn_x -0.6
+hwire metal1 0 [expr {$vssa_x - 0.3}] [expr {$sf2_end - 0.5}]
+hwire metal1 0 [expr {$pfet_start - 0.5}] [expr {$row_end - 0.5}]
+rail_to_track [expr {$pfet_start - 0.25}] $a(VDDA)
 
 # sink stacks: COL | a | b | c | VSSA, linked across the rings on metal 1
 foreach stack {1 2 3 4} {
@@ -62,7 +140,7 @@ foreach stack {1 2 3 4} {
     link [stripe xsink${stack}b 1] [stripe xsink${stack}c 0]
     strap xsink${stack}c 1
     foreach unit {a b c} {
-        gate xsink$stack$unit $b(VBN)
+        gate xsink$stack$unit $b(sink_gate)
     }
 }
 
@@ -71,9 +149,22 @@ foreach name {xsinkdummy1 xsinkdummy2} {
     dummy $name
 }
 
+# links: the sink's gate line between park and pass, the nand's middle node
+link [stripe xsinkpark 1] [stripe xsinkpass 0]
+link_to_track [left_of xsinkpass] $b(sink_gate)
+link [stripe xreadnandn1 1] [stripe xreadnandn2 0]
+
+# drains up to the gates they drive
+cross [left_of xsinkinvn] [list $a(vbn_pass) $b(VBN)]
+cross [left_of xselinvn] [list $a(sinkb) $b(sinkb)]
+cross [left_of xreadinvn] [list $a(selb) $b(selb)]
+cross [left_of xreadnandn1] [list $a(read_reset) $b(read_reset)]
+cross [left_of xholdn] [list $a(read_resetb) $b(read_resetb)]
+cross [expr {$sf2_start - 1.0}] [list $a(sf2_gate) $b(sf2_gate)]
+
 # VBN decoupling over a VSSA plate on metal 2, its bottom plate on VSSA
 # through a metal 3 strip south of it
-set plate_bottom [expr {[track $b(VBN)] + 4.0}]
+set plate_bottom [expr {[track $b(selb)] + 4.0}]
 set side 22.2
 set plate_start [expr {$vssa_x - 1.0}]
 set plates_end [mim xdecouple $side $plate_start]
@@ -94,7 +185,7 @@ cross $vbn_x [list $b(VBN)] [top_plate xdecouple $vbn_x]
 draw_tracks
 
 # port labels, in the schematic's order
-label_ports {VDDA VSSA HOLD COL VBN} {VSSA 0}
+label_ports {VDDA VSSA HOLD HOLDR COL VBN SEL RDR SINK} [dict create VSSA 0 VDDA $pfet_start]
 
 file mkdir build/layout
 gds write build/layout/jalir_column_buffer.gds

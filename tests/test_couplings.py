@@ -123,6 +123,39 @@ def test_sample_hold_known_couplings(capsys):
     assert "az_g_af" not in values
 
 
+def test_reset_sample_known_couplings(capsys):
+    code, out = run(SAMPLE_HOLD, capsys)
+    values = figures(out)
+    assert code == 0
+    # SMPR to HOLDR in both orders; the reset phase's coupling to HOLD goes to its own row
+    assert values["smpr_holdr_af"] == pytest.approx(60.0)
+    assert values["smprb_holdr_af"] == pytest.approx(110.0)
+    assert values["smpr_imbalance_af"] == pytest.approx(-50.0)
+    assert values["hold_holdr_af"] == pytest.approx(3.0)
+    assert values["smpr_hold_af"] == pytest.approx(0.5)
+    assert values["smp_holdr_af"] == 0.0
+    assert values["holdr_vint_af"] == 0.0
+
+
+def test_reset_imbalance_sign_follows_the_larger_side(tmp_path, capsys):
+    text = open(SAMPLE_HOLD).read().replace("Cw9 smprb HOLDR 0.11f", "Cw9 smprb HOLDR 0.02f")
+    path = tmp_path / "sample_hold.spice"
+    path.write_text(text)
+    code, out = run(path, capsys)
+    assert code == 0
+    values = figures(out)
+    assert values["smpr_imbalance_af"] == pytest.approx(40.0)
+    assert values["smp_imbalance_af"] == pytest.approx(20.0)
+
+
+def test_missing_reset_complement_fails(tmp_path, capsys):
+    text = "".join(line for line in open(SAMPLE_HOLD).readlines(True) if "smprb" not in line)
+    path = tmp_path / "no_reset_complement.spice"
+    path.write_text(text)
+    code, _ = run(path, capsys)
+    assert code == 1
+
+
 def test_sample_hold_imbalance_sign_follows_the_larger_side(tmp_path, capsys):
     text = open(SAMPLE_HOLD).read().replace("Cw2 smpb HOLD 0.07f", "Cw2 smpb HOLD 0.13f")
     path = tmp_path / "sample_hold.spice"

@@ -27,23 +27,33 @@ COUPLINGS = [
     ("azb_g", AZ_COMPLEMENT, "G", None),
 ]
 
-# The sample switch's complement is made by the block's own inverter. SMP's fall
-# and its complement's rise kick HOLD in opposite directions, so their wiring to
-# HOLD is drawn to match. VINT goes on integrating through the read while HOLD
-# must stand still.
+# Each sample switch's complement is made by the block's own inverter. A phase's
+# fall and its complement's rise kick the hold node in opposite directions, so
+# their wiring to the node is drawn to match. VINT goes on integrating through
+# the read while HOLD must stand still, and the reset sample is drawn as a copy
+# of the signal sample.
 SMP_COMPLEMENT = "smpb"
+SMPR_COMPLEMENT = "smprb"
 
 SAMPLE_HOLD_COUPLINGS = [
     ("smp_hold", "SMP", "HOLD", None),
     ("smpb_hold", SMP_COMPLEMENT, "HOLD", None),
     ("hold_vint", "HOLD", "VINT", None),
+    ("smpr_holdr", "SMPR", "HOLDR", None),
+    ("smprb_holdr", SMPR_COMPLEMENT, "HOLDR", None),
+    ("holdr_vint", "HOLDR", "VINT", None),
+    ("hold_holdr", "HOLD", "HOLDR", None),
+    ("smpr_hold", "SMPR", "HOLD", None),
+    ("smp_holdr", "SMP", "HOLDR", None),
 ]
 
-# each block's table, and the two rows whose difference is printed as its imbalance
+# each block's table, and the pairs of rows whose difference is printed as an imbalance
 TABLES = {
-    "jalir_input_stage": (COUPLINGS, ("az_imbalance", "az_g", "azb_g", "AZ less its complement at G")),
-    "jalir_sample_hold": (SAMPLE_HOLD_COUPLINGS,
-                          ("smp_imbalance", "smp_hold", "smpb_hold", "SMP less its complement at HOLD")),
+    "jalir_input_stage": (COUPLINGS, [("az_imbalance", "az_g", "azb_g", "AZ less its complement at G")]),
+    "jalir_sample_hold": (SAMPLE_HOLD_COUPLINGS, [
+        ("smp_imbalance", "smp_hold", "smpb_hold", "SMP less its complement at HOLD"),
+        ("smpr_imbalance", "smpr_holdr", "smprb_holdr", "SMPR less its complement at HOLDR"),
+    ]),
 }
 
 PREFIXES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -99,11 +109,11 @@ def read_netlist(path):
 
 
 def measure(path):
-    """Return the cell, [(name, aF, budget)] and its imbalance as (name, aF, words)."""
+    """Return the cell, [(name, aF, budget)] and its imbalances as [(name, aF, words)]."""
     cell, nets, couplings = read_netlist(path)
     if cell not in TABLES:
         raise NetlistError(f"{path}: no coupling table for {cell}")
-    table, (imbalance, first_row, second_row, words) = TABLES[cell]
+    table, imbalances = TABLES[cell]
     rows = []
     for name, first, second, budget in table:
         for net in (first, second):
@@ -112,7 +122,9 @@ def measure(path):
         value = couplings.get(frozenset((first.lower(), second.lower())), 0.0)
         rows.append((name, value * 1e18, budget))
     values = {name: value for name, value, _ in rows}
-    return cell, rows, (imbalance, values[first_row] - values[second_row], words)
+    differences = [(imbalance, values[first_row] - values[second_row], words)
+                   for imbalance, first_row, second_row, words in imbalances]
+    return cell, rows, differences
 
 
 def main(argv):
@@ -126,7 +138,7 @@ def main(argv):
         return 1
 
     over = []
-    for cell, rows, (imbalance, difference, words) in tables:
+    for cell, rows, differences in tables:
         if len(tables) > 1:
             print(f"# {cell}")
         for name, value, budget in rows:
@@ -137,7 +149,8 @@ def main(argv):
                 print(f"{name}_af = {value:.2f}  (budget {budget:g} aF, {verdict})")
                 if value > budget:
                     over.append(name)
-        print(f"{imbalance}_af = {difference:.2f}  ({words})")
+        for imbalance, difference, words in differences:
+            print(f"{imbalance}_af = {difference:.2f}  ({words})")
     if over:
         print(f"couplings over budget: {', '.join(over)}", file=sys.stderr)
         return 1

@@ -11,10 +11,20 @@
 xphases clock resetn run vddd 0 pd ref az rst smp valid jalir_phases
 
 vdda vdda 0 {vdd}
-x0p vdda vrefsup 0 detcom vrst_0p pd az ref rst smp col_0p jalir_fixture iph=0
-x5p vdda vrefsup 0 detcom vrst pd az ref rst smp col_5p jalir_fixture iph=5p
-x20p vdda vrefsup 0 detcom vrst pd az ref rst smp col_20p jalir_fixture iph=20p
-x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp col_1600p jalir_fixture iph=1.6n
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vddd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vddd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+
+x0p vdda vrefsup 0 detcom vrst_0p pd az ref rst smp smpr rdr sel sink col_0p jalir_fixture iph=0
+x5p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_5p jalir_fixture iph=5p
+x20p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_20p jalir_fixture iph=20p
+x1600p vdda vrefsup 0 detcom vrst pd az ref rst smp smpr rdr sel sink col_1600p jalir_fixture iph=1.6n
 
 * The dark column's reset current is read through vsense. During the settle RST
 * carries its injection current into VRST, which shows the loop's settling law,
@@ -33,7 +43,7 @@ erst rst_1000p 0 rst 0 1
 esmp smp_1000p 0 smp 0 1
 rdetcom_1000p detcom_source detcom_1000p 1k
 rreset_1000p vrst_source vrst_1000p 1k
-x1000p vdda vrefsup 0 detcom_1000p vrst_1000p pd_1000p az_1000p ref_1000p rst_1000p smp_1000p col_1000p
+x1000p vdda vrefsup 0 detcom_1000p vrst_1000p pd_1000p az_1000p ref_1000p rst_1000p smp_1000p smpr rdr sel sink col_1000p
 + jalir_fixture iph=1n
 
 .control

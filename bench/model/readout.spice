@@ -33,8 +33,17 @@ vsmp smp_source 0 pwl(0 0
 rsmp smp_source smp 1k
 
 * chain and bus
-xsample vdda 0 vint hold smp vbp jalir_sample_hold
-xbuffer vdda 0 hold col vbn jalir_column_buffer
+* default mode: selected, sinking, no reset sample or reset read
+vsel sel_source 0 {vdd}
+rsel sel_source sel 1k
+vsink sink_source 0 {vdd}
+rsink sink_source sink 1k
+vsmpr smpr_source 0 0
+rsmpr smpr_source smpr 1k
+vrdr rdr_source 0 0
+rrdr rdr_source rdr 1k
+xsample vdda 0 vint hold holdr smp smpr vbp jalir_sample_hold
+xbuffer vdda 0 hold holdr col vbn sel rdr sink jalir_column_buffer
 xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control

@@ -20,4 +20,4 @@ Regenerate the generated cases with `python3 tests/cases/phase_margin_cases.py` 
 | flow_power.json, flow_power_no_total.json | typed in as text, with no generator: report_power's JSON with a known total and leakage, and one with no Total group |
 | flow_window.vcd, flow_window_unknown.vcd | typed in as text, with no generator: a two-signal power window, and a copy whose first value of pd is x |
 | lowflux_netlist.spice | typed in as text, with no generator: an extracted input stage cut down to four devices (one a dummy with the doubled junction) and seven wiring capacitors |
-| couplings_sample_hold.spice | typed in as text, with no generator: an extracted sample-and-hold cut down to four devices and seven wiring capacitors, SMP to HOLD given in both orders |
+| couplings_sample_hold.spice | typed in as text, with no generator: an extracted sample-and-hold cut down to eight devices and twelve wiring capacitors, SMP to HOLD and SMPR to HOLDR each given in both orders |
