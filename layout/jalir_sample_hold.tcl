@@ -88,23 +88,31 @@ array set b {SMP b:0:SMP SMPB b:0:SMPB SMPR b:0:SMPR SMPRB b:0:SMPRB VBP b:0:VBP
 
 set row_top 5.4
 
-# Plates in one row over a VSSA plate on metal 2: the VBP decoupling over the
-# load, then C_sh and C_shr side by side, each over its own switch.
+# Plates in one row over a VSSA plate on metal 2: C_sh and C_shr side by side,
+# each over its own switch, then the VBP decoupling over the load. Each plate's
+# bottom-plate strip lies on its east side, so both hold plates face a quiet
+# VSSA strip or nothing. With the decoupling west of C_sh, its VBP strip put
+# 0.83 fF on HOLD and none on HOLDR.
 set plate_bottom [expr {[track $b(SMP)] + 3.0}]
 set side 22.2
-set decouple_start -1.0
-set csh_start [expr {[mim xdecouple $side $decouple_start] + 1.5}]
+set csh_start -1.0
 set cshr_start [expr {[mim xcsh $side $csh_start] + 1.5}]
-set plates_end [mim xcshr $side $cshr_start]
+set decouple_start [expr {[mim xcshr $side $cshr_start] + 1.5}]
+set plates_end [mim xdecouple $side $decouple_start]
 set plates_top [expr {$plate_bottom + $side + 0.4}]
-rect metal2 [expr {$decouple_start - 0.5}] [expr {$plate_bottom - 0.6}] \
+rect metal2 [expr {$csh_start - 0.5}] [expr {$plate_bottom - 0.6}] \
     [expr {$plates_end + 0.5}] [expr {$plates_top + 0.5}]
 
-# SF1's load between two dummies
-set x [mos xloaddummy1 pfet 1 4 1 0]
+# the two sample switches, at the same place under their plates
+sample_switch [expr {$csh_start + 1.0}] "" SMP SMPB xcsh
+sample_switch [expr {$cshr_start + 1.0}] r SMPR SMPRB xcshr
+
+# SF1's load between two dummies, under the decoupling plate
+set load_start [expr {$decouple_start + 1.0}]
+set x [mos xloaddummy1 pfet 1 4 1 $load_start]
 set x [mos xload pfet 1 4 1 $x]
 set load_end [mos xloaddummy2 pfet 1 4 1 $x]
-hwire metal1 0 -0.5 $load_end
+hwire metal1 0 [expr {$load_start - 0.5}] $load_end
 
 # SF1 in its own well, body on its source
 set sf1_start [expr {$load_end + 1.5}]
@@ -118,17 +126,13 @@ gate xload $b(VBP)
 foreach name {xloaddummy1 xloaddummy2} {
     dummy $name
 }
-rail_to_track -0.25 $a(VDDA)
+rail_to_track [expr {$load_start - 0.25}] $a(VDDA)
 
 # SF1
 strap xsf1 0
 drain xsf1 0 $a(source)
 drain xsf1 1 $a(VSSA)
 gate xsf1 $b(VINT)
-
-# the two sample switches, at the same place under their plates
-sample_switch [expr {$csh_start + 1.0}] "" SMP SMPB xcsh
-sample_switch [expr {$cshr_start + 1.0}] r SMPR SMPRB xcshr
 
 # VDDA to the decoupling plate's top, VBP to its bottom
 set vdda_x [expr {$load_end - 0.25}]
@@ -147,7 +151,7 @@ set holds [dict create HOLD $device(hold_) HOLDR $device(hold_r)]
 set index 1
 foreach name $ports {
     if {$name eq "VDDA"} {
-        label_rail $name 0
+        label_rail $name $load_start
     } elseif {$name eq "VSSA"} {
         label_rail $name [expr {[left_of xswn] - 0.75}]
     } elseif {[dict exists $holds $name]} {
