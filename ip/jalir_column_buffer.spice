@@ -28,7 +28,9 @@ xholdrp HOLDR read_resetb sf2_gate VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 * select switch from SF2's source to COL, with its local inverter
 * Standard devices leave a dead band near 0.85 V at ss and 0 C, where the body effect
 * turns both halves off and the drop at 4 uA reached 130 mV. The lvt pair drops 1 to
-* 8 mV over the range of COL at every corner.
+* 8 mV over the range of COL at every corner. Off, the lvt nfet leaks 0.43 nA at ff and
+* 70 C while the sink holds the bus at VSSA between slots, and 2 pA once COL is 0.2 V up.
+* The pfet is drawn as two 4 um fingers.
 xselinvn selb SEL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xselinvp selb SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xseln sf2_source SEL COL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
