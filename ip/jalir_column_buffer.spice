@@ -17,13 +17,16 @@ xreadnandp2 read_resetb SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xreadinvn read_reset read_resetb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xreadinvp read_reset read_resetb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* two-way switch at SF2's gate, each way the sample switch's size
-* It carries no current, and the smaller its junctions the less of SF2's gate
-* node is shared between HOLD and HOLDR at each change.
-xholdn HOLD read_resetb sf2_gate VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdp HOLD read_reset sf2_gate VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xholdrn HOLDR read_reset sf2_gate VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdrp HOLDR read_resetb sf2_gate VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* two-way switch at SF2's gate
+* Its on resistance is in series with SF2's gate, and its thermal noise reaches the
+* bus over the bus's whole bandwidth. At the sample switch's size (0.42/0.15 and
+* 0.84/0.15) it raised the bus term at tt and 70 C from 129 to 143 e. Three times
+* that width gives 133 e and adds under 3 fF of junction to SF2's gate node, which
+* HOLD and HOLDR share at each change.
+xholdn HOLD read_resetb sf2_gate VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xholdp HOLD read_reset sf2_gate VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xholdrn HOLDR read_reset sf2_gate VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xholdrp HOLDR read_resetb sf2_gate VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * select switch from SF2's source to COL, with its local inverter
 * Standard devices leave a dead band near 0.85 V at ss and 0 C, where the body effect

@@ -100,8 +100,8 @@ set x [small nfet xreadnandn1 0.42 $x [list $a(read_resetb) {}] $b(RDR)]
 set x [small nfet xreadnandn2 0.42 $x [list {} rail] $b(SEL)]
 
 # two-way switch at SF2's gate, nfet halves
-set x [small nfet xholdn 0.42 $x [list $a(HOLD) $a(sf2_gate)] $b(read_resetb)]
-set x [small nfet xholdrn 0.42 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_reset)]
+set x [small nfet xholdn 1.26 $x [list $a(HOLD) $a(sf2_gate)] $b(read_resetb)]
+set x [small nfet xholdrn 1.26 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_reset)]
 
 # select switch, nfet half
 set x [small nfet xseln 4 [expr {$x + 1.0}] [list $a(COL) $a(sf2_source)] $b(SEL) _lvt]
@@ -117,8 +117,8 @@ native_gate xsf2 $b(sf2_gate)
 # pfets: select switch, the two-way switch, the nand and the inverters
 set pfet_start [expr {$sf2_end - 0.5 + 2.0}]
 set x [small pfet xselp 4 $pfet_start [list $a(COL) $a(sf2_source) $a(COL)] $b(selb) _lvt 0.35]
-set x [small pfet xholdrp 0.84 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_resetb)]
-set x [small pfet xholdp 0.84 $x [list $a(HOLD) $a(sf2_gate)] $b(read_reset)]
+set x [small pfet xholdrp 2.52 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_resetb)]
+set x [small pfet xholdp 2.52 $x [list $a(HOLD) $a(sf2_gate)] $b(read_reset)]
 set x [small pfet xreadnandp2 0.84 $x [list rail $a(read_resetb)] $b(SEL)]
 set x [small pfet xreadnandp1 0.84 $x [list $a(read_resetb) rail] $b(RDR)]
 set x [small pfet xreadinvp 0.84 $x [list $a(read_reset) rail] $b(read_resetb)]
