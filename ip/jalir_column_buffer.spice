@@ -10,12 +10,15 @@
 xsf2 VDDA sf2_gate sf2_source VSSA sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset read: RDR and SEL together, so that an unselected column never moves its gate node
-xreadnandn1 read_resetb RDR nand_mid VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xreadnandn2 nand_mid SEL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xreadnandp1 read_resetb RDR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xreadnandp2 read_resetb SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xreadinvn read_reset read_resetb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xreadinvp read_reset read_resetb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Every local gate here is at l=0.5. At l=0.15 an off 0.84 um pfet leaks 18 nA at ff and
+* 70 C, and the three inverters, whose outputs sit low in the default mode, put 54 nA on
+* the power-down current.
+xreadnandn1 read_resetb RDR nand_mid VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadnandn2 nand_mid SEL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadnandp1 read_resetb RDR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xreadnandp2 read_resetb SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xreadinvn read_reset read_resetb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadinvp read_reset read_resetb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * two-way switch at SF2's gate
 * Its on resistance is in series with SF2's gate, and its thermal noise reaches the
@@ -34,8 +37,8 @@ xholdrp HOLDR read_resetb sf2_gate VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad
 * 8 mV over the range of COL at every corner. Off, the lvt nfet leaks 0.43 nA at ff and
 * 70 C while the sink holds the bus at VSSA between slots, and 2 pA once COL is 0.2 V up.
 * The pfet is drawn as two 4 um fingers.
-xselinvn selb SEL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xselinvp selb SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xselinvn selb SEL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xselinvp selb SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xseln sf2_source SEL COL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xselp sf2_source selb COL VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -43,8 +46,8 @@ xselp sf2_source selb COL VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as
 * SINK high joins the sink's gates to VBN, SINK low parks them at VSSA and leaves
 * VBN unloaded. The pass nfet is wide so that its thermal noise stays far under
 * the bias diode's, which the VBN decoupling filters.
-xsinkinvn sinkb SINK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsinkinvp sinkb SINK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsinkinvn sinkb SINK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsinkinvp sinkb SINK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsinkpass VBN SINK sink_gate VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkpark sink_gate sinkb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

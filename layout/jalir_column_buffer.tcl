@@ -91,13 +91,13 @@ set row_top 5.4
 # sink enable: park, pass and the SINK inverter
 set x [small nfet xsinkpark 0.42 $x [list rail {}] $b(sinkb)]
 set x [small nfet xsinkpass 2 $x [list {} $a(vbn_pass)] $b(SINK)]
-set x [small nfet xsinkinvn 0.42 $x [list $a(sinkb) rail] $b(SINK)]
+set x [small nfet xsinkinvn 0.42 $x [list $a(sinkb) rail] $b(SINK) "" 0.5]
 
 # SEL inverter, reset-read gate (RDR nand SEL, then its inverter)
-set x [small nfet xselinvn 0.42 $x [list $a(selb) rail] $b(SEL)]
-set x [small nfet xreadinvn 0.42 $x [list $a(read_reset) rail] $b(read_resetb)]
-set x [small nfet xreadnandn1 0.42 $x [list $a(read_resetb) {}] $b(RDR)]
-set x [small nfet xreadnandn2 0.42 $x [list {} rail] $b(SEL)]
+set x [small nfet xselinvn 0.42 $x [list $a(selb) rail] $b(SEL) "" 0.5]
+set x [small nfet xreadinvn 0.42 $x [list $a(read_reset) rail] $b(read_resetb) "" 0.5]
+set x [small nfet xreadnandn1 0.42 $x [list $a(read_resetb) {}] $b(RDR) "" 0.5]
+set x [small nfet xreadnandn2 0.42 $x [list {} rail] $b(SEL) "" 0.5]
 
 # two-way switch at SF2's gate, nfet halves
 set x [small nfet xholdn 1.26 $x [list $a(HOLD) $a(sf2_gate)] $b(read_resetb)]
@@ -119,11 +119,11 @@ set pfet_start [expr {$sf2_end - 0.5 + 2.0}]
 set x [small pfet xselp 4 $pfet_start [list $a(COL) $a(sf2_source) $a(COL)] $b(selb) _lvt 0.35]
 set x [small pfet xholdrp 2.52 $x [list $a(HOLDR) $a(sf2_gate)] $b(read_resetb)]
 set x [small pfet xholdp 2.52 $x [list $a(HOLD) $a(sf2_gate)] $b(read_reset)]
-set x [small pfet xreadnandp2 0.84 $x [list rail $a(read_resetb)] $b(SEL)]
-set x [small pfet xreadnandp1 0.84 $x [list $a(read_resetb) rail] $b(RDR)]
-set x [small pfet xreadinvp 0.84 $x [list $a(read_reset) rail] $b(read_resetb)]
-set x [small pfet xselinvp 0.84 $x [list $a(selb) rail] $b(SEL)]
-set row_end [small pfet xsinkinvp 0.84 $x [list $a(sinkb) rail] $b(SINK)]
+set x [small pfet xreadnandp2 0.84 $x [list rail $a(read_resetb)] $b(SEL) "" 0.5]
+set x [small pfet xreadnandp1 0.84 $x [list $a(read_resetb) rail] $b(RDR) "" 0.5]
+set x [small pfet xreadinvp 0.84 $x [list $a(read_reset) rail] $b(read_resetb) "" 0.5]
+set x [small pfet xselinvp 0.84 $x [list $a(selb) rail] $b(SEL) "" 0.5]
+set row_end [small pfet xsinkinvp 0.84 $x [list $a(sinkb) rail] $b(SINK) "" 0.5]
 
 # rails: VSSA under the nfets and SF2 from the crossings left of the row,
 # VDDA under the pfets
