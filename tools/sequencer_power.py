@@ -205,6 +205,8 @@ def main(argv):
     parser.add_argument("mode", nargs="?", choices=MODES)
     parser.add_argument("--record", help="CSV record to append the figures to")
     parser.add_argument("--design", default="product", help="the design's name in the record")
+    parser.add_argument("--condition", action="append", choices=[name for name, *_ in CONDITIONS],
+                        help="run only this condition (may be given more than once)")
     arguments = parser.parse_args(argv[1:])
     modes = [arguments.mode] if arguments.mode else list(MODES)
     pdk = os.environ.get("PDK_ROOT")
@@ -216,7 +218,9 @@ def main(argv):
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "jalir_sequencer_routed.spice"
-    jobs = [(condition, mode) for mode in modes for condition in CONDITIONS]
+    conditions = [condition for condition in CONDITIONS
+                  if not arguments.condition or condition[0] in arguments.condition]
+    jobs = [(condition, mode) for mode in modes for condition in conditions]
 
     try:
         made_by = revision(ignore=(arguments.record,)) if arguments.record else ""
