@@ -501,6 +501,59 @@ now edits only the [[cell]] entries it names and keeps the other leaves'
 layout keys, and one more run puts the other three leaves on their
 schematics, which is how their drawings are held to those schematics.
 
+Modes: the select switch, the reset sample and the sequencer
+-------------------------------------------------------------
+
+The column gains a select switch from SF2's source to COL, a bus-side sink
+enabled by the static SINK pin, a reset sample (SMPR onto C_shr) and a two-way
+switch at SF2's gate, and the sequencer gains the selects, SMPR, RDR and
+adc_go. Figures are from ``signoff sim signoff/jalir.toml BENCH --corner tt``
+on the four extractions unless a note says otherwise.
+
+**The standard select switch had a dead band.** With standard devices the
+transmission gate from SF2's source to COL dropped 130 mV at 4 uA near COL
+0.85 V at ss and 0 C, because the body effect turned both halves nearly off.
+An lvt pair (n 4/0.15, p two 4/0.35 fingers) drops 1 to 8 mV at every corner.
+The drop still raises the column buffer's block INL at ss_cold from 0.045% to
+0.369% (limit 1%).
+
+**The column's local logic leaked 54 nA in power-down.** The three inverters
+whose outputs sit low in the default mode each leaked 18 nA through their off
+0.84/0.15 pfets at ff and 70 C, against 0.36 nA for the whole column before.
+At l = 0.5 the power-down current is 0.384 nA at ff_hot.
+
+**The gate switch's noise raised the bus term.** At the sample switch's size
+the two-way switch at SF2's gate took the bus noise term from 129 to 143 e.
+At three times the width (n 1.26/0.15, p 2.52/0.15) it is 133 e, and the read
+noise 353.1 e at tt and 70 C.
+
+**The drawing coupled HOLD to HOLDR and to VBP.** Side by side, the HOLD and
+HOLDR tracks coupled 1.3 fF; the static sink-enable track now runs between
+them (0.13 fF). In the sample-and-hold the decoupling plate's VBP strip faced
+C_sh and put 0.83 fF on HOLD alone; the plates now run C_sh, C_shr,
+decoupling, so HOLD and HOLDR see the same, and SMP and SMPR are each balanced
+against their complements to 0.33 aF.
+
+**Two drawing slips in the column buffer.** An nfet drawn as two 0.15 um
+fingers got a gate bar that shorted one finger to the middle stripe (LVS
+short from COL to SEL); it is one 4 um finger now. An 8 um pfet put its gate
+contact across the gate tracks; it is two 4 um fingers.
+
+**The new RST edge stepped the hold-droop reading.** RST now rises one cycle
+after SMP falls, at the start of cycle 421, and VINT's 0.37 V fall steps HOLD
+by -0.114 mV through the open sample switch within 20 ns. The droop window
+started on that edge and read 97 uV. It now runs from cycle 422 to 429 (0.0013
+uV at tt); the frame is unchanged. The same step moves the frame swing by
+-0.11 mV and the model's end-of-integration error from 0.014 to 0.093 mV,
+because the model does not carry it.
+
+**The flow's power testbench checked the outputs too early.** It read the
+power-down state at PD's rise in the unit-delay netlist, before the other
+output buffers had settled; it now waits 10 ns.
+
+**Icarus returns an empty string from a conditional on strings inside a
+function**, so the reset test's output names use if and else.
+
 Wake, hold, power-down and bias benches
 ---------------------------------------
 
