@@ -36,7 +36,7 @@ crossings: all
 lowflux-split: all
 	python3 tools/lowflux_split.py build/extracted/jalir_input_stage.spice
 
-# 5 and 20 pA efficiency and the bias error on each of the bias bench's mismatch samples at tt, recorded in doc/records
+# 5 and 20 pA efficiency against each column's own dark frame, and the dark signal, over 20 mismatch samples at tt, recorded in doc/records
 lowflux-mismatch: all
 	python3 tools/lowflux_mismatch.py
 
