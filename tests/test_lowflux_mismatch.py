@@ -66,6 +66,9 @@ def test_known_answer(tmp_path):
     assert result["dark_e"] == pytest.approx(dark / ELECTRON, rel=2e-3)
     assert result["dark_pa"] == pytest.approx(1e12 * dark / (79 * US), rel=2e-3)
     assert result["settle_e"] == pytest.approx(settle / ELECTRON, abs=5)
+    level = 0.1 + PEDESTAL + (1e-12 * 80 * US + SETTLE_CHARGE * (1 - math.exp(-16))) / CAPACITANCE
+    assert result["dark_level_mv"] == pytest.approx(1e3 * level, abs=2e-3)
+    assert result["scale_ff"] == pytest.approx(200 * 1600 / 1601, rel=1e-3)
     first = 1e-12 * US + SETTLE_CHARGE * (1 - math.exp(-1 * US / SETTLE_TAU))
     assert result["pedestal_mv"] == pytest.approx(1e3 * (PEDESTAL + first / CAPACITANCE), abs=5e-3)
 
@@ -114,10 +117,11 @@ def write_log(folder, sample, text):
         handle.write(text)
 
 
-def log_text(offset, at_20, at_5, dark_pa):
+def log_text(offset, at_20, at_5, dark_pa, dark_level=95.0):
     return (f"efficiency_pct = {at_20}\nefficiency_5pa_pct = {at_5}\noffset_mv = {offset}\n"
             f"dark_e = {dark_pa * 79e-18 / ELECTRON}\ndark_pa = {dark_pa}\nr0_current_pa = {-offset}\n"
-            f"end_current_pa = {dark_pa * 0.9}\nsettle_e = 40\npedestal_mv = 5.1\n")
+            f"end_current_pa = {dark_pa * 0.9}\nsettle_e = 40\npedestal_mv = 5.1\n"
+            f"dark_level_mv = {dark_level}\nscale_ff = 200\n")
 
 
 def test_each_sample_reads_its_own_log(tmp_path):
@@ -187,12 +191,35 @@ def test_correlation_needs_three_pairs_and_a_spread():
         mismatch.correlation([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
 
 
+@pytest.mark.parametrize("levels", [(95.0, 95.1), (95.1, 95.0)])
+def test_against_other_columns_counts_the_dark_level_difference(tmp_path, levels):
+    folder = str(tmp_path)
+    for sample, level in enumerate(levels, start=1):
+        write_log(folder, sample, log_text(-1.0, 98.0, 90.0, 1.0, dark_level=level))
+    write_log(folder, 3, "offset_mv = -1.0\n")
+    crossed = mismatch.against_other_columns(mismatch.sample_rows(folder, samples=3))
+    # 0.1 mV on 200 fF is 20 aC, 5 points of a 5 pA frame and 1.25 of a 20 pA frame
+    assert sorted(crossed["efficiency_5pa_pct"]) == [pytest.approx(85.0), pytest.approx(95.0)]
+    assert sorted(crossed["efficiency_20pa_pct"]) == [pytest.approx(96.75), pytest.approx(99.25)]
+    higher = levels.index(95.1)
+    assert crossed["efficiency_5pa_pct"][higher] == pytest.approx(95.0)
+
+
+def test_against_other_columns_needs_two_whole_samples(tmp_path):
+    folder = str(tmp_path)
+    write_log(folder, 1, log_text(-1.0, 98.0, 90.0, 1.0))
+    write_log(folder, 2, "offset_mv = -1.0\n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.against_other_columns(mismatch.sample_rows(folder, samples=2))
+
+
 def test_summary_states_the_dark_signal_spread_and_its_correlations(tmp_path):
     folder = str(tmp_path)
     for sample, (offset, dark_pa) in enumerate([(-1.0, 1.0), (-1.2, 1.3), (-0.8, 0.6)], start=1):
         write_log(folder, sample, log_text(offset, 97.0 + sample, 90.0 + sample, dark_pa))
     lines = mismatch.summary(mismatch.sample_rows(folder, samples=3))
     assert "dark_pa: 0.600 to 1.300, mean 0.967, sigma 0.351" in lines
+    assert any(line.startswith("efficiency_5pa_pct against the next sample's dark frame") for line in lines)
     correlations = {line.split(": ")[0]: float(line.split(": ")[1]) for line in lines if line.startswith("correlation")}
     assert correlations["correlation of dark_pa with r0_current_pa"] > 0.95
     assert correlations["correlation of dark_pa with offset_mv"] < -0.95

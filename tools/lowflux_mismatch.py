@@ -23,6 +23,7 @@ RECORD = "doc/records/lowflux_mismatch.csv"
 
 ELECTRON = 1.602176634e-19
 DETECTOR_RESISTANCE = 1e9
+WINDOW = 80e-6
 
 # frames of the bench, counted from 0; frame 0 starts HOLD from its power-up level
 DARK_FRAME, FRAME_5PA, FRAME_20PA, SCALE_FRAME = 1, 2, 3, 4
@@ -71,6 +72,8 @@ FIGURES = (
     ("end_current_pa", "end_current_pa"),
     ("settle_e", "settle_e"),
     ("pedestal_mv", "pedestal_mv"),
+    ("dark_level_mv", "dark_level_mv"),
+    ("scale_ff", "scale_ff"),
 )
 
 FIGURE = r"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$"
@@ -109,6 +112,7 @@ def measure(argv):
     windows = {frame: frame_window(time, waves["rst"], waves["smp"], frame)
                for frame in (DARK_FRAME, FRAME_5PA, FRAME_20PA, SCALE_FRAME)}
     dark_start, dark_end = windows[DARK_FRAME]
+    scale_start, scale_end = windows[SCALE_FRAME]
     dark = wf.value_at(time, vint, dark_end)
 
     # efficiencies against this column's own dark frame
@@ -119,14 +123,12 @@ def measure(argv):
         lit = wf.value_at(time, vint, end)
         if lit <= dark:
             raise wf.WaveformError(f"frame {frame} ends at or below the dark frame")
-        scale_start, scale_end = windows[SCALE_FRAME]
         charge = (lit - dark) * inject.capacitance(time, vint, scale_start, scale_end, dark, lit)
         figures.append((name, 100 * charge / (current * (end - start))))
 
     # dark signal from the reset level to the sample, on the scale at its own level
     reset_at = dark_start + RESET_READ
     reset = wf.value_at(time, vint, reset_at)
-    scale_start, scale_end = windows[SCALE_FRAME]
     capacitance = inject.capacitance(time, vint, scale_start, scale_end, reset, max(dark, reset))
     dark_charge = (dark - reset) * capacitance
     dark_current = dark_charge / (dark_end - reset_at)
@@ -144,6 +146,9 @@ def measure(argv):
         ("end_current_pa", 1e12 * end_current),
         ("settle_e", (dark_charge - end_current * (dark_end - reset_at)) / ELECTRON),
         ("pedestal_mv", 1e3 * pedestal),
+        ("dark_level_mv", 1e3 * dark),
+        ("scale_ff", 1e15 * inject.capacitance(time, vint, scale_start, scale_end, dark,
+                                               wf.value_at(time, vint, windows[FRAME_20PA][1]))),
     ]
     return figures
 
@@ -200,6 +205,26 @@ def correlation(first, second):
     return statistics.correlation(a, b)
 
 
+def against_other_columns(rows):
+    """Each sample's efficiencies read against the next sample's dark frame, as two columns with their own draws.
+
+    This is how a lit column reads against a dark column elsewhere in the
+    array, so the difference in their reset pedestals and dark currents shows
+    as efficiency. Samples are taken in a ring; those with a figure missing
+    are left out.
+    """
+    made = [values for _, values in rows if None not in values.values()]
+    if len(made) < 2:
+        raise MismatchError("fewer than two samples printed every figure")
+    crossed = {"efficiency_5pa_pct": [], "efficiency_20pa_pct": []}
+    for index, values in enumerate(made):
+        other = made[(index + 1) % len(made)]
+        shift = (values["dark_level_mv"] - other["dark_level_mv"]) * 1e-3 * values["scale_ff"] * 1e-15
+        for column, current in (("efficiency_5pa_pct", 5e-12), ("efficiency_20pa_pct", 20e-12)):
+            crossed[column].append(values[column] + 100 * shift / (current * WINDOW))
+    return crossed
+
+
 def summary(rows):
     """Lines that state the spread of each figure and what the dark signal moves with."""
     columns = {column: [values[column] for _, values in rows] for _, column in FIGURES}
@@ -211,6 +236,11 @@ def summary(rows):
         lines.append(f"correlation of dark_pa with {other}: {correlation(columns['dark_pa'], columns[other]):.2f}")
     lines.append("correlation of efficiency_5pa_pct with efficiency_20pa_pct: "
                  f"{correlation(columns['efficiency_5pa_pct'], columns['efficiency_20pa_pct']):.2f}")
+    crossed = against_other_columns(rows)
+    for column, values in crossed.items():
+        low, mean, sigma, high = spread(values)
+        lines.append(f"{column} against the next sample's dark frame: {low:.3f} to {high:.3f}, "
+                     f"mean {mean:.3f}, sigma {sigma:.3f}")
     return lines
 
 
