@@ -293,9 +293,11 @@ The findings of that review (numbered 14 to 20 there) and what became of each.
        sf2_sink_unstacked (active_power) in CI.
    * - The sequencer's reach was judged at 100 C.
      - moderate
-     - Not closed: a transistor-level bench of the routed netlist at 70 C was
-       started but did not land with this work.
-     - The pending row of the sequencer's power-down current.
+     - Reach is now judged on the routed netlist's transistors in ngspice at
+       ff, 1.9 V and 70 C (make sequencer-power). Leakage there is a few
+       nanoamps, and the clock's dynamic current sets the figure.
+     - make sequencer-power (doc/records/sequencer_power.csv) and the
+       pending row of the sequencer's power-down current.
    * - The drawing, not the circuit, cost the low-flux row.
      - serious
      - The loss was split by runs of the extraction with couplings removed,
@@ -305,3 +307,57 @@ The findings of that review (numbered 14 to 20 there) and what became of each.
        still loses more than the plan's 2 points against the schematic.
      - Rows injection_efficiency and injection_efficiency_5pa on the
        extraction, make lowflux-split, and the pending row of the gap.
+
+Review of the low-flux work and of the plan's Modes
+---------------------------------------------------
+
+Finding 21 came from reading the low-flux mismatch record, and findings 22 to
+25 from one reviewer who read the plan's Modes and Low flux for any detector
+sections against the specification. Nothing was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - The low-flux mismatch record called a dark-current difference an
+       efficiency spread, because each sample read one column's lit frame
+       against another column's dark frame.
+     - serious
+     - Each sample now runs a dark, a 5 pA, a 20 pA and a 1.6 nA frame on
+       one column and one mismatch draw, and reads its efficiency against its
+       own dark frame: 93.2% to 94.4% at 5 pA (sigma 0.38 points). The
+       difference between columns is mostly not dark current. The dark
+       current spreads by 0.062 pA (DSNU 31 e over 79 us, set by the stored
+       offset through R0), while RST's pedestal on VINT spreads by 0.10 mV
+       (about 135 e), and read against the next sample's dark frame the same
+       runs give 79.6% to 111.4%, as the old record did.
+     - make lowflux-mismatch (doc/records/lowflux_mismatch.csv).
+   * - Integration runs on through a long read, so VINT reaches IN at
+       1.6 nA and SF1 cuts off.
+     - serious
+     - From one cycle after SMP falls until PD rises, RST is high and REF
+       low in every mode, so the loop holds IN and VINT sits at VRST.
+     - The logic bench's RST check (built). select_droop is not built yet.
+   * - One RDR line toggles SF2's gate node in every column.
+     - serious
+     - RDR is gated by SEL inside the column (a NAND on VDDA), and the
+       sequencer moves RDR only while every SEL is low, half a cycle into the
+       slot's opening gap.
+     - The logic bench's RDR check (built). select_droop on the last column
+       of a 64-column read is not built yet.
+   * - Switching SF2's sink with SEL disturbs VBN and the held level.
+     - serious
+     - The sink sits on COL's side of the select switch and is enabled by
+       the static SINK pin, parked at VSSA on every column but one of each
+       bus; SEL closes only the select switch, and falls between any two
+       slots.
+     - select_settle and cds_offset_spread, not built yet.
+   * - The select power row left no room for a faster amplifier.
+     - moderate
+     - The row select_active_power is at most 14 uW with the column's
+       4 uA / N share of the bus sink.
+     - select_active_power, not built yet.
