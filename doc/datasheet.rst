@@ -77,14 +77,34 @@ phase inputs are full-swing VDDD logic from buffers such as
      - high holds VINT at VRST
    * - SMP
      - digital in
-     - high samples SF1's output onto C_sh
+     - high samples SF1's output onto C_sh (node HOLD)
+   * - SMPR
+     - digital in
+     - high samples SF1's output onto C_shr (node HOLDR), the reset level in
+       CDS mode; low in the default mode
+   * - RDR
+     - digital in
+     - high puts HOLDR rather than HOLD on SF2's gate, in a selected column
+       only (RDR is gated by SEL inside the column); low in the default mode
+   * - SEL
+     - digital in
+     - high closes the switch from SF2's source to COL; high in the default
+       mode
+   * - SINK
+     - digital in, static
+     - high enables the column's 4 uA bus sink, on one column of each bus;
+       low parks the sink's gates at VSSA; high in the default mode
    * - COL
      - analog out
      - column bus, drives up to 2 pF; valid while the sequencer's valid is high
 
 The sequencer ``jalir_sequencer`` (rtl/jalir_sequencer.sv) has the ports
 below. Its WAKE_CYCLES and SETTLE_CYCLES parameters shorten the frame for the
-wake-up bench only, and the product keeps 30 and 298.
+wake-up bench only, and the product keeps 30 and 298. N_COLUMNS (default 1)
+is the number of columns that share one bus and ADC, and SLOT_CYCLES
+(default 10) the length of each column's read slot. A read of
+N_COLUMNS x SLOT_CYCLES cycles (twice that with cds high) that leaves no
+power-down cycle in the 1000-cycle frame is refused at elaboration.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +125,25 @@ wake-up bench only, and the product keeps 30 and 298.
    * - pd, ref_phase, az, rst, smp
      - out
      - the column's phases (ref_phase drives REF)
+   * - cds
+     - in
+     - high selects correlated double sampling for the whole array; taken at
+       the first cycle of each frame
    * - valid
      - out
-     - high while COL carries the frame's result
+     - high through the read phase
+   * - smpr, rdr
+     - out
+     - the reset sample and the reset read of CDS mode (rdr moves on the
+       falling clock edge, only while every sel is low)
+   * - sel[N_COLUMNS-1:0]
+     - out
+     - one-hot column select, one slot a column (with cds, a reset slot and
+       then a signal slot), low for the first cycle of every slot; with one
+       column and cds low, high from PD's fall to PD's rise
+   * - adc_go
+     - out
+     - convert strobe, high in the last cycle of every slot
 
 Frame
 -----
@@ -165,11 +201,11 @@ to the loop.
      - 0
      - 1 from 415
    * - 420 to 429
-     - read, COL valid
+     - read, COL valid; RST rises at 421 and holds VINT at VRST
      - 0
      - 0
      - 0
-     - 0
+     - 1 from 421
      - 0
    * - 430 to 999
      - power-down
@@ -181,6 +217,14 @@ to the loop.
 
 .. image:: frame.png
    :alt: one frame at 1 nA
+
+Integration stops at the sample: one cycle after SMP falls, RST rises and
+stays high until PD rises, with REF low, so the loop holds IN at VDETCOM and
+VINT sits at VRST through a read of any length while the photocurrent flows
+into VRST. The table is the default frame (one column, cds low). With
+N_COLUMNS columns on one bus the read lasts N_COLUMNS x SLOT_CYCLES cycles
+(twice that with CDS) and power-down starts after it. The frame picture
+predates this RST edge.
 
 The 300 us settle is long because the loop's current falls only as
 n V_T C / t after REF opens, where C is mostly the feedforward capacitor and
