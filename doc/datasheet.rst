@@ -491,14 +491,43 @@ a moving net puts on IN or G during integration (RST's fall, VINT's pedestal,
 the gate's own settling) must be repaid from the photocurrent. The forward
 offset makes a dark column carry about 1 pA from R0, so it repays most of that
 charge as a lit column does, and the subtraction cancels it. The efficiency is
-98.1% at 20 pA and 93.5% at 5 pA at tt, and 90.4% at 5 pA at ff_hot, where G's
-junction leakage adds to the loss. Over the bias bench's 20 mismatch samples
-each column of the bench draws its own mismatch, so the lit and dark columns
-differ in their stored offset (about 1 pA per millivolt through R0) and in
-their settling, and the 5 pA figure spreads from 82.1% to 110.8%, with a mean
-of 93.6% and a sigma of 8.2 points, and the 20 pA figure from 94.5% to 104.2%
-(``make lowflux-mismatch``, doc/records/lowflux_mismatch.csv, commit
-54d1f02).
+98.0% at 20 pA and 93.4% at 5 pA at tt, and 90.3% at 5 pA at ff_hot, where G's
+junction leakage adds to the loss (inject bench on the four extractions,
+``make lowflux-split``, commit 50c9c7a).
+
+Over 20 mismatch samples at tt, each read on one column against its own dark
+frame (``make lowflux-mismatch``, doc/records/lowflux_mismatch.csv, commit
+aefaf4c, four extractions before the mode switches were added), the
+efficiency spreads from 93.2% to 94.4% at 5 pA (sigma 0.38 points) and from
+97.9% to 98.2% at 20 pA (sigma 0.10 points). Between columns the dark signal
+differs, and that difference is a spread of its own, not an efficiency:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Dark signal over the 79 us from one cycle after RST falls to the sample
+     - Mean
+     - Sigma
+     - Range
+   * - dark current
+     - 1.33 pA
+     - 0.062 pA
+     - 1.25 to 1.46 pA
+   * - dark signal (DSNU)
+     - 655 e
+     - 31 e
+     - 617 to 720 e
+   * - RST's pedestal on VINT
+     - -5.42 mV
+     - 0.10 mV (about 135 e)
+     -
+
+The dark current is the stored offset driving current through R0 (it follows
+the offset's R0 current with a correlation of 0.9995); leakage is nearly the
+same in every column (0.16 pA above the R0 term, sigma 0.017 pA) and the settling residue is
+negligible. The reset pedestal's spread is the larger column offset. A dark
+frame on the same column removes both, and so does CDS.
 
 .. image:: efficiency.png
    :alt: efficiency against photocurrent, model and transistors
@@ -511,6 +540,53 @@ after a 1.6 nA frame on transistors at tt (doc/records/lag.csv), and COL at
 the end of the dark frame reads 0.004 mV away from that of a column that was
 dark in both frames. The model, fitted in the same run, reads the lit frame
 0.23 mV high and the dark frames 0.38 mV low.
+
+Bias current within a frame
+---------------------------
+
+The amplifier's trip point follows its bias current, and auto-zero stores it
+once a frame, so IBIAS must hold still from auto-zero to the sample. A step of
+IBIAS in mid-integration at 20 pA moves IN, and the detector capacitance then
+takes C_in times that move from the photocurrent (``signoff sim
+signoff/jalir.toml ibias_step``, 40.7 us into integration, four extractions):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Step of IBIAS
+     - IN
+     - GATE
+     - VINT
+     - COL
+   * - 1%, tt
+     - +0.50 mV
+     - +9.8 mV
+     - -2.36 mV
+     - -1.83 mV
+   * - 0.1%, tt
+     - +0.051 mV
+     - +0.33 mV
+     - -0.26 mV
+     - -0.20 mV
+   * - 1%, ss_cold
+     - +0.46 mV
+     - +8.6 mV
+     - -1.93 mV
+     - -1.50 mV
+   * - 1%, ff_hot
+     - +0.55 mV
+     - +14.0 mV
+     - -2.92 mV
+     - -2.23 mV
+
+IN stays within 0.1 mV of its auto-zeroed level while IBIAS holds within
+0.18% from auto-zero to the sample (ff_hot, 0.2% at tt). The signal needs
+more: a 0.1% step costs about 350 e at tt (400 e at ff_hot), so IBIAS must
+hold within 0.03% within a frame to keep that error under 100 e. Drift slower
+than a frame is removed by each auto-zero. The 1% rows come from the branch
+commit 804b7a6 before the mode switches were added, and the tt row was run
+again with them (IN +0.498 mV, COL -1.83 mV).
 
 Layout
 ------
