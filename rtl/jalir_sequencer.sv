@@ -79,14 +79,36 @@ module jalir_sequencer #(
             cycle_next = cycle + 10'd1;
     end
 
+    // The three low bits of the count see every clock edge; the upper bits
+    // and every other register are clocked only on the cycles where they
+    // change (clock gates at the end).
+    logic [9:0] count_load;
+    logic [2:0] cycle_low;
+    logic [6:0] cycle_high;
+    logic       high_clk, control_clk;
+
+    assign count_load = run ? cycle_next : '0;
+    assign cycle = {cycle_high, cycle_low};
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            cycle_low <= '0;
+        else
+            cycle_low <= count_load[2:0];
+    end
+
+    always_ff @(posedge high_clk or negedge rst_n) begin
+        if (!rst_n)
+            cycle_high <= '0;
+        else
+            cycle_high <= count_load[9:3];
+    end
+
+    always_ff @(posedge control_clk or negedge rst_n) begin
+        if (!rst_n)
             running <= 1'b0;
-            cycle   <= '0;
-        end else begin
+        else
             running <= run;
-            cycle   <= run ? cycle_next : '0;
-        end
     end
 
     // mode of the frame, frozen from its first cycle
@@ -97,7 +119,7 @@ module jalir_sequencer #(
     assign cds_next = cycle_next == '0 ? cds : cds_frame;
     assign powerdown_start_next = 10'(READ_START) + (cds_next ? 10'(CDS_READ_CYCLES) : 10'(READ_CYCLES));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n)
             cds_frame <= 1'b0;
         else
@@ -126,7 +148,7 @@ module jalir_sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n) begin
             slot     <= '0;
             position <= '0;
@@ -158,7 +180,7 @@ module jalir_sequencer #(
             };
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n)
             {pd, ref_phase, az, rst, smp, valid, smpr} <= POWERDOWN_PHASES;
         else
@@ -187,13 +209,17 @@ module jalir_sequencer #(
             sel_next = N_COLUMNS'(1);
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    logic adc_go_next;
+
+    assign adc_go_next = read_next && position_next == POSITION_BITS'(SLOT_CYCLES - 1);
+
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n) begin
             sel    <= '0;
             adc_go <= 1'b0;
         end else begin
             sel    <= sel_next;
-            adc_go <= read_next && position_next == POSITION_BITS'(SLOT_CYCLES - 1);
+            adc_go <= adc_go_next;
         end
     end
 
@@ -206,5 +232,25 @@ module jalir_sequencer #(
         else
             rdr <= valid && cds_frame && !slot[0];
     end
+
+    // clock gates
+    logic high_enable, control_enable;
+    logic high_enable_held, control_enable_held;
+
+    assign high_enable = count_load[9:3] != cycle_high;
+    assign control_enable = {run, cds_next, slot_next, position_next, phases_next, sel_next, adc_go_next}
+        != {running, cds_frame, slot, position, pd, ref_phase, az, rst, smp, valid, smpr, sel, adc_go};
+
+    // Each enable passes while clk is low and holds while it is high, so a
+    // gated clock never carries a glitch or a shortened pulse.
+    always_latch begin
+        if (!clk) begin
+            high_enable_held = high_enable;
+            control_enable_held = control_enable;
+        end
+    end
+
+    assign high_clk = clk & high_enable_held;
+    assign control_clk = clk & control_enable_held;
 
 endmodule
