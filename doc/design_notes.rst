@@ -682,6 +682,44 @@ same with run low                   1223 nA               1189 nA
 power-down current, tt_025C_1v80    660 nA                522 nA
 ==================================  ====================  ====================
 
+Sequencer power-down on its transistors
+---------------------------------------
+
+The flow's estimate comes from the Liberty, whose fast corner is at 100 C.
+``make sequencer-power`` judges the routed netlist instead: tools/gate_netlist.py
+turns the flow's Verilog into SPICE on the kit's standard-cell transistor
+netlists, and ngspice runs it at ff, 1.9 V and 70 C, at tt and at the fast
+Liberty's own ff, 1.95 V and 100 C, through ten cycles of the 1 MHz clock in
+power-down, once with run held low and once counting through a frame's
+power-down after a fast clock has taken the frame there. The VDDD current is
+averaged over whole clock periods, and its static part is read in a quiet
+stretch of the last one.
+
+**The Liberty's leakage was wrong by a factor of twenty.** The single-column
+sequencer of commit 1e288db, plain clock, reads 373 nA counting and 274 nA
+held at ff and 70 C, of which only 5.4 nA is static. At ff and 100 C it reads
+423 nA with 35 nA static, where the flow's estimate was 1442 nA with 699 nA of
+leakage. So the clock's dynamic current, not leakage, sets the figure, and
+reach at 70 C turns on how many cells see the clock.
+
+**Eight columns doubled it.** At N_COLUMNS = 8 the sequencer has 37
+registers and 359 cells, and held at ff and 70 C it draws 575 nA (10.7 nA
+static), 502 nA at tt.
+
+**The clock gates, re-judged on transistors, halve it, and are kept.** The
+clock-gating trial of commit 9597f28, which the Liberty had ruled out because
+its extra clock buffers added 199 nA of Liberty leakage, reads 207 nA held at
+ff and 70 C against 274 nA for the plain design. The same gates on the
+eight-column sequencer (the three low bits of the count on the clock, the
+upper bits and every other rising-edge register clocked only on the cycles
+where they change) read 257 nA held, against 575 nA. The logic bench passes
+unchanged (0 errors in 255,712 checks), the flow routes with no violation at
+293.7 ns setup and 0.125 ns hold slack, and the frame bench at tt reads the
+same swing to the microvolt, so the product keeps them (commit 0e503db). The
+rest is the clock reaching the three low bits, the two gates, the falling-edge
+RDR flop and the tree that CTS builds for them, which a ripple prescaler (only
+its first flop clocked in power-down) would cut further; it is not tried yet.
+
 Real-number model
 -----------------
 
