@@ -178,7 +178,8 @@ def test_rdr_on_the_rising_edge(tmp_path):
     assert code == 0
     assert figures(stdout)["errors"] > 0
     assert "RDR moved off the falling clock edge" in stdout
-    assert "RDR moved 0 ns after SEL" in stdout
+    # SEL's gated clock lands a delta after clk, so either edge can be the later one in the same time step
+    assert re.search(r"RDR moved 0 ns after SEL|SEL moved 0 ns after RDR", stdout)
 
 
 def test_rst_released_in_the_read(tmp_path):
