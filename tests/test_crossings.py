@@ -139,6 +139,19 @@ def test_every_block_extracted():
                              {"jalir_sample_hold": True})
 
 
+def test_every_block_from_its_configured_netlist():
+    crossings.check_netlists("loop tt: phase_margin_deg=66\nNot a sign-off. Configured netlists; runs in build/x\n",
+                             {"jalir_input_stage": True})
+
+
+def test_a_verdict_without_a_netlist_word():
+    stdout = ("sample_hold ss_cold_lowrc: inl_pct=2.18\n"
+              "row sample_hold_linearity, missed: 2.17808 % (at most 1) at ss_cold_lowrc\n")
+    figures, rows = crossings.parse_figures("sample_hold", "ss_cold_lowrc", stdout)
+    assert figures == {"inl_pct": 2.18}
+    assert rows["sample_hold_linearity"][0] == "missed"
+
+
 def test_drawn_blocks_run_from_their_own_configurations(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     for block, config in crossings.BLOCKS.items():

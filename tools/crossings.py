@@ -83,9 +83,10 @@ MORE = re.compile(r"^(.*) and (\d+) more$")
 # a measure's line goes on with its window, e.g. 'supply =  -2.4e-06 from=  3e-05 to=  9e-05'
 LOGGED = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$",
                     re.MULTILINE)
-ROW = re.compile(r"^row (\w+), (met|missed|measured) on the (\w+)", re.MULTILINE)
+# "on the schematic" appears only while some block runs from its schematic
+ROW = re.compile(r"^row (\w+), (met|missed|measured)(?: on the (\w+))?:", re.MULTILINE)
 SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in ", re.MULTILINE)
-EXTRACTED = re.compile(r"^Not a sign-off\. Extracted netlists; runs in ", re.MULTILINE)
+EXTRACTED = re.compile(r"^Not a sign-off\. (?:Extracted|Configured) netlists; runs in ", re.MULTILINE)
 
 
 class RecordError(Exception):
