@@ -113,3 +113,12 @@ def test_the_record_holds_every_condition(tmp_path):
     assert lines[1].startswith("design,mode,condition")
     assert len(lines) == 2 + 2 * len(power.CONDITIONS)
     assert lines[2] == "product,held,ff_70c,ff,1.9,70,10,100,1,abc1234"
+
+
+def test_a_longer_read_takes_the_fast_clock_past_its_later_power_down():
+    edges, slow_start = power.clock_edges("frame", 500)
+    assert slow_start > power.RUN_START + 502 * power.FAST_PERIOD
+    text = GOOD.replace("frame_cycles = 430.02", "frame_cycles = 500.01")
+    assert power.read_figures(text, "frame", 500)["supply_na"] == 512.5
+    with pytest.raises(power.PowerError):
+        power.read_figures(GOOD, "frame", 500)

@@ -5,6 +5,7 @@ Usage: sequencer_power.py ROUTED_VERILOG FOLDER [held|frame]
 
 import argparse
 import csv
+import math
 import os
 import re
 import subprocess
@@ -12,8 +13,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import flow
 import gate_netlist
 from provenance import ConfigurationError, revision
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # name, process, supply, temperature: the specification's hot end, the typical
 # corner, and the fast Liberty's own conditions for a check against its estimate
@@ -28,11 +32,11 @@ CLOCK_START = 0.2e-6
 RESET_END = 2.125e-6
 RUN_START = 2.525e-6
 FAST_PERIOD = 50e-9
-FAST_CYCLES = {"held": 0, "frame": 500}
 SLOW_PERIOD = 1e-6
 SLOW_CYCLES = 16
 WINDOW_CYCLES = 10
 POWERDOWN_CYCLE = 430
+FAST_MARGIN = 24
 EDGE = 2e-9
 MODES = ("held", "frame")
 
@@ -46,18 +50,25 @@ class PowerError(Exception):
     pass
 
 
-def clock_edges(mode="frame"):
+def fast_cycles(mode, powerdown_cycle):
+    """Fast cycles that take a frame from reset past the cycle where PD rises."""
+    if mode == "held":
+        return 0
+    return math.ceil((RUN_START - CLOCK_START) / FAST_PERIOD) + powerdown_cycle + FAST_MARGIN
+
+
+def clock_edges(mode="frame", powerdown_cycle=POWERDOWN_CYCLE):
     """Times of the clock's rising edges: any fast ones into power-down, then 1 MHz."""
-    fast = FAST_CYCLES[mode]
+    fast = fast_cycles(mode, powerdown_cycle)
     edges = [CLOCK_START + FAST_PERIOD * index for index in range(fast)]
     slow_start = edges[-1] + FAST_PERIOD if edges else CLOCK_START
     edges += [slow_start + SLOW_PERIOD * index for index in range(SLOW_CYCLES + 1)]
     return edges, slow_start
 
 
-def clock_pwl(vdd, mode="frame"):
+def clock_pwl(vdd, mode="frame", powerdown_cycle=POWERDOWN_CYCLE):
     """The clock as PWL points, high for the first half of every period."""
-    edges, slow_start = clock_edges(mode)
+    edges, slow_start = clock_edges(mode, powerdown_cycle)
     points = [(0.0, 0.0)]
     for index, rise in enumerate(edges[:-1]):
         period = edges[index + 1] - rise
@@ -66,23 +77,23 @@ def clock_pwl(vdd, mode="frame"):
     return " ".join(f"{time:.12g} {level:g}" for time, level in points)
 
 
-def window(mode="frame"):
+def window(mode="frame", powerdown_cycle=POWERDOWN_CYCLE):
     """The last WINDOW_CYCLES whole 1 MHz periods, and a quiet stretch of the last one."""
-    edges, _ = clock_edges(mode)
+    edges, _ = clock_edges(mode, powerdown_cycle)
     end = edges[-1]
     start = end - WINDOW_CYCLES * SLOW_PERIOD
     quiet = (end - SLOW_PERIOD + 0.25 * SLOW_PERIOD, end - SLOW_PERIOD + 0.49 * SLOW_PERIOD)
     return start, end, quiet
 
 
-def deck(netlist, library, models, process, vdd, temp, ports=None, mode="frame"):
+def deck(netlist, library, models, process, vdd, temp, ports=None, mode="frame", powerdown_cycle=POWERDOWN_CYCLE):
     """The deck of one condition and mode; ports are the routed module's (node, direction) in its order."""
     ports = ports or [(name, "input") for name in DRIVEN] + [(name, "output") for name in OUTPUTS]
     names = [name for name, _ in ports]
     missing = [name for name in DRIVEN + ["pd"] if name not in names]
     if missing:
         raise PowerError(f"the routed sequencer has no port {', '.join(missing)}")
-    start, end, (quiet_start, quiet_end) = window(mode)
+    start, end, (quiet_start, quiet_end) = window(mode, powerdown_cycle)
     run_level = vdd if mode == "frame" else 0
     frame_measures = "* run stays low, so PD never falls"
     if mode == "frame":
@@ -108,7 +119,7 @@ vddd vddd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * clock, reset and run through 1 kOhm with 2 ns edges
-vclk clk_source 0 pwl({clock_pwl(vdd, mode)})
+vclk clk_source 0 pwl({clock_pwl(vdd, mode, powerdown_cycle)})
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + EDGE:g} {vdd})
 rrst rst_source rst_n 1k
@@ -138,7 +149,7 @@ echo "static_na = $&static_na"
 """
 
 
-def read_figures(text, mode="frame"):
+def read_figures(text, mode="frame", powerdown_cycle=POWERDOWN_CYCLE):
     """The run's figures, each once, and a check that it reached power-down and stayed there."""
     names = ["pd_least_share", "supply_na", "static_na"] + (["frame_cycles"] if mode == "frame" else [])
     found = {}
@@ -155,8 +166,8 @@ def read_figures(text, mode="frame"):
     for name in names:
         if name not in found:
             raise PowerError(f"no {name} in the run")
-    if mode == "frame" and abs(found["frame_cycles"] - POWERDOWN_CYCLE) > 1.5:
-        raise PowerError(f"PD stayed low for {found['frame_cycles']:.1f} cycles, not {POWERDOWN_CYCLE}")
+    if mode == "frame" and abs(found["frame_cycles"] - powerdown_cycle) > 1.5:
+        raise PowerError(f"PD stayed low for {found['frame_cycles']:.1f} cycles, not {powerdown_cycle}")
     if mode == "held" and "frame_cycles" in found:
         raise PowerError("a run with run held low printed a frame")
     if found["pd_least_share"] < 0.9:
@@ -167,10 +178,10 @@ def read_figures(text, mode="frame"):
     return found
 
 
-def run_condition(folder, netlist, library, models, ports, job):
+def run_condition(folder, netlist, library, models, ports, powerdown_cycle, job):
     (name, process, vdd, temp), mode = job
     path = folder / f"sequencer_power_{mode}_{name}.spice"
-    path.write_text(deck(netlist, library, models, process, vdd, temp, ports, mode))
+    path.write_text(deck(netlist, library, models, process, vdd, temp, ports, mode, powerdown_cycle))
     try:
         ran = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=TIMEOUT[mode])
     except subprocess.TimeoutExpired:
@@ -178,7 +189,7 @@ def run_condition(folder, netlist, library, models, ports, job):
     (folder / f"sequencer_power_{mode}_{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise PowerError(f"ngspice failed on {path} (exit {ran.returncode})")
-    return (name, mode), read_figures(ran.stdout, mode)
+    return (name, mode), read_figures(ran.stdout, mode, powerdown_cycle)
 
 
 def write_record(path, design, jobs, results, made_by):
@@ -205,6 +216,8 @@ def main(argv):
     parser.add_argument("mode", nargs="?", choices=MODES)
     parser.add_argument("--record", help="CSV record to append the figures to")
     parser.add_argument("--design", default="product", help="the design's name in the record")
+    parser.add_argument("--config", default=str(ROOT / "flow" / "config.mk"),
+                        help="flow config whose VERILOG_TOP_PARAMS set the read's length")
     parser.add_argument("--condition", action="append", choices=[name for name, *_ in CONDITIONS],
                         help="run only this condition (may be given more than once)")
     arguments = parser.parse_args(argv[1:])
@@ -227,13 +240,16 @@ def main(argv):
         for path in (library, models):
             if not path.is_file():
                 raise PowerError(f"no {path}")
+        parameters = flow.top_parameters(arguments.config)
+        powerdown_cycle = flow.READ_START + parameters["N_COLUMNS"] * parameters["SLOT_CYCLES"]
         with open(arguments.routed_verilog) as source:
             verilog = source.read()
         netlist.write_text(gate_netlist.convert(verilog, gate_netlist.read_cells(library), "jalir_sequencer_routed"))
         ports = gate_netlist.port_directions(verilog)
         with ThreadPoolExecutor(len(jobs)) as pool:
-            results = dict(pool.map(lambda job: run_condition(folder, netlist, library, models, ports, job), jobs))
-    except (OSError, PowerError, gate_netlist.NetlistError, ConfigurationError) as error:
+            results = dict(pool.map(
+                lambda job: run_condition(folder, netlist, library, models, ports, powerdown_cycle, job), jobs))
+    except (OSError, PowerError, gate_netlist.NetlistError, ConfigurationError, flow.FlowError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         return 1
 
