@@ -246,16 +246,12 @@ tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, slow passives) and ff_hot (1.9 V,
 70 C, fast passives), and typ is tt. The noise and power-down rows are taken
 at 70 C at every corner.
 
-Unless a row says otherwise, its figures come from the run
-``signoff run signoff/jalir.toml`` on commit c355261, with the input stage
-simulated from its extracted layout (capacitance only) and the other blocks
-from their schematics. Every row of that run that gave a value was met. The
-model rows gave none there, because the model bench's channel deck ran past
-its own ceiling on a shared machine, so they come from ``signoff sim
-signoff/jalir.toml model --corner C`` on commit 61eac17, which raised the
-ceiling (model bench in the last column). ``.ci/run`` on a clean clone of
-commit 07dde61 then ended SIGNOFF PASS with the same figures. Only a last line
-of SIGNOFF PASS is signed off.
+Unless a row says otherwise, its figures come from ``.ci/run`` on a clean
+clone of commit 497c689 (CI in the last column), with every leaf block
+simulated from its extracted layout (capacitance only) and the column in its
+default mode. It ended SIGNOFF PASS for the channel and for each drawn block,
+with every row met and every planted fault caught. Only a last line of
+SIGNOFF PASS is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -270,125 +266,151 @@ of SIGNOFF PASS is signed off.
      - Run
    * - Frame swing on COL, lit less dark
      - 1 nA, end of read (cycle 429)
-     - 0.271 V
-     - 0.305 V
-     - 0.343 V
+     - 0.267 V
+     - 0.303 V
+     - 0.342 V
      - 0.2 to 0.44 V
-     - run, frame
+     - CI, frame
    * - Injection efficiency
      - 20 pA, over a dark frame
      - 97.1%
-     - 98.1%
-     - 98.1%
+     - 98.0%
+     - 98.0%
      - at least 90%
-     - run, inject
+     - CI, inject
    * - Injection efficiency (stretch)
      - 5 pA, over a dark frame
      - 90.4%
-     - 93.5%
-     - 93.5%
+     - 93.4%
+     - 93.4%
      - at least 90%
-     - run, inject
+     - CI, inject
    * - Detector bias error, \|mean\| + 3 sigma
      - 20 pA, 20 mismatch samples
      - 0.81 mV
-     - 1.30 mV
+     - 1.33 mV
      - 1.78 mV
      - at most 4 mV (stretch 2 mV)
-     - run, bias (tt); make bias-corners
+     - CI, bias (tt); make bias-corners
    * - Integration INL
      - 20 pA to 1.6 nA, share of full scale
-     - 0.07%
-     - 0.07%
-     - 0.13%
+     - 0.012%
+     - 0.035%
+     - 0.12%
      - at most 1%
-     - run, linearity
+     - CI, linearity
    * - Read noise
      - 20 pA, 70 C
-     - 350 e
-     - 354 e
-     - 359 e
+     - 348 e
+     - 353 e
+     - 363 e
      - at most 400 e rms
-     - run, noise
+     - CI, noise
    * - Wake-up, PD fall to integration
      - 500 pA, within 1% of the settled swing
      - 18.0 us
-     - 26.0 us
+     - 34.0 us
      - 34.0 us
      - at most 50 us
-     - run, wake
+     - CI, wake
    * - Active power
      - VDDA with the reference, tt
      -
      - 18.4 uW
      -
      - at most 25 uW
-     - run, frame
+     - CI, frame
    * - Power-down current, VDDA and IBIAS
      - 70 C, after a 1.6 nA frame
-     - 0.36 nA
-     - 0.39 nA
-     - 0.42 nA
+     - 0.38 nA
+     - 0.41 nA
+     - 0.45 nA
      - at most 200 nA
-     - run, powerdown
+     - CI, powerdown
    * - Injection loop phase margin
      - 20 pA and 1.6 nA
      - 62.0 deg
      - 66.6 deg
      - 71.7 deg
      - at least 45 deg
-     - run, loop
+     - CI, loop
    * - Auto-zero loop phase margin
      - REF on, 20 pA and 1.6 nA
-     - 83.5 deg
-     - 85.2 deg
+     - 83.6 deg
+     - 85.3 deg
      - 91.0 deg
      - at least 45 deg (project)
-     - run, azloop
+     - CI, azloop
    * - Hold droop on COL
-     - 1 nA, read cycles 421 to 429
-     - 0.005 uV
-     - 0.009 uV
-     - 0.18 uV
+     - 1 nA, read cycles 422 to 429
+     - 0.004 uV
+     - 0.004 uV
+     - 1.35 uV
      - at most 2 mV (project)
-     - run, frame
+     - CI, frame
    * - Model against transistors, COL
      - 1 nA, end of read
-     - 0.01 mV
-     - 0.01 mV
-     - 0.50 mV
+     - 0.17 mV
+     - 0.21 mV
+     - 0.42 mV
      - at most 10 mV
-     - model bench
+     - CI, model
    * - Model against transistors, efficiency
      - 20 pA
-     - 0.07 points
-     - 0.07 points
-     - 0.33 points
+     - 0.05 points
+     - 0.05 points
+     - 0.37 points
      - at most 2 points (project)
-     - model bench
+     - CI, model
    * - Model against transistors, efficiency
      - 5 pA
-     - 0.17 points
-     - 0.17 points
-     - 1.17 points
+     - 0.14 points
+     - 0.14 points
+     - 1.21 points
      - at most 2 points (project)
-     - model bench
+     - CI, model
+   * - Sample-and-hold INL, VINT to HOLD
+     - block alone, 0 to 2 nA into C_int
+     - 0.015%
+     - 0.015%
+     - 0.21%
+     - at most 1%
+     - CI, sample_hold
+   * - Column buffer INL, HOLD to COL
+     - block alone, 2 pF bus
+     - 0.042%
+     - 0.042%
+     - 0.37%
+     - at most 1%
+     - CI, column_buffer
+   * - Bias start-up, every line within 1%
+     - block alone, from PD's fall
+     - 2.98 us
+     - 3.40 us
+     - 3.89 us
+     - at most 50 us
+     - CI, bias_startup
    * - Sequencer power-down current, VDDD
-     - power-down cycles, routed netlist
+     - N_COLUMNS = 8, run held low, transistors
      -
-     - 660 nA (tt_025C_1v80)
-     - 1442 nA (ff_100C_1v95)
+     - 214 nA (tt)
+     - 257 nA (ff, 70 C)
      - not a row; plan 200 nA
-     - run, flow
+     - make sequencer-power
 
-In the last column, run is the run named above, followed by its bench. Its
+In the last column, CI is the run named above, followed by its bench. Its
 bias row runs at tt only, with mismatch, and the ss_cold and ff_hot figures
 come from ``make bias-corners`` (doc/records/bias_corners.csv, commit c355261,
-extracted input stage). The model rows compare the real-number model, fitted
+with the input stage extracted and the other blocks on their schematics,
+before they were drawn). The model rows compare the real-number model, fitted
 at each corner from transistor runs of the blocks, with the transistor
-channel. The sequencer's figures come from its routed netlist at the Liberty
-corners named, and are not a row of the specification. Where min and max
-are blank the row holds at tt only.
+channel. The block rows come from each drawn block's own configuration in the
+same CI run. The sequencer's figure comes from its routed netlist on the kit's
+standard-cell transistor netlists (doc/records/sequencer_power.csv) and is not
+a row of the specification; the flow's Liberty estimate of the same design is
+2394 nA at ff_100C_1v95 and 611 nA at tt_025C_1v80, with a leakage that the
+transistors do not show (see the design notes). Where min and max are blank
+the row holds at tt only.
 
 
 Power modes and wake-up
@@ -411,15 +433,17 @@ frame.
      - PD high: IBIAS opened, every bias line parked at its off rail, IN held
        at VDETCOM by REF and VINT at VRST by RST (cycles 430 to 999, and
        whenever run is low)
-     - 0.39 nA at 70 C (tt), from VDDA and IBIAS; the sequencer draws 660 nA
-       (typical Liberty) to 1442 nA (fast Liberty) from VDDD
+     - 0.41 nA at 70 C (tt), from VDDA and IBIAS; the sequencer (eight
+       columns, clock gates) draws 214 nA (tt) to 257 nA (ff, 70 C) from VDDD
+       with run held low, on its transistors
 
 Waking takes the 30-cycle wake phase, auto-zero, the hand-over and the
 settle. The bias is up about 5 us after PD falls, and the dark column's
 settle after the hand-over sets the rest. The wake-up bench runs short frames
 at 500 pA against the product frame and finds that a frame whose integration
-starts 26 us after PD falls is within 1% of the settled swing at tt (18 us at
-ff_hot and 34 us at ss_cold), against the specification's 50 us. The product frame keeps its 310 us of wake,
+starts 34 us after PD falls is within 1% of the settled swing at tt and
+ss_cold (18 us at ff_hot), against the specification's 50 us; at tt the 26 us
+frame misses by a hair (1.000%). The product frame keeps its 310 us of wake,
 auto-zero and settle, because the settle also sets the low-flux efficiency.
 
 Noise
@@ -591,27 +615,60 @@ again with them (IN +0.498 mV, COL -1.83 mV).
 Layout
 ------
 
-The input stage (amplifier, injection device, reset and reference switches,
-C_az, C_ff and C_int) is drawn in Magic from the PDK's device generators
-(layout/jalir_input_stage.tcl). It measures 2823.9 um2, is clean in the
-PDK's KLayout DRC deck and in Magic's full rules, and matches its schematic
-in Netgen (``signoff run signoff/jalir_input_stage.toml``, SIGNOFF PASS in
-the same commit). The sample-and-hold, column buffer and bias are not drawn
-yet, and run from their schematics with junction areas and estimated wire
-loads.
+Every leaf block is drawn in Magic from the PDK's device generators by its
+own script in layout/, is clean in the PDK's KLayout DRC deck and in Magic's
+full rules, and matches its schematic in Netgen (its own configuration ended
+SIGNOFF PASS in the CI run above). The channel's benches simulate the four
+extractions. The four are not yet assembled into one column cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 20 30
+
+   * - Block
+     - Script
+     - Area
+     - Wiring capacitance (extracted)
+   * - input stage
+     - jalir_input_stage.tcl
+     - 2823.9 um2
+     - 166.8 fF
+   * - sample-and-hold
+     - jalir_sample_hold.tcl
+     - 2665.5 um2
+     - 254.0 fF
+   * - column buffer
+     - jalir_column_buffer.tcl
+     - 5915.8 um2
+     - 202.1 fF
+   * - bias
+     - jalir_bias.tcl
+     - 955.0 um2
+     - 81.4 fF
 
 .. image:: jalir_input_stage.png
    :alt: the drawn input stage
 
+.. image:: jalir_sample_hold.png
+   :alt: the drawn sample-and-hold
+
+.. image:: jalir_column_buffer.png
+   :alt: the drawn column buffer
+
+.. image:: jalir_bias.png
+   :alt: the drawn bias
+
 The sequencer goes through the stock OpenROAD flow on sky130hd
-(``make flow``). It takes 169 cells (17 flip-flops and 46 taps) with a cell
-area of 1201 um2 on a 61.9 um square die, routes with no violation, and meets
-setup and hold with a 5% derate at the slow (ss_n40C_1v60) and fast
-(ff_100C_1v95) Liberty, with 797.6 ns of setup slack and 0.135 ns of hold
-slack at the worse corner of each (run, flow). Its testbench made 51073
-comparisons against the frame table, the hand-over order, the valid window,
-the power-down state and the model's COL with no failure, and no output was
-unknown after reset (run, logic).
+(``make flow``) with N_COLUMNS = 8. It takes 416 cells with a cell area of
+2958 um2 on a 94.2 um square die, routes with no violation, and meets setup
+and hold with a 5% derate at the slow (ss_n40C_1v60) and fast (ff_100C_1v95)
+Liberty, with 293.7 ns of setup slack and 0.125 ns of hold slack at the worse
+corner of each (CI, flow). Its testbench made 255,712 comparisons for the
+default sequencer, eight columns with 2-cycle slots and one column, in and
+out of CDS mode, with no failure, and no output was unknown after reset (CI,
+logic). The three low bits of its count see every clock edge, and every other
+rising-edge register is clocked only on the cycles where it changes, which
+halves its power-down current on VDDD (design notes).
 
 .. image:: jalir_sequencer.png
    :alt: the routed sequencer
