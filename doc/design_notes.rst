@@ -493,6 +493,14 @@ level of 1.75 nA took VINT to 0.79 V at tt and 0.89 V at ff_hot but only to
 extraction, against 0.05% before, because SF1's load nears the edge of
 saturation with HOLD at 1.44 V on a 1.7 V supply.
 
+**The sample-and-hold bench's top level missed the row at two crossings.**
+At ss and sf, 0 C, 1.7 V the 2 nA level takes VINT to 1.00 V (low passives)
+and 0.89 V, past the 0.74 V of full scale, and HOLD then leaves SF1's load
+too little headroom on a 1.7 V supply: the INL reads 2.18% and 1.40%
+(``make crossings``, commit 156e928). The three corners of the row stay met.
+The levels are to be scaled at each corner so that VINT spans 0.1 to 0.74 V;
+until then the case stands on the pending list.
+
 **The low-flux split put every leaf on its schematic.** Its schematic and
 edited-extraction runs used ``--schematic``, which simulates every listed
 block from its schematic, so once the other three were drawn those runs would
