@@ -205,7 +205,7 @@ over a VSSA metal 3 sleeve, a VSSA metal 1 line parts IN's and OUT's tracks
 under the injector, RST's rise is covered on metal 3 and walled off from OUT's
 crossing on metal 2, and VINT reaches C_int without crossing IN. `make layout`
 draws the cell, extracts it and prints every coupling of IN, G, OUT and GATE
-to RST, VINT and the gate from the extracted netlist (commit c355261):
+to RST, VINT and the gate from the extracted netlist (the same since commit c355261):
 
 | Coupling | Extracted | Budget |
 |---|---|---|
