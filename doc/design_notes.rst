@@ -728,6 +728,30 @@ rest is the clock reaching the three low bits, the two gates, the falling-edge
 RDR flop and the tree that CTS builds for them, which a ripple prescaler (only
 its first flop clocked in power-down) would cut further; it is not tried yet.
 
+**The first transistor runs of the sequencer shorted its outputs.** The
+bench wired the routed subcircuit in the port order of the RTL, while the
+flow's netlist lists its ports in alphabetical order, so inputs met outputs:
+PD never fell and VDDD drew 6 to 29 uA. The deck now takes the order and the
+direction of every port from the routed netlist (gate_netlist.port_directions).
+
+**The counting run of the eight-column sequencer never reached power-down.**
+Its fast clock was sized for PD rising at cycle 430, but eight 10-cycle slots
+move it to cycle 500. The bench now takes N_COLUMNS and SLOT_CYCLES from the
+flow config and runs the fast clock past that cycle. A run lasts about an
+hour on one core, because each of the 1500 transistors' roughly 30 steps per
+clock edge costs some 80 ms; the short held run takes a quarter of that.
+
+**A logic-bench test assumed an order within one time step.** With SEL on its
+gated clock, RDR moved onto the rising edge now shows as SEL moving 0 ns after
+RDR rather than the reverse; the bench still fails it, and the test accepts
+either order (commit 497c689).
+
+**The crossings record could not read a run with every block extracted.**
+signoff then closes with "Configured netlists" or "Extracted netlists" and
+prints its verdicts without "on the schematic", and the first crossings run
+on the four extractions (commit a264d99) recorded 30 parser failures. The
+reader takes both forms now, and the record was made again.
+
 Real-number model
 -----------------
 
