@@ -279,7 +279,8 @@ SIGNOFF PASS is signed off.
      - at least 90%
      - CI, inject
    * - Injection efficiency (stretch)
-     - 5 pA, over a dark frame
+     - 5 pA, over a dark frame, three corners, four columns on each phase
+       buffer
      - 90.4%
      - 93.4%
      - 93.4%
@@ -293,7 +294,7 @@ SIGNOFF PASS is signed off.
      - at most 4 mV (stretch 2 mV)
      - CI, bias (tt); make bias-corners
    * - Integration INL
-     - 20 pA to 1.6 nA, share of full scale
+     - 20, 60, 200, 500, 1000 and 1600 pA, share of full scale
      - 0.012%
      - 0.035%
      - 0.12%
@@ -411,6 +412,20 @@ a row of the specification; the flow's Liberty estimate of the same design is
 2394 nA at ff_100C_1v95 and 611 nA at tt_025C_1v80, with a leakage that the
 transistors do not show (see the design notes). Where min and max are blank
 the row holds at tt only.
+
+The 5 pA row fails at 70 C with the slow and typical processes, and with the
+fast process at 1.7 V (86.6% at ff, 70 C, 1.7 V and 88.5% at fs, 70 C, 1.9 V in
+``make crossings``, doc/records/crossings.csv, commit 156e928, on the four
+extractions). It also moves by several points with the load on the phase
+lines. The inject bench drives its four columns from one buf_2 on each phase,
+and a column reads higher on a lighter line and lower on a line shared by
+many columns. The 20 pA row holds at 70 C.
+
+The INL row fits its line through the six photocurrents of the linearity
+bench. At ss_cold the column buffer's gain from HOLD to COL changes between
+1 and 1.6 nA while HOLD stays on its line, so a photocurrent in that span
+(1.2 nA, for example) lies off the line through its neighbours and reads a
+higher INL than the table gives, still under 1%.
 
 
 Power modes and wake-up
