@@ -413,19 +413,21 @@ a row of the specification; the flow's Liberty estimate of the same design is
 transistors do not show (see the design notes). Where min and max are blank
 the row holds at tt only.
 
-The 5 pA row fails at 70 C with the slow and typical processes, and with the
-fast process at 1.7 V (86.6% at ff, 70 C, 1.7 V and 88.5% at fs, 70 C, 1.9 V in
-``make crossings``, doc/records/crossings.csv, commit 156e928, on the four
-extractions). It also moves by several points with the load on the phase
-lines. The inject bench drives its four columns from one buf_2 on each phase,
-and a column reads higher on a lighter line and lower on a line shared by
-many columns. The 20 pA row holds at 70 C.
+The 5 pA row does not hold across the whole range. ``make crossings``
+(doc/records/crossings.csv, commit 156e928, on the four extractions) reads
+86.6% at ff, 70 C, 1.7 V and 88.5% at fs, 70 C, 1.9 V. Runs of the same
+column that are not among the records read under 90% at 70 C with the ss and
+tt processes too. They also show the figure moving by several points with the
+load on the phase lines. The inject bench drives its four columns from one
+buf_2 on each phase, and a column reads higher on a lighter line and lower on
+a line shared by many columns. The 20 pA row holds in all of these runs.
 
 The INL row fits its line through the six photocurrents of the linearity
-bench. At ss_cold the column buffer's gain from HOLD to COL changes between
-1 and 1.6 nA while HOLD stays on its line, so a photocurrent in that span
-(1.2 nA, for example) lies off the line through its neighbours and reads a
-higher INL than the table gives, still under 1%.
+bench. A finer sweep at ss_cold, not among the records, shows the column
+buffer's gain from HOLD to COL changing between 1 and 1.6 nA while HOLD stays
+on its line. A photocurrent in that span (1.2 nA, for example) then lies off
+the line through its neighbours and reads a higher INL than the table gives,
+still under 1%.
 
 
 Power modes and wake-up

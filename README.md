@@ -52,10 +52,10 @@ doc/datasheet.rst gives the same figures as min, typ and max.
 |---|---|---|---|---|---|
 | Frame swing at 1 nA (frame_typical, frame_corners) | 0.2 to 0.44 V | 0.31 V | 0.303 V | 0.267 V (ss_cold), 0.342 V (ff_hot) | yes |
 | Injection efficiency at 20 pA | at least 90% | 95% | 98.0% | 97.5% (ss_cold), 97.1% (ff_hot) | yes |
-| Injection efficiency at 5 pA (stretch), four columns on each phase buffer | at least 90% | | 93.4% | 91.1% (ss_cold), 90.4% (ff_hot); fails at 70 C at ss and tt, and at ff with 1.7 V (86.6% in `make crossings`) | at the three corners only |
+| Injection efficiency at 5 pA (stretch), four columns on each phase buffer | at least 90% | | 93.4% | 91.1% (ss_cold), 90.4% (ff_hot); fails at 70 C at ff with 1.7 V and at fs (86.6% and 88.5% in `make crossings`), and at ss and tt in runs not among the records | at the three corners only |
 | Detector bias error, \|mean\| + 3 sigma, 20 samples | at most 4 mV | 2.3 mV | 1.33 mV | tt only in CI; 0.81 mV (ss_cold) and 1.78 mV (ff_hot) in `make bias-corners`, before the other blocks were drawn | yes |
 | Detector bias error (stretch) | at most 2 mV | 2.3 mV | 1.33 mV | as above | yes |
-| Integration INL at 20, 60, 200, 500, 1000 and 1600 pA | at most 1% | 0.5% | 0.035% | 0.012% (ss_cold), 0.12% (ff_hot); a point between 1 and 1.6 nA reads higher at ss_cold, still under 1% | yes |
+| Integration INL at 20, 60, 200, 500, 1000 and 1600 pA | at most 1% | 0.5% | 0.035% | 0.012% (ss_cold), 0.12% (ff_hot); a point between 1 and 1.6 nA reads higher at ss_cold in a sweep not among the records, still under 1% | yes |
 | Read noise at 20 pA and 70 C | at most 400 e rms | 285 e | 353 e | 363 e (ss_cold), 348 e (ff_hot) | yes |
 | Wake-up to 1% of the settled swing at 500 pA | at most 50 us | under 47 us | 34.0 us | 34.0 us (ss_cold), 18.0 us (ff_hot) | yes |
 | Active power | at most 25 uW | 18.2 uW | 18.4 uW | tt only | yes |
@@ -116,8 +116,8 @@ the 1.6 nA ramp from 2 us after RST falls. The inject bench runs two frames
 and reads the second, because HOLD starts the first from its power-up level
 and SMP's rise then kicks VINT (66 mV at ff_hot), which no frame of a running
 array sees. At 5 pA the whole signal is 400 aC. Three changes bring it to
-90% at the three corners on the extraction, though not at 70 C with a slow or
-typical process or a 1.7 V supply (see Results):
+90% at the three corners on the extraction, though not across the whole
+range at 70 C (see Results):
 
 - The AZ dummy went from l = 0.25 to 0.42, so IN settles about 1 mV below
   VDETCOM and R0 drives about 1 pA through every column, dark ones too. A
